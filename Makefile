@@ -1,0 +1,37 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := ac noise power mode startup stability function
+
+.PHONY: all typical test qs-sweep vdd-sweep clean
+
+all: typical
+
+typical:
+	@mkdir -p build/typical
+	@for bench in $(BENCHES); do \
+		signoff sim signoff/annola.toml $$bench --corner tt --samples 0 > build/typical/$$bench.log 2>&1 \
+			|| { cat build/typical/$$bench.log; exit 1; }; \
+	done
+	@grep -h "^[a-z]* tt:" build/typical/*.log | tr ',' '\n' | sed 's/^ *//'
+	@grep -h "^row " build/typical/*.log
+
+test:
+	$(PYTHON) -m pytest -q tests
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config > build/$$name.signoff.log 2>&1; \
+		cat build/$$name.signoff.log; \
+		tail -n 1 build/$$name.signoff.log | grep -Eq "^SIGNOFF (PASS|OPEN)" || exit 1; \
+	done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+qs-sweep:
+	$(PYTHON) scripts/qs_sweep.py
+
+vdd-sweep:
+	$(PYTHON) scripts/vdd_sweep.py
+
+clean:
+	rm -rf build

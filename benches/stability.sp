@@ -1,0 +1,70 @@
+ANNOLA stability factor from the RF input to the mixer input
+
+.include ../spice/coils.spice
+.include ../spice/annola.spice
+.include fixtures.spice
+
+.param lowpower=0
+
+vsupply vdd 0 {vdd}
+vmode mode_drive 0 {lowpower*vdd}
+rmode mode_drive low_power 500
+
+* ports at the RF input and at the mixer input
+vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+vport2 mixer 0 dc 0 ac 1 portnum 2 z0 50
+
+xdut rf_in rf_out low_power vdd 0 annola
+xmixer rf_out mixer 0 mixer_input
+
+* the reference has a zero-current state, so its operating point is steered away from it
+.nodeset v(xdut.pbias)={vdd-1.25}
+
+.control
+set num_threads=1
+* no transient fallback, so a failed operating point stops the run
+optran 1 1 1 0 0 0
+
+* normal mode
+op
+let core_ma = 1000*i(l.xdut.xls.l1)
+echo "core_current_normal_ma = $&core_ma"
+
+sp dec 40 0.1g 20g
+* conj() and meas on sp data crash this ngspice, so both are written out by hand
+let delta = s_1_1*s_2_2 - s_1_2*s_2_1
+let part_real = real(s_2_2) - (real(delta)*real(s_1_1) + imag(delta)*imag(s_1_1))
+let part_imag = imag(s_2_2) - (imag(delta)*real(s_1_1) - real(delta)*imag(s_1_1))
+let mu = (1 - mag(s_1_1)^2)/(sqrt(part_real^2 + part_imag^2) + mag(s_1_2*s_2_1))
+let mu_normal = vecmin(mu)
+let mu_normal_ghz = vecmax((mu le mu_normal)*real(frequency))/1e9
+echo "mu_min_normal = $&mu_normal"
+echo "mu_min_normal_ghz = $&mu_normal_ghz"
+let mu_normal_high = vecmin(mu + 100*(real(frequency) lt 1e9))
+echo "mu_min_normal_above_1ghz = $&mu_normal_high"
+set mu_normal_value = $&mu_normal
+
+* low-power mode
+alterparam lowpower=1
+reset
+op
+let core_ma = 1000*i(l.xdut.xls.l1)
+echo "core_current_lowpower_ma = $&core_ma"
+
+sp dec 40 0.1g 20g
+* conj() and meas on sp data crash this ngspice, so both are written out by hand
+let delta = s_1_1*s_2_2 - s_1_2*s_2_1
+let part_real = real(s_2_2) - (real(delta)*real(s_1_1) + imag(delta)*imag(s_1_1))
+let part_imag = imag(s_2_2) - (imag(delta)*real(s_1_1) - real(delta)*imag(s_1_1))
+let mu = (1 - mag(s_1_1)^2)/(sqrt(part_real^2 + part_imag^2) + mag(s_1_2*s_2_1))
+let mu_lowpower = vecmin(mu)
+let mu_lowpower_ghz = vecmax((mu le mu_lowpower)*real(frequency))/1e9
+echo "mu_min_lowpower = $&mu_lowpower"
+echo "mu_min_lowpower_ghz = $&mu_lowpower_ghz"
+let mu_lowpower_high = vecmin(mu + 100*(real(frequency) lt 1e9))
+echo "mu_min_lowpower_above_1ghz = $&mu_lowpower_high"
+
+let mu_min = min($mu_normal_value, mu_lowpower)
+echo "mu_min = $&mu_min"
+.endc
+.end

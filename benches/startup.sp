@@ -1,0 +1,42 @@
+ANNOLA reference start-up from a 10 us supply ramp
+
+.include ../spice/coils.spice
+.include ../spice/annola.spice
+.include fixtures.spice
+
+* the operating point sees the dc value, the transient the ramp
+vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vmode mode_drive 0 0
+rmode mode_drive low_power 500
+rsource rf_in 0 50
+
+xdut rf_in rf_out low_power vdd 0 annola
+xmixer rf_out mixer 0 mixer_input
+
+* the reference has a zero-current state, so its operating point is steered away from it
+.nodeset v(xdut.pbias)={vdd-1.25}
+
+.control
+set num_threads=1
+* no transient fallback, so a failed operating point stops the run
+optran 1 1 1 0 0 0
+
+* operating point with the start-up leg disabled, so a leg stuck on cannot cancel out
+let start_delvto = @m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[delvto]
+alter @m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[delvto] = 5
+op
+let reference = i(l.xdut.xls.l1)
+let reference_ma = 1000*reference
+echo "core_current_reference_ma = $&reference_ma"
+set reference_value = $&reference
+
+* ramp with the start-up leg restored
+alter @m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[delvto] = $&start_delvto
+tran 10n 20u 0 50n
+meas tran core_end avg i(l.xdut.xls.l1) from=19u to=20u
+let core_end_ma = 1000*core_end
+let start_error_pct = 100*abs(core_end - $reference_value)/$reference_value
+echo "core_current_normal_ma = $&core_end_ma"
+echo "start_error_pct = $&start_error_pct"
+.endc
+.end

@@ -1,0 +1,186 @@
+import argparse
+import csv
+import math
+import re
+import subprocess
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import simulate
+
+FREQUENCY = 2.44e9
+FINGER = 4.5
+CORE_WIDTH = 270
+WIDTHS = [135, 180, 225, 270, 360, 450]
+SWEEP_CORNERS = ["tt", "ss_cold", "ff_hot"]
+AMPLITUDES = {"5m": 0.005, "10m": 0.01, "15m": 0.015, "20m": 0.02, "25m": 0.025}
+NF_LIMIT = 4.0
+
+
+def junctions(width, fingers, upper):
+    """ad, as, pd, ps of one half of a dual-gate pair: 0.29 um contacted strips outside, 0.21 um uncontacted inside."""
+    contacted = (round(0.29 * width, 4), round(0.58 * fingers + (0 if upper else 2 * width / fingers), 4))
+    shared = (round(0.21 * width, 4), round(0.42 * fingers, 4))
+    drain, source = (contacted, shared) if upper else (shared, contacted)
+    return f"ad={drain[0]:g} as={source[0]:g} pd={drain[1]:g} ps={source[1]:g}"
+
+
+def resize(text, old_width, new_width):
+    """Rewrites every dual-gate half of the given width; the half whose source is vss is M1."""
+    fingers = round(new_width / FINGER)
+
+    def rewrite(match):
+        line = match[0]
+        upper = line.split()[3] != "vss"
+        line = re.sub(r"\bw=\S+ nf=\S+", f"w={new_width:g} nf={fingers}", line)
+        return re.sub(r"ad=\S+ as=\S+ pd=\S+ ps=\S+", junctions(new_width, fingers, upper), line)
+
+    pattern = rf"^x\S+ .*sky130_fd_pr__nfet_01v8 l=0\.15 w={old_width:g} nf=\d+ .*$"
+    text, count = re.subn(pattern, rewrite, text, flags=re.M)
+    if count != 2:
+        raise RuntimeError(f"expected one dual-gate pair of width {old_width:g}, found {count} devices")
+    return text
+
+
+def variant(width, lg, ls):
+    core = (simulate.ROOT / "spice/annola_core.spice").read_text()
+    top = (simulate.ROOT / "spice/annola.spice").read_text()
+    top = re.sub(r"(coil_lg) l=\S+", rf"\1 l={lg:.5g}", top)
+    top = re.sub(r"(coil_ls) l=\S+", rf"\1 l={ls:.5g}", top)
+    return {
+        "spice/annola_core.spice": resize(core, CORE_WIDTH, width),
+        "spice/annola_mirror.spice": resize((simulate.ROOT / "spice/annola_mirror.spice").read_text(),
+                                            CORE_WIDTH / 10, width / 10),
+        "spice/annola.spice": top,
+    }
+
+
+def coil_alters(lg, ls):
+    return (f"alter @l.xdut.xlg.l1[inductance] = {lg:.5g}\n"
+            f"alter @r.xdut.xlg.r1[resistance] = {2 * math.pi * FREQUENCY * lg / 15:.5g}\n"
+            f"alter @l.xdut.xls.l1[inductance] = {ls:.5g}\n"
+            f"alter @r.xdut.xls.r1[resistance] = {2 * math.pi * FREQUENCY * ls / 10:.5g}\n"
+            f"alter @c.xdut.xls.ca[capacitance] = {20e-15 * ls / 1e-9:.5g}\n"
+            f"alter @c.xdut.xls.cb[capacitance] = {20e-15 * ls / 1e-9:.5g}\n")
+
+
+def match(folder, width):
+    """Lg and Ls for the least S11 at 2.44 GHz, by a shrinking grid around the last best point."""
+    lg, ls, spread = 10e-9, 1.5e-9, 0.6
+    circuit = simulate.bench_body("ac").split(".control")[0]
+    for step in range(4):
+        grid = [(lg * math.exp(spread * i / 3), ls * math.exp(spread * j / 3)) for i in range(-3, 4) for j in range(-3, 4)]
+        control = ".control\nset num_threads=1\noptran 1 1 1 0 0 0\nop\n"
+        for index, (lg_try, ls_try) in enumerate(grid):
+            control += coil_alters(lg_try, ls_try)
+            control += f"ac lin 1 2.44g 2.44g\nlet s11 = mag(2*v(rf_in) - 1)\necho \"match_{index} = $&s11\"\n"
+        output = simulate.run(Path(folder) / f"match_{step}", "ANNOLA input match search", simulate.corners()["tt"],
+                              circuit + control + ".endc", variant(width, lg, ls))
+        values = simulate.figures(output)
+        best = min(range(len(grid)), key=lambda index: values[f"match_{index}"])
+        lg, ls = grid[best]
+        spread /= 2.5
+    return lg, ls
+
+
+def quality_factor(folder, width, lg, ls):
+    """Qs = 1/(w0 Rs Cgs1) from M1's gate capacitance at the typical operating point."""
+    circuit = simulate.bench_body("ac").split(".control")[0]
+    control = (".control\nset num_threads=1\noptran 1 1 1 0 0 0\nop\n"
+               "let cgs = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgs]\n"
+               "let cgg = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgg]\n"
+               "echo \"cgs = $&cgs\"\necho \"cgg = $&cgg\"\n.endc")
+    values = simulate.figures(simulate.run(Path(folder) / "qs", "ANNOLA gate capacitance", simulate.corners()["tt"],
+                                           circuit + control, variant(width, lg, ls)))
+    return 1 / (2 * math.pi * FREQUENCY * 50 * abs(values["cgs"])), abs(values["cgs"])
+
+
+def corner_point(job):
+    width, lg, ls, corner_name, folder = job
+    corner = simulate.corners()[corner_name]
+    sources = variant(width, lg, ls)
+    noise = simulate.figures(simulate.run(Path(folder) / "noise", "ANNOLA noise", corner, simulate.bench_body("noise"), sources))
+    ac = simulate.figures(simulate.run(Path(folder) / "ac", "ANNOLA ac", corner, simulate.bench_body("ac"), sources))
+    tone_folder = Path(folder) / "tone"
+    output = simulate.run(tone_folder, "ANNOLA single tone", corner, simulate.bench_body("single_tone"), sources)
+    currents = [float(value) for value in re.findall(r"^core_current_ma = (\S+)$", output, re.M)]
+    arguments = [f"{value}={tone_folder / f'tone_{name}'}" for name, value in AMPLITUDES.items()]
+    fit = subprocess.run([sys.executable, "-m", "measure.iip3", "--freq", str(FREQUENCY), "--periods", "40", *arguments],
+                         cwd=simulate.ROOT, capture_output=True, text=True)
+    row = {"width_um": width, "corner": corner_name, "lg_nh": round(lg * 1e9, 3), "ls_nh": round(ls * 1e9, 3),
+           "core_ma": round(sum(currents) / len(currents), 3),
+           "nf_db": round(noise["nf_normal_db"], 3), "gain_db": round(ac["gain_normal_db"], 3),
+           "s11_db": round(ac["s11_normal_db"], 2)}
+    if fit.returncode == 0:
+        values = simulate.figures(fit.stdout)
+        row.update(iip3_dbm=round(values["iip3_dbm"], 2), a3_phase_deg=round(values["a3_phase_deg"], 1), fit="")
+    else:
+        row.update(iip3_dbm="", a3_phase_deg="", fit=fit.stderr.strip().splitlines()[-1])
+    return row
+
+
+def plan(width, folder):
+    lg, ls = match(folder, width)
+    qs, cgs = quality_factor(folder, width, lg, ls)
+    return width, lg, ls, qs, cgs
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--folder", default="build/qs_sweep")
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--csv", default="doc/qs_sweep.csv")
+    parser.add_argument("--plot", default="doc/figures/qs_sweep.png")
+    arguments = parser.parse_args()
+    folder = Path(arguments.folder).resolve()
+
+    with ProcessPoolExecutor(arguments.jobs) as pool:
+        points = list(pool.map(plan, WIDTHS, [folder / f"w{width}" for width in WIDTHS]))
+        jobs = [(width, lg, ls, corner, folder / f"w{width}" / corner)
+                for width, lg, ls, _, _ in points for corner in SWEEP_CORNERS]
+        rows = list(pool.map(corner_point, jobs))
+
+    quality = {width: (qs, cgs) for width, _, _, qs, cgs in points}
+    for row in rows:
+        row["qs"] = round(quality[row["width_um"]][0], 2)
+        row["cgs_ff"] = round(quality[row["width_um"]][1] * 1e15, 1)
+        row["chosen"] = int(row["width_um"] == CORE_WIDTH)
+    columns = ["width_um", "qs", "cgs_ff", "corner", "lg_nh", "ls_nh", "core_ma", "gain_db", "s11_db", "nf_db",
+               "iip3_dbm", "a3_phase_deg", "fit", "chosen"]
+    with open(simulate.ROOT / arguments.csv, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, columns)
+        writer.writeheader()
+        writer.writerows(rows)
+    plot(rows, simulate.ROOT / arguments.plot)
+
+
+def plot(rows, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    figure, (noise_axis, iip3_axis) = pyplot.subplots(2, 1, sharex=True, figsize=(6, 6))
+    for corner, style in zip(SWEEP_CORNERS, ("o-", "s--", "^:")):
+        points = sorted((row["qs"], row) for row in rows if row["corner"] == corner)
+        qs = [value for value, _ in points]
+        noise_axis.plot(qs, [row["nf_db"] for _, row in points], style, label=corner)
+        fitted = [(value, row["iip3_dbm"]) for value, row in points if row["iip3_dbm"] != ""]
+        iip3_axis.plot([value for value, _ in fitted], [value for _, value in fitted], style, label=corner)
+    chosen = [row for row in rows if row["chosen"]]
+    for axis, key in ((noise_axis, "nf_db"), (iip3_axis, "iip3_dbm")):
+        marked = [row for row in chosen if row[key] != ""]
+        axis.plot([row["qs"] for row in marked], [row[key] for row in marked], "r*", markersize=14, label="chosen")
+        axis.grid(True, alpha=0.4)
+    noise_axis.axhline(NF_LIMIT, color="gray", linewidth=0.8)
+    iip3_axis.axhline(-12, color="gray", linewidth=0.8)
+    noise_axis.set_ylabel("NF (dB)")
+    iip3_axis.set_ylabel("IIP3 (dBm)")
+    iip3_axis.set_xlabel("Qs = 1/(w0 Rs Cgs1), core current fixed by the mirror")
+    noise_axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+if __name__ == "__main__":
+    main()
