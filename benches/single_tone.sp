@@ -23,9 +23,11 @@ xmixer rf_out mixer 0 mixer_input
 set num_threads=1
 * no transient fallback, so a failed operating point stops the run
 optran 1 1 1 0 0 0
+* tight tolerances, since the cubic term at the smallest amplitude is 1e-4 of the tone
+option reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 * 80 periods at 40 points a period, written on a uniform grid for the fit
-foreach amplitude 5m 10m 15m 20m 25m
+foreach amplitude 4m 8m 12m 16m 20m
   alterparam amplitude=$amplitude
   reset
   tran 10.2459p 32.787n 0 10.2459p

@@ -14,7 +14,7 @@ FINGER = 4.5
 CORE_WIDTH = 270
 WIDTHS = [135, 180, 225, 270, 360, 450]
 SWEEP_CORNERS = ["tt", "ss_cold", "ff_hot"]
-AMPLITUDES = {"5m": 0.005, "10m": 0.01, "15m": 0.015, "20m": 0.02, "25m": 0.025}
+AMPLITUDE_SETS = [["2m", "4m", "6m", "8m", "10m"], ["4m", "8m", "12m", "16m", "20m"]]
 NF_LIMIT = 4.0
 
 
@@ -27,16 +27,17 @@ def junctions(width, fingers, upper):
 
 
 def resize(text, old_width, new_width):
-    """Rewrites every dual-gate half of the given width; the half whose source is vss is M1."""
+    """Rewrites both halves of the dual-gate pair of the given width; the half gated by cascode_bias is M2."""
     fingers = round(new_width / FINGER)
 
     def rewrite(match):
         line = match[0]
-        upper = line.split()[3] != "vss"
-        line = re.sub(r"\bw=\S+ nf=\S+", f"w={new_width:g} nf={fingers}", line)
+        upper = line.split()[2] == "cascode_bias"
+        line = re.sub(r"\bw=\S+", f"w={new_width:g}", line, count=1)
+        line = re.sub(r"\bnf=\S+", f"nf={fingers}", line, count=1)
         return re.sub(r"ad=\S+ as=\S+ pd=\S+ ps=\S+", junctions(new_width, fingers, upper), line)
 
-    pattern = rf"^x\S+ .*sky130_fd_pr__nfet_01v8 l=0\.15 w={old_width:g} nf=\d+ .*$"
+    pattern = rf"^x\S+ .*sky130_fd_pr__nfet_01v8 (?=.*\bl=0\.15\b)(?=.*\bw={old_width:g}\b).*$"
     text, count = re.subn(pattern, rewrite, text, flags=re.M)
     if count != 2:
         raise RuntimeError(f"expected one dual-gate pair of width {old_width:g}, found {count} devices")
@@ -65,35 +66,45 @@ def coil_alters(lg, ls):
             f"alter @c.xdut.xls.cb[capacitance] = {20e-15 * ls / 1e-9:.5g}\n")
 
 
-def match(folder, width):
-    """Lg and Ls for the least S11 at 2.44 GHz, by a shrinking grid around the last best point."""
-    lg, ls, spread = 10e-9, 1.5e-9, 0.6
-    circuit = simulate.bench_body("ac").split(".control")[0]
-    for step in range(4):
-        grid = [(lg * math.exp(spread * i / 3), ls * math.exp(spread * j / 3)) for i in range(-3, 4) for j in range(-3, 4)]
-        control = ".control\nset num_threads=1\noptran 1 1 1 0 0 0\nop\n"
-        for index, (lg_try, ls_try) in enumerate(grid):
-            control += coil_alters(lg_try, ls_try)
-            control += f"ac lin 1 2.44g 2.44g\nlet s11 = mag(2*v(rf_in) - 1)\necho \"match_{index} = $&s11\"\n"
-        output = simulate.run(Path(folder) / f"match_{step}", "ANNOLA input match search", simulate.corners()["tt"],
-                              circuit + control + ".endc", variant(width, lg, ls))
-        values = simulate.figures(output)
-        best = min(range(len(grid)), key=lambda index: values[f"match_{index}"])
-        lg, ls = grid[best]
-        spread /= 2.5
-    return lg, ls
-
-
-def quality_factor(folder, width, lg, ls):
-    """Qs = 1/(w0 Rs Cgs1) from M1's gate capacitance at the typical operating point."""
+def device(folder, width):
+    """M1's gm and gate capacitances at the typical operating point."""
     circuit = simulate.bench_body("ac").split(".control")[0]
     control = (".control\nset num_threads=1\noptran 1 1 1 0 0 0\nop\n"
-               "let cgs = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgs]\n"
-               "let cgg = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgg]\n"
-               "echo \"cgs = $&cgs\"\necho \"cgg = $&cgg\"\n.endc")
-    values = simulate.figures(simulate.run(Path(folder) / "qs", "ANNOLA gate capacitance", simulate.corners()["tt"],
-                                           circuit + control, variant(width, lg, ls)))
-    return 1 / (2 * math.pi * FREQUENCY * 50 * abs(values["cgs"])), abs(values["cgs"])
+               "let gm = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]\n"
+               "let cgs = abs(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgs])\n"
+               "let cgg = abs(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgg])\n"
+               "echo \"gm = $&gm\"\necho \"cgs = $&cgs\"\necho \"cgg = $&cgg\"\n.endc")
+    return simulate.figures(simulate.run(Path(folder) / "device", "ANNOLA input device", simulate.corners()["tt"],
+                                         circuit + control, variant(width, 10e-9, 1.5e-9)))
+
+
+def search(folder, width, grid, step):
+    circuit = simulate.bench_body("ac").split(".control")[0]
+    control = ".control\nset num_threads=1\noptran 1 1 1 0 0 0\nop\n"
+    for index, (lg, ls) in enumerate(grid):
+        control += coil_alters(lg, ls)
+        control += f"ac lin 1 2.44g 2.44g\nlet s11 = mag(2*v(rf_in) - 1)\necho \"match_{index} = $&s11\"\n"
+    output = simulate.run(Path(folder) / f"match_{step}", "ANNOLA input match search", simulate.corners()["tt"],
+                          circuit + control + ".endc", variant(width, *grid[0]))
+    figures = simulate.figures(output)
+    return grid[min(range(len(grid)), key=lambda index: figures[f"match_{index}"])]
+
+
+def match(folder, width):
+    """Lg and Ls for the least S11 at 2.44 GHz: a coarse grid, then four finer ones around the best point.
+
+    The pad makes the input an L-section with a second solution at a large Ls that
+    degenerates the gain away, so Ls is held to 2 nH, about the largest coil that fits beside the core.
+    """
+    coarse = [(4e-9 * 6 ** (i / 12), 0.3e-9 * (2 / 0.3) ** (j / 8)) for i in range(13) for j in range(9)]
+    lg, ls = search(folder, width, coarse, 0)
+    spread = 0.15
+    for step in range(1, 5):
+        fine = [(lg * math.exp(spread * i / 3), min(ls * math.exp(spread * j / 3), 2e-9))
+                for i in range(-3, 4) for j in range(-3, 4)]
+        lg, ls = search(folder, width, fine, step)
+        spread /= 2.5
+    return lg, ls
 
 
 def corner_point(job):
@@ -102,28 +113,34 @@ def corner_point(job):
     sources = variant(width, lg, ls)
     noise = simulate.figures(simulate.run(Path(folder) / "noise", "ANNOLA noise", corner, simulate.bench_body("noise"), sources))
     ac = simulate.figures(simulate.run(Path(folder) / "ac", "ANNOLA ac", corner, simulate.bench_body("ac"), sources))
-    tone_folder = Path(folder) / "tone"
-    output = simulate.run(tone_folder, "ANNOLA single tone", corner, simulate.bench_body("single_tone"), sources)
-    currents = [float(value) for value in re.findall(r"^core_current_ma = (\S+)$", output, re.M)]
-    arguments = [f"{value}={tone_folder / f'tone_{name}'}" for name, value in AMPLITUDES.items()]
-    fit = subprocess.run([sys.executable, "-m", "measure.iip3", "--freq", str(FREQUENCY), "--periods", "40", *arguments],
-                         cwd=simulate.ROOT, capture_output=True, text=True)
     row = {"width_um": width, "corner": corner_name, "lg_nh": round(lg * 1e9, 3), "ls_nh": round(ls * 1e9, 3),
-           "core_ma": round(sum(currents) / len(currents), 3),
            "nf_db": round(noise["nf_normal_db"], 3), "gain_db": round(ac["gain_normal_db"], 3),
-           "s11_db": round(ac["s11_normal_db"], 2)}
-    if fit.returncode == 0:
-        values = simulate.figures(fit.stdout)
-        row.update(iip3_dbm=round(values["iip3_dbm"], 2), a3_phase_deg=round(values["a3_phase_deg"], 1), fit="")
-    else:
-        row.update(iip3_dbm="", a3_phase_deg="", fit=fit.stderr.strip().splitlines()[-1])
+           "s11_db": round(ac["s11_normal_db"], 2), "core_ma": round(ac["core_current_normal_ma"], 3),
+           "iip3_dbm": "", "a3_phase_deg": "", "amplitudes_mv": "", "fit": ""}
+
+    # the smallest sweep that passes the fit's own 0.3 dB test gives the small-signal figure
+    for amplitudes in AMPLITUDE_SETS:
+        tone_folder = Path(folder) / f"tone_{amplitudes[0]}"
+        body = simulate.bench_body("single_tone").replace("foreach amplitude 4m 8m 12m 16m 20m",
+                                                         "foreach amplitude " + " ".join(amplitudes))
+        simulate.run(tone_folder, "ANNOLA single tone", corner, body, sources)
+        arguments = [f"{float(name[:-1]) / 1000:g}={tone_folder / f'tone_{name}'}" for name in amplitudes]
+        fit = subprocess.run([sys.executable, "-m", "measure.iip3", "--freq", str(FREQUENCY), "--periods", "40",
+                              *arguments], cwd=simulate.ROOT, capture_output=True, text=True)
+        if fit.returncode == 0:
+            values = simulate.figures(fit.stdout)
+            row.update(iip3_dbm=round(values["iip3_dbm"], 2), a3_phase_deg=round(values["a3_phase_deg"], 1),
+                       amplitudes_mv=f"{amplitudes[0][:-1]} to {amplitudes[-1][:-1]}", fit="")
+            break
+        row["fit"] = fit.stderr.strip().splitlines()[-1].removeprefix("error: ")
     return row
 
 
 def plan(width, folder):
+    values = device(folder, width)
     lg, ls = match(folder, width)
-    qs, cgs = quality_factor(folder, width, lg, ls)
-    return width, lg, ls, qs, cgs
+    qs = 1 / (2 * math.pi * FREQUENCY * 50 * values["cgs"])
+    return width, lg, ls, qs, values["cgs"]
 
 
 def main():
@@ -147,7 +164,9 @@ def main():
         row["cgs_ff"] = round(quality[row["width_um"]][1] * 1e15, 1)
         row["chosen"] = int(row["width_um"] == CORE_WIDTH)
     columns = ["width_um", "qs", "cgs_ff", "corner", "lg_nh", "ls_nh", "core_ma", "gain_db", "s11_db", "nf_db",
-               "iip3_dbm", "a3_phase_deg", "fit", "chosen"]
+               "iip3_dbm", "a3_phase_deg", "amplitudes_mv", "fit", "chosen"]
+    for path in (arguments.csv, arguments.plot):
+        (simulate.ROOT / path).parent.mkdir(parents=True, exist_ok=True)
     with open(simulate.ROOT / arguments.csv, "w", newline="") as handle:
         writer = csv.DictWriter(handle, columns)
         writer.writeheader()

@@ -1,9 +1,9 @@
 .subckt annola rf_in rf_out low_power vdd vss
 
 * input match
-xlg rf_in pad coil_lg l=10n
+xlg rf_in pad coil_lg l=9.6n
 xpad pad vss bond_pad
-xls source vss vss coil_ls l=1.5n
+xls source vss vss coil_ls l=1.3n
 
 * core and its load
 xcore pad source drain core_bias cascode_bias low_power vdd vss annola_core

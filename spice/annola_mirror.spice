@@ -11,8 +11,8 @@ xlate_n normal_mode_late switch_gate vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.
 xlate_p normal_mode_late switch_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=2.26 ps=2.26 $ normal_mode, two gates later
 
 * replica legs
-xreplica_on core_bias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=1 nf=7 ad=10.15 as=10.15 pd=9.06 ps=9.06 $ 7 units, 93 uA in low power
-xreplica_sw replica_leg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=125 l=1 nf=25 ad=36.25 as=36.25 pd=19.5 ps=19.5 $ 25 units, +286 uA in normal
+xreplica_on core_bias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=1 nf=7 ad=10.15 as=10.15 pd=9.06 ps=9.06 $ 7 units, 0.93 mA of core in low power
+xreplica_sw replica_leg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=24 ad=34.8 as=34.8 pd=13.92 ps=23.92 $ 24 units, core 3.7 mA in normal
 xreplica_switch core_bias switch_gate replica_leg vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=2.32 ps=12.32 $ leg stays saturated at ss_cold
 
 * replica of the core
@@ -33,7 +33,7 @@ xcascode_diode cascode_bias cascode_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
 
 * buffer bias
 xbuffer_on buffer_bias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=2.32 ps=12.32 $ 4 units, 50 uA in low power for the follower's gain
-xbuffer_sw buffer_leg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=1 nf=7 ad=10.15 as=10.15 pd=9.06 ps=9.06 $ 7 units, +87.5 uA in normal
+xbuffer_sw buffer_leg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=4.64 ps=14.64 $ 8 units, follower at 1.5 mA sets the output intercept
 xbuffer_switch buffer_bias switch_gate buffer_leg vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=1.16 ps=11.16 $ leg stays saturated at ss_cold
 xbuffer_diode buffer_bias buffer_bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58 $ one finger of the 10-finger sink
 
