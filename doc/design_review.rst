@@ -12,7 +12,7 @@ The plan was reviewed before design work by reading and hand calculation against
 |      |          | 12.5 dB at ss_hot.                        |                                           | yet (pending: crossings).                 |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | DR2  | high     | Low-power gain near 8.6 dB at the worst   | A pfet switch opens part of the shunt in  | ac: gain_lowpower 11.1 dB at ss_cold,     |
-|      |          | corner, below 9 dB.                       | low-power mode (600 ohm against 136 ohm). | 12.7 dB at ss_hot; gain_lowpower_mismatch |
+|      |          | corner, below 9 dB.                       | low-power mode (600 ohm against 136 ohm). | 13.2 dB at ss_hot; gain_lowpower_mismatch |
 |      |          |                                           |                                           | 16.0 dB worst of 20.                      |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | DR3  | high     | With the cascode gate on vdd the replica  | One low-voltage cascode bias drives both  | power_normal 10.67 mW; every bench prints |
@@ -48,9 +48,9 @@ The plan was reviewed before design work by reading and hand calculation against
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | DR11 | low      | mu is near 1.02 at 0.1 GHz whatever the   | The target is the passive floor at low    | stability bench: 1.016 to 1.023 at        |
 |      |          | core does.                                | frequency and 1.2 above 1 GHz, and the    | 0.1 GHz. Above 1 GHz normal mode gives    |
-|      |          |                                           | bench prints where mu_min falls.          | 1.18 to 1.38, low-power mode 1.09 to      |
-|      |          |                                           |                                           | 1.23, under the 1.2 target at tt, ss and  |
-|      |          |                                           |                                           | still above 1.                            |
+|      |          |                                           | bench prints where mu_min falls.          | 1.18 to 1.38 and low-power mode 1.09 to   |
+|      |          |                                           |                                           | 1.23, below the 1.2 target at tt and the  |
+|      |          |                                           |                                           | ss corners but above 1.                   |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | R1   | high     | A cubic-only fit of a sweep to 60 mV,     | The fit has a complex fifth-order term,   | tests/test_iip3.py runs the exact case    |
 |      |          | with a3/a1 = +280 V^-2 and a5/a1 =        | still returns a1 and a3, and fails when   | and recovers -13.2 dBm; another test      |
