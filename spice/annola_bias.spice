@@ -1,11 +1,11 @@
 .subckt annola_bias pbias vdd vss
 
 * pfet mirror
-xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=1.16 ps=11.16 $ same as the mirror's unit, 25 uA
+xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=1.16 ps=11.16 $ same as the mirror's unit, 26 uA at tt
 xpmirror nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=1.16 ps=11.16 $ matches xpdiode
 
 * nfet pair and degeneration
-xnunit nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=28.8 l=0.15 nf=16 ad=8.352 as=8.352 pd=9.28 ps=12.88 $ 28.8 um for 2% matching
+xnunit nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=28.8 l=0.15 nf=16 ad=8.352 as=8.352 pd=9.28 ps=12.88 $ wide for matching, near weak inversion
 xnwide pbias nbias degeneration vss sky130_fd_pr__nfet_01v8 w=115.2 l=0.15 nf=64 ad=33.408 as=33.408 pd=37.12 ps=40.72 $ K = 4, fingers as xnunit
 xrs degeneration vss vss sky130_fd_pr__res_high_po w=1 l=4.35 $ 1.8 kohm, sets the core at 3.8 mA at tt
 

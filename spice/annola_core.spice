@@ -8,7 +8,7 @@ xcin4 in gate sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ Cin unit 4 of 4
 xrb core_bias gate vss sky130_fd_pr__res_high_po w=0.35 l=15.2 $ RB 15 kohm, F-1 share under 0.06, tau 65 ns
 
 * dual-gate M1/M2, 60 fingers of 4.5 um, shared node uncontacted
-xm1 shared gate source vss sky130_fd_pr__nfet_01v8 l=0.15 w=270 nf=60 ad=56.7 as=78.3 pd=25.2 ps=43.8 $ Qs near 6 at 3.8 mA, chosen by the Qs sweep
+xm1 shared gate source vss sky130_fd_pr__nfet_01v8 l=0.15 w=270 nf=60 ad=56.7 as=78.3 pd=25.2 ps=43.8 $ Qs 8.9 at 3.7 mA, chosen by the Qs sweep
 xm2 drain cascode_bias shared vss sky130_fd_pr__nfet_01v8 l=0.15 w=270 nf=60 ad=78.3 as=56.7 pd=34.8 ps=25.2 $ equal to M1 so the shared node needs no contact
 
 * cascode gate decoupling
