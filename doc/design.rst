@@ -72,13 +72,13 @@ At W = 270 um (60 fingers of 4.5 um) and 3.74 mA, the operating point gives Cgs1
 +-----------+------+------------+-----------------+------------------+-----------------+-----------------+
 | 180       | 12.8 | 11.6, 1.17 | 18.2, 16.8 dB   | 2.24, 2.26 dB    | -5.9            | -13.4           |
 +-----------+------+------------+-----------------+------------------+-----------------+-----------------+
-| 225       | 10.5 | 10.4, 1.20 | 17.6, 16.1 dB   | 2.30, 2.39 dB    | -4.4            | -12.1           |
+| 225       | 10.4 | 10.4, 1.20 | 17.6, 16.1 dB   | 2.30, 2.39 dB    | -4.4            | -12.1           |
 +-----------+------+------------+-----------------+------------------+-----------------+-----------------+
 | 270       | 8.9  | 9.6, 1.30  | 16.7, 15.1 dB   | 2.48, 2.64 dB    | -2.9            | -11.3           |
 +-----------+------+------------+-----------------+------------------+-----------------+-----------------+
 | 360       | 6.9  | 8.6, 1.60  | 14.6, 12.9 dB   | 3.05, 3.40 dB    | fit refused     | -8.7            |
 +-----------+------+------------+-----------------+------------------+-----------------+-----------------+
-| 450       | 5.6  | 8.1, 2.00  | 12.3, 10.4 dB   | 3.94, 4.54 dB    | fit refused     | -3.1            |
+| 450       | 5.7  | 8.1, 2.00  | 12.3, 10.4 dB   | 3.94, 4.54 dB    | fit refused     | -3.1            |
 +-----------+------+------------+-----------------+------------------+-----------------+-----------------+
 
 The noise optimum is flat between Qs 11 and 17. ss_cold is the worst corner for IIP3 at every width. There the fitted a3/a1 is compressive up to 360 um, with its phase between -137 and -148 degrees, and near quadrature (-84 degrees) at 450 um. On this PDK IIP3 was bought by moving Qs below the noise optimum, as in Kihara et al., "Design of CMOS Low-Noise Amplifier Considering Noise and Linearity" (IEICE Trans. C, 2006), section 3, and not above it. The cause is that the output side sets IIP3 here. The core current is held by the mirror, so a narrower M1 does raise its overdrive, but it also raises the gate swing per volt of source and the gain ahead of the drain and the follower. At ss_cold, lowering the shunt by 1.1 dB of gain raised IIP3 by 0.9 dB, and raising the follower's current from 1.35 to 1.6 mA raised it by 1.4 dB with the gain unchanged, while a wider follower did not help. A lower Qs lowers that gain and the gate swing together.

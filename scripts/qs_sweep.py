@@ -66,16 +66,15 @@ def coil_alters(lg, ls):
             f"alter @c.xdut.xls.cb[capacitance] = {20e-15 * ls / 1e-9:.5g}\n")
 
 
-def device(folder, width):
-    """M1's gm and gate capacitances at the typical operating point."""
+def gate_capacitance(folder, width, lg, ls):
+    """Cgs1 at the typical operating point."""
     circuit = simulate.bench_body("ac").split(".control")[0]
     control = (".control\nset num_threads=1\noptran 1 1 1 0 0 0\nop\n"
-               "let gm = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[gm]\n"
                "let cgs = abs(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgs])\n"
-               "let cgg = abs(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgg])\n"
-               "echo \"gm = $&gm\"\necho \"cgs = $&cgs\"\necho \"cgg = $&cgg\"\n.endc")
-    return simulate.figures(simulate.run(Path(folder) / "device", "ANNOLA input device", simulate.corners()["tt"],
-                                         circuit + control, variant(width, 10e-9, 1.5e-9)))
+               "echo \"cgs = $&cgs\"\n.endc")
+    output = simulate.run(Path(folder) / "device", "ANNOLA input device", simulate.corners()["tt"],
+                          circuit + control, variant(width, lg, ls))
+    return simulate.figures(output)["cgs"]
 
 
 def search(folder, width, grid, step):
@@ -137,10 +136,9 @@ def corner_point(job):
 
 
 def plan(width, folder):
-    values = device(folder, width)
     lg, ls = match(folder, width)
-    qs = 1 / (2 * math.pi * FREQUENCY * 50 * values["cgs"])
-    return width, lg, ls, qs, values["cgs"]
+    cgs = gate_capacitance(folder, width, lg, ls)
+    return width, lg, ls, 1 / (2 * math.pi * FREQUENCY * 50 * cgs), cgs
 
 
 def main():
