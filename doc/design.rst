@@ -145,4 +145,4 @@ The core follows the replica within 1.7 % over the supply range, because both ca
 Mismatch
 --------
 
-The 20 fixed-seed samples at tt give a worst normal-mode supply power of 11.77 mW and a core current spread of about 5 % (one sigma). Most of it is the reference's threshold mismatch, because the beta multiplier's nfets run near weak inversion, where the current error is the threshold offset over n Vt ln K. The pair is therefore 28.8 um and 115.2 um wide, about 1 uA/um, well below the core's 14 uA/um. The gain still follows 1/RS over the corners, as the table of results shows.
+The power bench's 20 fixed-seed samples at tt (``signoff sim signoff/annola.toml power --corner tt``) give a worst normal-mode supply power of 11.77 mW and a core current sigma of 0.19 mA, or 5.1 %. Most of it is the reference's threshold mismatch, because the beta multiplier's nfets run near weak inversion, where the current error is the threshold offset over n Vt ln K. The pair is therefore 28.8 um and 115.2 um wide, about 1 uA/um, well below the core's 14 uA/um. The gain still follows 1/RS over the corners, as the table of results shows.

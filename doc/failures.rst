@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note gives what failed, the cause and the fix. Figures are from the schematic.
+Each note gives what failed, the cause and the fix. Figures are from the schematic, from ``signoff sim`` runs of the named bench or single-tone fits through measure/iip3.py on the netlist of that time. Those intermediate runs are not kept; the final figures are in README.md.
 
 Reference mismatch
 ------------------
