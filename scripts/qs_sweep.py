@@ -47,8 +47,8 @@ def resize(text, old_width, new_width):
 def variant(width, lg, ls):
     core = (simulate.ROOT / "spice/annola_core.spice").read_text()
     top = (simulate.ROOT / "spice/annola.spice").read_text()
-    top = re.sub(r"(coil_lg) l=\S+", rf"\1 l={lg:.5g}", top)
-    top = re.sub(r"(coil_ls) l=\S+", rf"\1 l={ls:.5g}", top)
+    top = simulate.substitute(top, r"(coil_lg) l=\S+", rf"\1 l={lg:.5g}")
+    top = simulate.substitute(top, r"(coil_ls) l=\S+", rf"\1 l={ls:.5g}")
     return {
         "spice/annola_core.spice": resize(core, CORE_WIDTH, width),
         "spice/annola_mirror.spice": resize((simulate.ROOT / "spice/annola_mirror.spice").read_text(),
@@ -68,7 +68,7 @@ def coil_alters(lg, ls):
 
 def gate_capacitance(folder, width, lg, ls):
     """Cgs1 at the typical operating point."""
-    circuit = simulate.bench_body("ac").split(".control")[0]
+    circuit = simulate.circuit("ac")
     control = (".control\nset num_threads=1\noptran 1 1 1 0 0 0\nop\n"
                "let cgs = abs(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgs])\n"
                "echo \"cgs = $&cgs\"\n.endc")
@@ -78,7 +78,7 @@ def gate_capacitance(folder, width, lg, ls):
 
 
 def search(folder, width, grid, step):
-    circuit = simulate.bench_body("ac").split(".control")[0]
+    circuit = simulate.circuit("ac")
     control = ".control\nset num_threads=1\noptran 1 1 1 0 0 0\nop\n"
     for index, (lg, ls) in enumerate(grid):
         control += coil_alters(lg, ls)
@@ -120,8 +120,8 @@ def corner_point(job):
     # the smallest sweep that passes the fit's own 0.3 dB test gives the small-signal figure
     for amplitudes in AMPLITUDE_SETS:
         tone_folder = Path(folder) / f"tone_{amplitudes[0]}"
-        body = simulate.bench_body("single_tone").replace("foreach amplitude 4m 8m 12m 16m 20m",
-                                                         "foreach amplitude " + " ".join(amplitudes))
+        body = simulate.substitute(simulate.bench_body("single_tone"), r"^foreach amplitude .*$",
+                                   "foreach amplitude " + " ".join(amplitudes))
         simulate.run(tone_folder, "ANNOLA single tone", corner, body, sources)
         arguments = [f"{float(name[:-1]) / 1000:g}={tone_folder / f'tone_{name}'}" for name in amplitudes]
         fit = subprocess.run([sys.executable, "-m", "measure.iip3", "--freq", str(FREQUENCY), "--periods", "40",

@@ -70,3 +70,16 @@ def bench_body(name):
     """A testbench without its title, includes and end, to follow a header and netlist of its own."""
     lines = (ROOT / f"benches/{name}.sp").read_text().split("\n")[1:]
     return "\n".join(line for line in lines if not line.startswith(".include") and line.strip() != ".end")
+
+
+def circuit(name):
+    """A testbench's circuit without its control block, for a control block of the caller's own."""
+    return bench_body(name).split(".control")[0]
+
+
+def substitute(text, pattern, replacement):
+    """re.sub that must change exactly one place, so an edited bench or netlist cannot be skipped silently."""
+    text, count = re.subn(pattern, replacement, text, flags=re.M)
+    if count != 1:
+        raise RuntimeError(f"expected one match of {pattern!r}, found {count}")
+    return text

@@ -22,7 +22,7 @@ echo "ratio = $&ratio"
 
 def main():
     corner = dict(simulate.corners()["tt"])
-    circuit = simulate.bench_body("ac").split(".control")[0]
+    circuit = simulate.circuit("ac")
     rows = []
     for supply in SUPPLIES:
         corner["vdd"] = supply
