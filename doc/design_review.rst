@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation against the requirements, and each finding below was fixed in the plan as stated. A second reading of the plan added case R1. The last column names the test or run that covers each finding, and says what has not been run yet. Its figures are from the schematic, in `signoff run signoff/annola.toml` unless a make target is named.
+The plan was reviewed before design work by reading and hand calculation against the requirements, and each finding below was fixed in the plan as stated. A second reading of the plan added case R1. The last column names the test or run that covers each finding, and says what has not been run yet. Its figures are from the schematic, in ``signoff run signoff/annola.toml`` unless a make target is named.
 
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | Id   | Severity | Failing case                              | Fix                                       | Covered by                                |
