@@ -1,8 +1,11 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise power mode startup stability function
+LAYOUTS := annola_core annola_mirror annola_buffer
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typical test qs-sweep vdd-sweep clean
+.PHONY: all typical layout test qs-sweep vdd-sweep clean
 
 all: typical
 
@@ -15,7 +18,16 @@ typical:
 	@grep -h "^[a-z]* tt:" build/typical/*.log | tr ',' '\n' | sed 's/^ *//'
 	@grep -h "^row " build/typical/*.log
 
-test:
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# Magic runs in build/layout, so each script writes its GDS there by cell name.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
+	@test -s $@ || { cat build/layout/$*.log; echo "no GDS from layout/$*.tcl"; exit 1; }
+
+test: layout
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build
 	@for config in $(CONFIGS); do \

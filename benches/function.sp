@@ -1,5 +1,9 @@
 ANNOLA whole circuit from a supply ramp with a -40 dBm tone in each mode
 
+.include ../spice/annola_core.spice
+.include ../spice/annola_bias.spice
+.include ../spice/annola_mirror.spice
+.include ../spice/annola_buffer.spice
 .include ../spice/coils.spice
 .include ../spice/annola.spice
 .include fixtures.spice

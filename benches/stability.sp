@@ -1,5 +1,9 @@
 ANNOLA stability factor from the RF input to the mixer input
 
+.include ../spice/annola_core.spice
+.include ../spice/annola_bias.spice
+.include ../spice/annola_mirror.spice
+.include ../spice/annola_buffer.spice
 .include ../spice/coils.spice
 .include ../spice/annola.spice
 .include fixtures.spice

@@ -9,17 +9,24 @@ xrb core_bias gate vss sky130_fd_pr__res_high_po w=0.35 l=15.2 $ RB 15 kohm, F-1
 
 * dual-gate M1/M2, 60 fingers of 4.5 um, shared node uncontacted
 xm1 shared gate source vss sky130_fd_pr__nfet_01v8 l=0.15 w=270 nf=60 ad=56.7 as=78.3 pd=25.2 ps=43.8 $ Qs 8.9 at 3.7 mA, chosen by the Qs sweep
-xm2 drain cascode_bias shared vss sky130_fd_pr__nfet_01v8 l=0.15 w=270 nf=60 ad=78.3 as=56.7 pd=34.8 ps=25.2 $ equal to M1 so the shared node needs no contact
+xm2 drain cascode_gate shared vss sky130_fd_pr__nfet_01v8 l=0.15 w=270 nf=60 ad=78.3 as=56.7 pd=34.8 ps=25.2 $ equal to M1 so the shared node needs no contact
 
 * cascode gate decoupling
 xccas1 cascode_bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 2 pF in two units, under 1 ohm at 2.44 GHz
 xccas2 cascode_bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ decoupling unit 2 of 2
+xrcascode cascode_bias cascode_gate vss sky130_fd_pr__res_high_po w=5 l=0.5 $ damps the decoupling against M2's gate
 
 * drain shunt and tuning
 xrfix vdd drain vss sky130_fd_pr__res_high_po w=5 l=8.0 $ 600 ohm, loaded Q 4 in low-power mode
 xrsw switched drain vss sky130_fd_pr__res_high_po w=5 l=1.2 $ 161 ohm, gain 16 dB at tt so the follower keeps IIP3
 xsw switched low_power vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=100 nf=20 ad=29 as=29 pd=11.6 ps=21.6 $ about 15 ohm on, small beside 161 ohm
 xctune drain vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ 0.5 pF, resonates Ld 5 nH at 2.44 GHz with the device capacitance
+
+* supply decoupling
+xdecouple1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit, 7 pF in all beside the core
+xdecouple2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ supply decoupling unit 2 of 4
+xdecouple3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ supply decoupling unit 3 of 4
+xdecouple4 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ supply decoupling unit 4 of 4
 
 * estimated wire loads
 cwire_gate gate vss 10f

@@ -1,4 +1,4 @@
-.subckt annola_mirror pbias low_power core_bias cascode_bias buffer_bias vdd vss
+.subckt annola_mirror pbias low_power core_bias cascode_bias buffer_bias replica_return vdd vss
 
 * mode logic
 * Three stages: the pfet switches need a gate that follows low_power, and the
@@ -18,7 +18,7 @@ xreplica_switch core_bias switch_gate replica_leg vdd sky130_fd_pr__pfet_01v8 w=
 * replica of the core
 * The M1r drain and M2r source share one uncontacted 0.21 um strip per
 * finger, entered on both devices as in the core.
-xm1r replica_mid core_bias vss vss sky130_fd_pr__nfet_01v8 w=27 l=0.15 nf=6 ad=5.67 as=7.83 pd=2.52 ps=12.48 $ 1:10 of M1
+xm1r replica_mid core_bias replica_return vss sky130_fd_pr__nfet_01v8 w=27 l=0.15 nf=6 ad=5.67 as=7.83 pd=2.52 ps=12.48 $ 1:10 of M1
 xm2r core_bias cascode_bias replica_mid vss sky130_fd_pr__nfet_01v8 w=27 l=0.15 nf=6 ad=7.83 as=5.67 pd=3.48 ps=2.52 $ 1:10 of M2
 
 * cascode bias
@@ -47,7 +47,10 @@ xbalance_early normal_mode pbias normal_mode vdd sky130_fd_pr__pfet_01v8 w=20 l=
 xbalance_late normal_mode_late pbias normal_mode_late vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=2.32 ps=12.32 $ half the charge of 32 switched units
 
 * filter and wire loads
-xcore_filter core_bias vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, absorbs the switched leg's charge
+xcore_filter1 core_bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 4 pF in four units, absorbs the switched leg's charge
+xcore_filter2 core_bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ filter unit 2 of 4
+xcore_filter3 core_bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ filter unit 3 of 4
+xcore_filter4 core_bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ filter unit 4 of 4
 cwire_core_bias core_bias vss 20f
 cwire_cascode_bias cascode_bias vss 15f
 cwire_buffer_bias buffer_bias vss 10f
