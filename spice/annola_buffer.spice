@@ -6,8 +6,4 @@ xfollow vdd follower_gate out vss sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=12 ad=1
 
 * sink, ten fingers of the mirror's buffer diode
 xsink out buffer_bias vss vss sky130_fd_pr__nfet_01v8 l=0.5 w=50 nf=10 ad=14.5 as=14.5 pd=5.8 ps=15.8 $ 1.5 mA in normal mode at 10:1, L 0.5 um for output resistance
-
-* estimated wire loads
-cwire_out out vss 15f
-cwire_bias buffer_bias vss 5f
 .ends annola_buffer

@@ -27,10 +27,4 @@ xdecouple1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit, 7 pF in a
 xdecouple2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ supply decoupling unit 2 of 4
 xdecouple3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ supply decoupling unit 3 of 4
 xdecouple4 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ supply decoupling unit 4 of 4
-
-* estimated wire loads
-cwire_gate gate vss 10f
-cwire_source source vss 15f
-cwire_drain drain vss 20f
-cwire_cascode cascode_bias vss 5f
 .ends annola_core

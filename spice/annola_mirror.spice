@@ -46,14 +46,9 @@ xbuffer_diode buffer_bias buffer_bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 
 xbalance_early normal_mode pbias normal_mode vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=2.32 ps=12.32 $ half the charge of 32 switched units
 xbalance_late normal_mode_late pbias normal_mode_late vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=2.32 ps=12.32 $ half the charge of 32 switched units
 
-* filter and wire loads
+* filter
 xcore_filter1 core_bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 4 pF in four units, absorbs the switched leg's charge
 xcore_filter2 core_bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ filter unit 2 of 4
 xcore_filter3 core_bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ filter unit 3 of 4
 xcore_filter4 core_bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ filter unit 4 of 4
-cwire_core_bias core_bias vss 20f
-cwire_cascode_bias cascode_bias vss 15f
-cwire_buffer_bias buffer_bias vss 10f
-cwire_pbias pbias vss 25f
-
 .ends annola_mirror
