@@ -36,11 +36,25 @@ set reference_value = $&reference
 
 * ramp with the start-up leg restored
 alter @m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[delvto] = $&start_delvto
+save l.xdut.xls.l1#branch @m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[id]
 tran 10n 20u 0 50n
-meas tran core_end avg i(l.xdut.xls.l1) from=19u to=20u
+meas tran core_end avg l.xdut.xls.l1#branch from=19u to=20u
+meas tran leg_end avg @m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[id] from=19u to=20u
 let core_end_ma = 1000*core_end
 let start_error_pct = 100*abs(core_end - $reference_value)/$reference_value
+let start_leg_na = 1e9*abs(leg_end)
 echo "core_current_normal_ma = $&core_end_ma"
 echo "start_error_pct = $&start_error_pct"
+echo "start_leg_na = $&start_leg_na"
+
+* The same ramp with the leg disabled shows where the leg is needed. Without
+* it the reference ends the run more than 5 % from its operating point at -40 C
+* at every corner, and at 85 C at every corner but ff at 1.98 V, where leakage
+* starts it.
+alter @m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[delvto] = 5
+tran 10n 20u 0 50n
+meas tran core_unaided avg l.xdut.xls.l1#branch from=19u to=20u
+let unaided_error_pct = 100*abs(core_unaided - $reference_value)/$reference_value
+echo "unaided_error_pct = $&unaided_error_pct"
 .endc
 .end

@@ -22,14 +22,15 @@ xm1r replica_mid core_bias replica_return vss sky130_fd_pr__nfet_01v8 w=27 l=0.1
 xm2r core_bias cascode_bias replica_mid vss sky130_fd_pr__nfet_01v8 w=27 l=0.15 nf=6 ad=7.83 as=5.67 pd=3.48 ps=2.52 $ 1:10 of M2
 
 * cascode bias
-* Vov2 is only about 0.1 V, so the usual quarter-W/L diode leaves the M1
-* drains near 0.17 V; a long narrow diode at about 18 times M2's current per
-* square puts them near 0.35 V, and its current steps 3:2 with the mode to
-* hold that level in both modes.
+* Two short diodes in weak inversion stack like M2 on M1, so the level
+* follows the core's own Vgs over process and temperature and the M1 drains
+* sit near 0.5 V at every corner; the strong-inversion diode it replaces fell
+* with the current at cold and left 0.21 V at ss_cold.
 xcascode_on cascode_bias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=1.16 ps=11.16 $ 2 units, 25 uA in low power
 xcascode_sw cascode_leg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58 $ 1 unit, +12.5 uA in normal
 xcascode_switch cascode_bias switch_gate cascode_leg vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58 $ 18 mV drop at ss_hot
-xcascode_diode cascode_bias cascode_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ Vgs2 + 0.35 V at tt
+xcascode_diode cascode_bias cascode_bias cascode_level vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=4.64 ps=14.64 $ stands for M2, about 1 uA/um
+xcascode_level cascode_level cascode_level vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=4.64 ps=14.64 $ stands for M1, sets the M1 drains near 0.5 V
 
 * buffer bias
 xbuffer_on buffer_bias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=2.32 ps=12.32 $ 4 units, 50 uA in low power for the follower's gain
