@@ -50,6 +50,10 @@ foreach lowpower 0 1
   echo "s11_{$mode}_db = $&s11_worst"
   echo "gain_{$mode}_2g44_db = $&gain_center"
   echo "s11_{$mode}_2g44_db = $&s11_center"
+  set center_{$mode} = $&gain_center
 end
+
+let gain_step = $center_normal - $center_lowpower
+echo "gain_step_db = $&gain_step"
 .endc
 .end

@@ -33,8 +33,8 @@ xcascode_diode cascode_bias cascode_bias cascode_level vss sky130_fd_pr__nfet_01
 xcascode_level cascode_level cascode_level vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=4.64 ps=14.64 $ stands for M1, sets the M1 drains near 0.5 V
 
 * buffer bias
-xbuffer_on buffer_bias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=2.32 ps=12.32 $ 4 units, 50 uA in low power for the follower's gain
-xbuffer_sw buffer_leg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=4.64 ps=14.64 $ 8 units, follower at 1.5 mA sets the output intercept
+xbuffer_on buffer_bias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 nf=6 ad=8.7 as=8.7 pd=3.48 ps=13.48 $ 6 units, follower at 0.8 mA in low power, holds the gain step
+xbuffer_sw buffer_leg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 nf=6 ad=8.7 as=8.7 pd=3.48 ps=13.48 $ 6 units, follower at 1.5 mA sets the output intercept
 xbuffer_switch buffer_bias switch_gate buffer_leg vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=1.16 ps=11.16 $ leg stays saturated at ss_cold
 xbuffer_diode buffer_bias buffer_bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58 $ one finger of the 10-finger sink
 
