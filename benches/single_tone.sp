@@ -30,11 +30,12 @@ optran 1 1 1 0 0 0
 * tight tolerances, since the cubic term at the smallest amplitude is 1e-4 of the tone
 option reltol=1e-6 abstol=1e-15 vntol=1e-9
 
-* 80 periods at 40 points a period, written on a uniform grid for the fit
+* The tone shifts the gate bias through RB (Cin + Cgs1), about 65 ns, so the
+* first 450 ns are left out and the last 40 ns are kept for the fit.
 foreach amplitude 4m 8m 12m 16m 20m
   alterparam amplitude=$amplitude
   reset
-  tran 10.2459p 32.787n 0 10.2459p
+  tran 10.2459p 490n 450n 10.2459p
   let core_ma = 1000*mean(i(l.xdut.xls.l1))
   echo "core_current_ma = $&core_ma"
   linearize v(mixer)

@@ -27,6 +27,7 @@ class Iip3Result:
     a1: complex
     a3: complex
     a5: complex
+    deviation_slope: float
 
 
 def read_waveform(path):
@@ -113,6 +114,15 @@ def fit_sweep(amplitudes, fundamentals):
     return complex(a1), complex(a3), complex(a5)
 
 
+def deviation_slope(amplitudes, fundamentals, a1):
+    """Log-log slope of the fundamental's departure from a1 A; 3 where the third-order term rules."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    deviation = np.abs(np.asarray(fundamentals, dtype=complex) - a1 * amplitudes)
+    if np.any(deviation == 0):
+        raise SweepError("no departure from the linear term at some amplitude")
+    return float(np.polyfit(np.log(amplitudes), np.log(deviation), 1)[0])
+
+
 def _iip3_dbm(a1, a3, rs):
     if a3 == 0:
         raise SweepError("no third-order response, IIP3 is unbounded")
@@ -159,6 +169,7 @@ def intercept(amplitudes, fundamentals, rs=50.0):
         a1=a1,
         a3=a3,
         a5=a5,
+        deviation_slope=deviation_slope(amplitudes, fundamentals, a1),
     )
 
 
@@ -209,6 +220,7 @@ def main(argv=None):
     print(f"gain_db = {result.gain_db:.3f}")
     print(f"a3_phase_deg = {result.a3_phase_deg:.2f}")
     print(f"a3_sign = {result.a3_sign}")
+    print(f"deviation_slope = {result.deviation_slope:.3f}")
     return 0
 
 

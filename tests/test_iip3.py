@@ -104,6 +104,20 @@ def test_fifth_order_does_not_bias_a3(tmp_path):
     assert result.a3_sign == 1
 
 
+def test_cubic_departs_three_to_one(tmp_path):
+    result = measure(polynomial_sweep(tmp_path, A1, -40 * A1), FREQ)
+
+    assert result.deviation_slope == pytest.approx(3.0, abs=0.01)
+
+
+def test_fifth_order_bends_the_departure(tmp_path):
+    # with a5 against a3 the departure grows by 2.75 on a log-log scale, not 3
+    amplitudes = [15e-3, 30e-3, 45e-3, 60e-3]
+    result = measure(polynomial_sweep(tmp_path, A1, 280 * A1, -3e4 * A1, amplitudes), FREQ)
+
+    assert result.deviation_slope == pytest.approx(2.75, abs=0.02)
+
+
 def test_source_resistance_scales_power(tmp_path):
     files = polynomial_sweep(tmp_path, A1, -40 * A1)
 
@@ -159,10 +173,11 @@ def test_cli_end_to_end(tmp_path):
 
     assert completed.returncode == 0, completed.stderr
     figures = dict(FIGURE.findall(completed.stdout))
-    assert list(figures) == ["iip3_dbm", "gain_db", "a3_phase_deg", "a3_sign"]
+    assert list(figures) == ["iip3_dbm", "gain_db", "a3_phase_deg", "a3_sign", "deviation_slope"]
     assert float(figures["iip3_dbm"]) == pytest.approx(-4.771, abs=0.05)
     assert float(figures["gain_db"]) == pytest.approx(18.062, abs=0.01)
     assert float(figures["a3_phase_deg"]) == pytest.approx(90, abs=0.5)
+    assert float(figures["deviation_slope"]) == pytest.approx(3.0, abs=0.01)
 
 
 @pytest.mark.parametrize("name, fault", GARBLED)

@@ -1,0 +1,168 @@
+# device sizes
+set follow_w 5
+set follow_l 0.15
+set follow_nf 12
+set sink_w 5
+set sink_l 0.5
+set sink_nf 10
+set gate_w 5
+set gate_l 0.5
+
+# spacing and strap sizes, um
+set row_gap 0.6
+set column_gap 0.5
+set strap_h 2.0
+set margin 1.0
+
+proc rect {layer x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+# Magic's box around a generated device is its pwell, which the generators
+# draw 0.18 um outside the tap ring. Return the ring's outer half sizes.
+proc place {name x y} {
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    set hx [expr {($x1 - $x0) / 2.0}]
+    set hy [expr {($y1 - $y0) / 2.0}]
+    move to [expr {$x - $hx}]um [expr {$y - $hy}]um
+    select clear
+    return [list [expr {$hx - 0.18}] [expr {$hy - 0.18}]]
+}
+
+proc on_grid {value} {
+    expr {round($value * 100) / 100.0}
+}
+
+proc port_label {name layer x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    label $name c $layer
+    port make
+}
+
+# The nfet generator stretches gates shorter than 0.19 um for the staggered
+# gate contacts, so its finger pitch is the longer of l and 0.19 plus 0.29 um.
+proc finger_pitch {l} {
+    expr {max($l, 0.19) + 0.29}
+}
+
+cellname rename (UNNAMED) annola_buffer
+load annola_buffer
+units microns
+snap internal
+
+# devices
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 xfollow w $follow_w l $follow_l \
+    nf $follow_nf guard 1 viagr 100
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__nfet_01v8 xsink w $sink_w l $sink_l \
+    nf $sink_nf guard 1 viagt 100 viagb 100
+# The kit draws res_high_po only at its five standard widths, so the width
+# bounds are opened to the schematic's w.
+box 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_5p73 xgate w $gate_w l $gate_l \
+    wmin $gate_w wmax $gate_w guard 1 viagb 100
+
+# placement: follower at the origin, sink below it, gate resistor to its left
+lassign [place xfollow 0 0] fx fy
+select cell xsink
+lassign [box values] x0 y0 x1 y1
+set ys [on_grid [expr {-($fy + $row_gap + ($y1 - $y0) / 2.0 - 0.18)}]]
+lassign [place xsink 0 $ys] sx sy
+
+set follow_half [expr {$follow_w / 2.0}]
+set sink_half [expr {$sink_w / 2.0}]
+set gate_strip_y0 [expr {$follow_half + 0.16}]
+set gate_strip_y1 [expr {$follow_half + 0.48}]
+set plate_half [expr {$gate_w / 2.0 - 0.02}]
+
+select cell xgate
+lassign [box values] x0 y0 x1 y1
+set rx [expr {($x1 - $x0) / 2.0 - 0.18}]
+set ry [expr {($y1 - $y0) / 2.0 - 0.18}]
+# resistor terminal plates are 2.045 um tall and end 0.71 um inside the ring
+set plate_center [expr {$ry - 0.71 - 1.0225}]
+set xr [on_grid [expr {-($fx + $column_gap + $rx)}]]
+set yr [on_grid [expr {($gate_strip_y0 + $gate_strip_y1) / 2.0 - $plate_center}]]
+place xgate $xr $yr
+
+set left [expr {$xr - $rx - $margin}]
+set right [expr {$sx + $margin}]
+set vdd_y0 [expr {$fy + 0.3}]
+set vdd_y1 [expr {$vdd_y0 + $strap_h}]
+set vss_y1 [expr {$ys - $sy + 0.2}]
+set vss_y0 [expr {$vss_y1 - $strap_h}]
+
+# follower drains to vdd at the top half, sources to out at the bottom half
+set pitch [finger_pitch $follow_l]
+for {set i 0} {$i <= $follow_nf} {incr i} {
+    set x [expr {($i - $follow_nf / 2.0) * $pitch}]
+    rect m1 [expr {$x - 0.13}] -$follow_half [expr {$x + 0.13}] $follow_half
+    if {$i % 2 == 0} {
+        rect via1 [expr {$x - 0.13}] 0.3 [expr {$x + 0.13}] [expr {$follow_half - 0.1}]
+    } else {
+        rect via1 [expr {$x - 0.13}] [expr {0.1 - $follow_half}] [expr {$x + 0.13}] -0.3
+    }
+}
+set follow_x1 [expr {$follow_nf / 2.0 * $pitch + 0.16}]
+rect m2 -$follow_x1 0.2 $follow_x1 $vdd_y1
+
+# follower gate: strips over the contact rows, joined over the left ring
+rect m1 -$fx $gate_strip_y0 [expr {$follow_x1 - 0.045}] $gate_strip_y1
+rect m1 -$fx -$gate_strip_y1 [expr {$follow_x1 - 0.045}] -$gate_strip_y0
+rect m1 -$fx -$gate_strip_y1 [expr {0.3 - $fx}] $gate_strip_y1
+rect m1 [expr {$xr - $plate_half}] $gate_strip_y0 -$fx $gate_strip_y1
+
+# sink drains to out at the top half, sources to vss at the bottom half
+set pitch [finger_pitch $sink_l]
+for {set i 0} {$i <= $sink_nf} {incr i} {
+    set x [expr {($i - $sink_nf / 2.0) * $pitch}]
+    rect m1 [expr {$x - 0.13}] [expr {$ys - $sink_half}] [expr {$x + 0.13}] [expr {$ys + $sink_half}]
+    if {$i % 2 == 0} {
+        rect via1 [expr {$x - 0.13}] [expr {$ys + 0.1 - $sink_half}] [expr {$x + 0.13}] [expr {$ys - 0.3}]
+    } else {
+        rect via1 [expr {$x - 0.13}] [expr {$ys + 0.3}] [expr {$x + 0.13}] [expr {$ys + $sink_half - 0.1}]
+    }
+}
+set sink_x1 [expr {$sink_nf / 2.0 * $pitch + 0.16}]
+rect m2 -$sink_x1 $vss_y0 $sink_x1 [expr {$ys - 0.2}]
+
+# sink gate: strips over the contact rows, joined over the right ring to buffer_bias
+set y0 [expr {$sink_half + 0.16}]
+set y1 [expr {$sink_half + 0.48}]
+rect m1 [expr {0.045 - $sink_x1}] [expr {$ys + $y0}] $sx [expr {$ys + $y1}]
+rect m1 [expr {0.045 - $sink_x1}] [expr {$ys - $y1}] $sx [expr {$ys - $y0}]
+rect m1 [expr {$sx - 0.3}] [expr {$ys - $y1}] $sx [expr {$ys + $y1}]
+rect m1 $sx [expr {$ys - 0.5}] $right [expr {$ys + 0.5}]
+
+# out: one plate over the follower's sources and the sink's drains, out to the right edge
+rect m2 -$sink_x1 [expr {$ys + 0.2}] $right -0.2
+
+# vdd strap above the follower
+rect m2 -$fx $vdd_y0 $right $vdd_y1
+
+# vss strap below the sink, on the sink's bottom ring, with the other rings tied to it
+rect m1 $left $vss_y0 $right $vss_y1
+rect m2 $left $vss_y0 $right $vss_y1
+rect via1 [expr {$left + 0.2}] [expr {$vss_y0 + 0.2}] [expr {$right - 0.2}] [expr {$vss_y1 - 0.4}]
+rect m1 [expr {$fx - 0.17}] [expr {$ys + $sy - 0.2}] $fx [expr {0.2 - $fy}]
+set x0 [expr {$xr - $rx + 0.2}]
+rect m1 $x0 $vss_y1 [expr {$x0 + 0.4}] [expr {$yr - $ry + 0.2}]
+
+# in: from the resistor's lower plate out over its left ring
+set y0 [expr {$yr - $plate_center - 0.5}]
+set y1 [expr {$yr - $plate_center + 0.5}]
+rect m1 $left $y0 $xr $y1
+
+# ports
+port_label in m1 $left $y0 [expr {$left + 0.6}] $y1
+port_label out m2 [expr {$right - 0.6}] [expr {$ys + 0.2}] $right -0.2
+port_label buffer_bias m1 [expr {$right - 0.6}] [expr {$ys - 0.5}] $right [expr {$ys + 0.5}]
+port_label vdd m2 [expr {$right - 0.6}] $vdd_y0 $right $vdd_y1
+port_label vss m2 [expr {$right - 0.6}] $vss_y0 $right $vss_y1
+
+save annola_buffer
+gds write annola_buffer
+quit -noprompt
