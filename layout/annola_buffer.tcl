@@ -5,8 +5,8 @@ set follow_nf 12
 set sink_w 5
 set sink_l 0.5
 set sink_nf 10
-set gate_w 5
-set gate_l 0.5
+set gate_w 5.73
+set gate_l 0.75
 
 # spacing and strap sizes, um
 set row_gap 0.6
@@ -20,15 +20,19 @@ proc rect {layer x0 y0 x1 y1} {
 }
 
 # Magic's box around a generated device is its pwell, which the generators
-# draw 0.18 um outside the tap ring. Return the ring's outer half sizes.
+# draw 0.18 um outside the tap ring, so the ring's outer half sizes are returned.
+proc ring_size {name} {
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    select clear
+    list [expr {($x1 - $x0) / 2.0 - 0.18}] [expr {($y1 - $y0) / 2.0 - 0.18}]
+}
+
 proc place {name x y} {
     select cell $name
     lassign [box values] x0 y0 x1 y1
-    set hx [expr {($x1 - $x0) / 2.0}]
-    set hy [expr {($y1 - $y0) / 2.0}]
-    move to [expr {$x - $hx}]um [expr {$y - $hy}]um
+    move to [expr {$x - ($x1 - $x0) / 2.0}]um [expr {$y - ($y1 - $y0) / 2.0}]um
     select clear
-    return [list [expr {$hx - 0.18}] [expr {$hy - 0.18}]]
 }
 
 proc on_grid {value} {
@@ -59,33 +63,27 @@ magic::gencell sky130::sky130_fd_pr__nfet_01v8 xfollow w $follow_w l $follow_l \
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 xsink w $sink_w l $sink_l \
     nf $sink_nf guard 1 viagt 100 viagb 100
-# The kit draws res_high_po only at its five standard widths, so the width
-# bounds are opened to the schematic's w.
 box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__res_high_po_5p73 xgate w $gate_w l $gate_l \
-    wmin $gate_w wmax $gate_w guard 1 viagb 100
+magic::gencell sky130::sky130_fd_pr__res_high_po_5p73 xgate w $gate_w l $gate_l guard 1 viagb 100
 
-# placement: follower at the origin, sink below it, gate resistor to its left
-lassign [place xfollow 0 0] fx fy
-select cell xsink
-lassign [box values] x0 y0 x1 y1
-set ys [on_grid [expr {-($fy + $row_gap + ($y1 - $y0) / 2.0 - 0.18)}]]
-lassign [place xsink 0 $ys] sx sy
+# placement: follower at the origin, sink below it, gate resistor to the left of both
+lassign [ring_size xfollow] fx fy
+lassign [ring_size xsink] sx sy
+lassign [ring_size xgate] rx ry
 
 set follow_half [expr {$follow_w / 2.0}]
 set sink_half [expr {$sink_w / 2.0}]
 set gate_strip_y0 [expr {$follow_half + 0.16}]
 set gate_strip_y1 [expr {$follow_half + 0.48}]
 set plate_half [expr {$gate_w / 2.0 - 0.02}]
-
-select cell xgate
-lassign [box values] x0 y0 x1 y1
-set rx [expr {($x1 - $x0) / 2.0 - 0.18}]
-set ry [expr {($y1 - $y0) / 2.0 - 0.18}]
 # resistor terminal plates are 2.045 um tall and end 0.71 um inside the ring
 set plate_center [expr {$ry - 0.71 - 1.0225}]
-set xr [on_grid [expr {-($fx + $column_gap + $rx)}]]
+
+set ys [on_grid [expr {-($fy + $row_gap + $sy)}]]
+set xr [on_grid [expr {-(max($fx, $sx) + $column_gap + $rx)}]]
 set yr [on_grid [expr {($gate_strip_y0 + $gate_strip_y1) / 2.0 - $plate_center}]]
+place xfollow 0 0
+place xsink 0 $ys
 place xgate $xr $yr
 
 set left [expr {$xr - $rx - $margin}]

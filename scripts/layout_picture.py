@@ -38,6 +38,19 @@ def choose_top(tops, gds):
     raise ValueError(f"{gds}: several top cells ({names}) and none is named {gds.stem}")
 
 
+def label_frame(layout, top, box, text_size):
+    # Labels of size zero are drawn at text_size, left-aligned from their point,
+    # so the frame is widened to keep a port name at the edge inside the picture.
+    frame = pya.DBox(box)
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each(pya.Shapes.STexts):
+            text = shape.dtext
+            size = text.size if text.size > 0 else text_size
+            corner = pya.DPoint(text.x + 0.6 * size * len(text.string), text.y + size)
+            frame += pya.DBox(text.x, text.y, corner.x, corner.y)
+    return frame
+
+
 def draw(gds, png):
     layout, tops = read_layout(gds)
     top = choose_top(tops, gds)
@@ -45,28 +58,31 @@ def draw(gds, png):
     if box.empty():
         raise ValueError(f"{gds}: top cell {top.name} is empty")
 
-    if box.width() >= box.height():
+    text_size = max(box.width(), box.height()) / 60
+    frame = label_frame(layout, top, box, text_size)
+    margin = 0.03 * max(frame.width(), frame.height())
+    frame = frame.enlarged(margin, margin)
+
+    if frame.width() >= frame.height():
         width = LONG_SIDE_PX
-        height = max(1, round(LONG_SIDE_PX * box.height() / box.width()))
+        height = max(1, round(LONG_SIDE_PX * frame.height() / frame.width()))
     else:
         height = LONG_SIDE_PX
-        width = max(1, round(LONG_SIDE_PX * box.width() / box.height()))
+        width = max(1, round(LONG_SIDE_PX * frame.width() / frame.height()))
 
     view = pya.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-color", "#000000")
-    view.set_config("default-text-size", "0.3")
+    view.set_config("default-text-size", str(text_size))
     index = view.load_layout(str(gds), False)
     view.cellview(index).cell_name = top.name
     properties = layer_properties()
     if properties is not None:
         view.load_layer_props(str(properties))
     view.max_hier()
+    view.zoom_box(frame)
 
-    # leave a small border so that the outermost shapes are not cut by the frame
-    margin = 0.02 * max(box.width(), box.height())
-    view.zoom_box(box.enlarged(margin, margin))
     png.parent.mkdir(parents=True, exist_ok=True)
     view.save_image(str(png), width, height)
 

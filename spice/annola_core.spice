@@ -14,11 +14,11 @@ xm2 drain cascode_gate shared vss sky130_fd_pr__nfet_01v8 l=0.15 w=270 nf=60 ad=
 * cascode gate decoupling
 xccas1 cascode_bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 2 pF in two units, under 1 ohm at 2.44 GHz
 xccas2 cascode_bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ decoupling unit 2 of 2
-xrcascode cascode_bias cascode_gate vss sky130_fd_pr__res_high_po w=5 l=0.5 $ damps the decoupling against M2's gate
+xrcascode cascode_bias cascode_gate vss sky130_fd_pr__res_high_po w=5.73 l=0.75 $ 115 ohm, keeps the cascode gate's impedance resistive
 
 * drain shunt and tuning
-xrfix vdd drain vss sky130_fd_pr__res_high_po w=5 l=1.8 $ 200 ohm, the low-power load, low enough that it tracks the reference's RS
-xrsw switched drain vss sky130_fd_pr__res_high_po w=5 l=2.4 $ 238 ohm, with xrfix 112 ohm in normal mode for 15.7 dB at tt
+xrfix vdd drain vss sky130_fd_pr__res_high_po w=5.73 l=2.25 $ 200 ohm, the low-power load, low enough that it tracks the reference's RS
+xrsw switched drain vss sky130_fd_pr__res_high_po w=5.73 l=2.94 $ 238 ohm, with xrfix 112 ohm in normal mode for 15.7 dB at tt
 xsw switched low_power vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=100 nf=20 ad=29 as=29 pd=11.6 ps=21.6 $ about 15 ohm on, small beside 161 ohm
 xctune drain vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ 0.5 pF, resonates Ld 5 nH at 2.44 GHz with the device capacitance
 
