@@ -5,7 +5,7 @@ LAYOUTS := annola_core annola_mirror annola_buffer
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typical layout test qs-sweep vdd-sweep clean
+.PHONY: all typical layout test qs-sweep vdd-sweep crossings clean
 
 all: typical
 
@@ -44,6 +44,9 @@ qs-sweep:
 
 vdd-sweep:
 	$(PYTHON) scripts/vdd_sweep.py
+
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

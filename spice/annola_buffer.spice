@@ -1,7 +1,8 @@
 .subckt annola_buffer in out buffer_bias vdd vss
 
 * follower
-xgate in follower_gate vss sky130_fd_pr__res_high_po w=5.73 l=0.75 $ 115 ohm, damps the follower's negative input resistance
+xgate1 in follower_gate vss sky130_fd_pr__res_high_po w=5.73 l=0.51 $ 51 ohm in two units, damps the follower's negative input resistance
+xgate2 in follower_gate vss sky130_fd_pr__res_high_po w=5.73 l=0.51 $ damping unit 2 of 2, the shortest the kit draws
 xfollow vdd follower_gate out vss sky130_fd_pr__nfet_01v8 l=0.15 w=60 nf=12 ad=17.4 as=17.4 pd=16.96 ps=6.96 $ wider lowers IIP3, narrower loses gain
 
 * sink, ten fingers of the mirror's buffer diode

@@ -14,7 +14,8 @@ xm2 drain cascode_gate shared vss sky130_fd_pr__nfet_01v8 l=0.15 w=270 nf=60 ad=
 * cascode gate decoupling
 xccas1 cascode_bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 2 pF in two units, under 1 ohm at 2.44 GHz
 xccas2 cascode_bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ decoupling unit 2 of 2
-xrcascode cascode_bias cascode_gate vss sky130_fd_pr__res_high_po w=5.73 l=0.75 $ 115 ohm, keeps the cascode gate's impedance resistive
+xrcascode1 cascode_bias cascode_gate vss sky130_fd_pr__res_high_po w=5.73 l=0.51 $ 51 ohm in two units, keeps the cascode gate's impedance resistive
+xrcascode2 cascode_bias cascode_gate vss sky130_fd_pr__res_high_po w=5.73 l=0.51 $ damping unit 2 of 2, the shortest the kit draws
 
 * drain shunt and tuning
 xrfix vdd drain vss sky130_fd_pr__res_high_po w=5.73 l=2.25 $ 200 ohm, the low-power load, low enough that it tracks the reference's RS
