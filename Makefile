@@ -5,7 +5,7 @@ LAYOUTS := annola_core annola_mirror annola_buffer
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typical layout test qs-sweep vdd-sweep crossings clean
+.PHONY: all typical layout test qs-sweep vdd-sweep crossings noise-summary clean
 
 all: typical
 
@@ -47,6 +47,9 @@ vdd-sweep:
 
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+noise-summary:
+	$(PYTHON) scripts/noise_summary.py
 
 clean:
 	rm -rf build

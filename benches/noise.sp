@@ -43,12 +43,11 @@ let nf_center = nf[4]
 echo "nf_normal_db = $&nf_worst"
 echo "nf_normal_2g44_db = $&nf_center"
 
-* contributions at 2.44 GHz, as shares of the output noise
+* Shares at 2.44 GHz name only devices outside the drawn blocks, because an
+* extracted block renames its own.
 let total = onoise_spectrum[4]^2
-let rb_share = 100*(onoise_r.xdut.xcore.xrb.rbody[4]^2 + onoise_r.xdut.xcore.xrb.rhead[4]^2)/total
 let source_share = 100*onoise_rsource[4]^2/total
 let lg_share = 100*onoise_r.xdut.xlg.r1[4]^2/total
-echo "rb_noise_share_pct = $&rb_share"
 echo "source_noise_share_pct = $&source_share"
 echo "lg_noise_share_pct = $&lg_share"
 .endc

@@ -6,7 +6,7 @@ set sink_w 5
 set sink_l 0.5
 set sink_nf 10
 set gate_w 5.73
-set gate_l 0.75
+set gate_l 0.51
 
 # spacing and strap sizes, um
 set row_gap 0.6
@@ -63,13 +63,17 @@ magic::gencell sky130::sky130_fd_pr__nfet_01v8 xfollow w $follow_w l $follow_l \
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 xsink w $sink_w l $sink_l \
     nf $sink_nf guard 1 viagt 100 viagb 100
-box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__res_high_po_5p73 xgate w $gate_w l $gate_l guard 1 viagb 100
+# Magic will not place a cell on an exact copy of itself, so the two gate
+# units are generated apart and only brought side by side by place.
+foreach unit {xgate1 xgate2} x {0 20} {
+    box ${x}um 0 ${x}um 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_5p73 $unit w $gate_w l $gate_l guard 1 viagb 100
+}
 
-# placement: follower at the origin, sink below it, gate resistor to the left of both
+# placement: follower at the origin, sink below it, gate resistor units side by side left of both
 lassign [ring_size xfollow] fx fy
 lassign [ring_size xsink] sx sy
-lassign [ring_size xgate] rx ry
+lassign [ring_size xgate1] rx ry
 
 set follow_half [expr {$follow_w / 2.0}]
 set sink_half [expr {$sink_w / 2.0}]
@@ -81,12 +85,14 @@ set plate_center [expr {$ry - 0.71 - 1.0225}]
 
 set ys [on_grid [expr {-($fy + $row_gap + $sy)}]]
 set xr [on_grid [expr {-(max($fx, $sx) + $column_gap + $rx)}]]
+set xr_outer [expr {$xr - 2 * $rx - $column_gap}]
 set yr [on_grid [expr {($gate_strip_y0 + $gate_strip_y1) / 2.0 - $plate_center}]]
 place xfollow 0 0
 place xsink 0 $ys
-place xgate $xr $yr
+place xgate1 $xr $yr
+place xgate2 $xr_outer $yr
 
-set left [expr {$xr - $rx - $margin}]
+set left [expr {$xr_outer - $rx - $margin}]
 set right [expr {$sx + $margin}]
 set vdd_y0 [expr {$fy + 0.3}]
 set vdd_y1 [expr {$vdd_y0 + $strap_h}]
@@ -111,7 +117,7 @@ rect m2 -$follow_x1 0.2 $follow_x1 $vdd_y1
 rect m1 -$fx $gate_strip_y0 [expr {$follow_x1 - 0.045}] $gate_strip_y1
 rect m1 -$fx -$gate_strip_y1 [expr {$follow_x1 - 0.045}] -$gate_strip_y0
 rect m1 -$fx -$gate_strip_y1 [expr {0.3 - $fx}] $gate_strip_y1
-rect m1 [expr {$xr - $plate_half}] $gate_strip_y0 -$fx $gate_strip_y1
+rect m1 [expr {$xr_outer - $plate_half}] $gate_strip_y0 -$fx $gate_strip_y1
 
 # sink drains to out at the top half, sources to vss at the bottom half
 set pitch [finger_pitch $sink_l]
@@ -146,10 +152,12 @@ rect m1 $left $vss_y0 $right $vss_y1
 rect m2 $left $vss_y0 $right $vss_y1
 rect via1 [expr {$left + 0.2}] [expr {$vss_y0 + 0.2}] [expr {$right - 0.2}] [expr {$vss_y1 - 0.4}]
 rect m1 [expr {$fx - 0.17}] [expr {$ys + $sy - 0.2}] $fx [expr {0.2 - $fy}]
-set x0 [expr {$xr - $rx + 0.2}]
-rect m1 $x0 $vss_y1 [expr {$x0 + 0.4}] [expr {$yr - $ry + 0.2}]
+foreach x [list $xr_outer $xr] {
+    set x0 [expr {$x - $rx + 0.2}]
+    rect m1 $x0 $vss_y1 [expr {$x0 + 0.4}] [expr {$yr - $ry + 0.2}]
+}
 
-# in: from the resistor's lower plate out over its left ring
+# in: along both lower plates and out over the outer unit's left ring
 set y0 [expr {$yr - $plate_center - 0.5}]
 set y1 [expr {$yr - $plate_center + 0.5}]
 rect m1 $left $y0 $xr $y1

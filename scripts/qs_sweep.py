@@ -16,6 +16,7 @@ WIDTHS = [135, 180, 225, 270, 360, 450]
 SWEEP_CORNERS = ["tt", "ss_cold", "ff_hot"]
 AMPLITUDE_SETS = [["2m", "4m", "6m", "8m", "10m"], ["4m", "8m", "12m", "16m", "20m"]]
 NF_LIMIT = 4.0
+MATCH_S11 = -20
 
 
 def junctions(width, fingers, upper):
@@ -67,17 +68,27 @@ def coil_alters(lg, ls):
 
 
 def gate_capacitance(folder, width, lg, ls):
-    """Cgs1 at the typical operating point."""
-    circuit = simulate.circuit("ac")
-    control = (".control\nset num_threads=1\noptran 1 1 1 0 0 0\nop\n"
-               "let cgs = abs(@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[cgs])\n"
+    """Cgs1 at the typical operating point, from the input admittance of M1's gate with its source on Ls.
+
+    BSIM's cgs is the intrinsic part alone, so the gate is fed through a 0 V probe
+    and the admittance it sees at 2.44 GHz gives the overlap and gate-bulk parts too.
+    """
+    sources = variant(width, lg, ls)
+    sources["spice/annola_core.spice"] = simulate.substitute(
+        sources["spice/annola_core.spice"], r"^(xm1 shared) gate ", r"\1 gate_probe ")
+    sources["spice/annola_core.spice"] = simulate.substitute(
+        sources["spice/annola_core.spice"], r"^(\.ends annola_core)$", "vgate_probe gate gate_probe 0\n\\1")
+    control = (".control\nset num_threads=1\noptran 1 1 1 0 0 0\nop\nac lin 1 2.44g 2.44g\n"
+               "let admittance = i(v.xdut.xcore.vgate_probe)/v(xdut.xcore.gate_probe)\n"
+               "let cgs = imag(admittance)/(2*pi*2.44e9)\n"
                "echo \"cgs = $&cgs\"\n.endc")
     output = simulate.run(Path(folder) / "device", "ANNOLA input device", simulate.corners()["tt"],
-                          circuit + control, variant(width, lg, ls))
+                          simulate.circuit("ac") + control, sources)
     return simulate.figures(output)["cgs"]
 
 
 def search(folder, width, grid, step):
+    """The grid point with the least Ls among those matched to MATCH_S11, or the least S11 if none is."""
     circuit = simulate.circuit("ac")
     control = ".control\nset num_threads=1\noptran 1 1 1 0 0 0\nop\n"
     for index, (lg, ls) in enumerate(grid):
@@ -86,14 +97,19 @@ def search(folder, width, grid, step):
     output = simulate.run(Path(folder) / f"match_{step}", "ANNOLA input match search", simulate.corners()["tt"],
                           circuit + control + ".endc", variant(width, *grid[0]))
     figures = simulate.figures(output)
-    return grid[min(range(len(grid)), key=lambda index: figures[f"match_{index}"])]
+    reflection = [figures[f"match_{index}"] for index in range(len(grid))]
+    matched = [index for index in range(len(grid)) if reflection[index] < 10 ** (MATCH_S11 / 20)]
+    if matched:
+        return grid[min(matched, key=lambda index: (grid[index][1], reflection[index]))]
+    return grid[min(range(len(grid)), key=lambda index: reflection[index])]
 
 
 def match(folder, width):
-    """Lg and Ls for the least S11 at 2.44 GHz: a coarse grid, then four finer ones around the best point.
+    """Lg and Ls that match the input at 2.44 GHz with the least degeneration: a coarse grid, then four finer ones.
 
-    The pad makes the input an L-section with a second solution at a large Ls that
-    degenerates the gain away, so Ls is held to 2 nH, about the largest coil that fits beside the core.
+    The S11 minimum is flat, and the least-S11 point drifts toward a large Ls that
+    degenerates gain and noise figure away, so the sweep takes the least Ls that
+    still meets MATCH_S11 at tt. Ls is held to 2 nH, about the largest coil that fits beside the core.
     """
     coarse = [(4e-9 * 6 ** (i / 12), 0.3e-9 * (2 / 0.3) ** (j / 8)) for i in range(13) for j in range(9)]
     lg, ls = search(folder, width, coarse, 0)

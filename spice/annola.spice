@@ -1,9 +1,9 @@
 .subckt annola rf_in rf_out low_power vdd vss
 
 * input match
-xlg rf_in pad coil_lg l=9.6n
+xlg rf_in pad coil_lg l=9.25n
 xpad pad vss bond_pad
-xls source source_return vss coil_ls l=1.3n
+xls source source_return vss coil_ls l=0.98n
 
 * core and its load
 xcore pad source drain core_bias cascode_bias low_power vdd vss annola_core
