@@ -5,7 +5,7 @@ LAYOUTS := annola_core annola_mirror annola_buffer
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typical layout test qs-sweep vdd-sweep crossings noise-summary clean
+.PHONY: all typical layout test qs-sweep vdd-sweep crossings noise-summary operating-point clean
 
 all: typical
 
@@ -50,6 +50,9 @@ crossings:
 
 noise-summary:
 	$(PYTHON) scripts/noise_summary.py
+
+operating-point:
+	$(PYTHON) scripts/operating_point.py
 
 clean:
 	rm -rf build

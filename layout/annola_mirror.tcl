@@ -2,7 +2,7 @@
 set unit_width 5
 set unit_length 1
 set replica_on_units 7
-set replica_sw_units 24
+set replica_sw_units 23
 set buffer_on_units 6
 set buffer_sw_units 6
 set balance_early_units 4

@@ -45,13 +45,23 @@ def resize(text, old_width, new_width):
     return text
 
 
+def stacks(text, width):
+    """Rewrites the core's M1/M2 array as one dual-gate stack per 4.5 um finger."""
+    lines = "".join(f"xstack{index} drain cascode_gate gate source vss annola_core_stack\n"
+                    for index in range(1, round(width / FINGER) + 1))
+    text, count = re.subn(r"^(xstack\d+ .*\n)+", lines, text, flags=re.M)
+    if count != 1:
+        raise RuntimeError(f"expected one block of xstack instances, found {count}")
+    return text
+
+
 def variant(width, lg, ls):
     core = (simulate.ROOT / "spice/annola_core.spice").read_text()
     top = (simulate.ROOT / "spice/annola.spice").read_text()
     top = simulate.substitute(top, r"(coil_lg) l=\S+", rf"\1 l={lg:.5g}")
     top = simulate.substitute(top, r"(coil_ls) l=\S+", rf"\1 l={ls:.5g}")
     return {
-        "spice/annola_core.spice": resize(core, CORE_WIDTH, width),
+        "spice/annola_core.spice": stacks(core, width),
         "spice/annola_mirror.spice": resize((simulate.ROOT / "spice/annola_mirror.spice").read_text(),
                                             CORE_WIDTH / 10, width / 10),
         "spice/annola.spice": top,
@@ -74,8 +84,10 @@ def gate_capacitance(folder, width, lg, ls):
     and the admittance it sees at 2.44 GHz gives the overlap and gate-bulk parts too.
     """
     sources = variant(width, lg, ls)
-    sources["spice/annola_core.spice"] = simulate.substitute(
-        sources["spice/annola_core.spice"], r"^(xm1 shared) gate ", r"\1 gate_probe ")
+    sources["spice/annola_core.spice"], count = re.subn(
+        r"^(xstack\d+ drain cascode_gate) gate ", r"\1 gate_probe ", sources["spice/annola_core.spice"], flags=re.M)
+    if count != round(width / FINGER):
+        raise RuntimeError(f"expected {round(width / FINGER)} stacks on the gate, found {count}")
     sources["spice/annola_core.spice"] = simulate.substitute(
         sources["spice/annola_core.spice"], r"^(\.ends annola_core)$", "vgate_probe gate gate_probe 0\n\\1")
     control = (".control\nset num_threads=1\noptran 1 1 1 0 0 0\nop\nac lin 1 2.44g 2.44g\n"

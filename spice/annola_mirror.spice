@@ -12,7 +12,7 @@ xlate_p normal_mode_late switch_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.
 
 * replica legs
 xreplica_on core_bias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=35 l=1 nf=7 ad=10.15 as=10.15 pd=9.06 ps=9.06 $ 7 units, 0.93 mA of core in low power
-xreplica_sw replica_leg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=24 ad=34.8 as=34.8 pd=13.92 ps=23.92 $ 24 units, core 3.7 mA in normal
+xreplica_sw replica_leg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=115 l=1 nf=23 ad=33.35 as=33.35 pd=13.34 ps=23.34 $ 23 units, core 3.7 mA in normal
 xreplica_switch core_bias switch_gate replica_leg vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=2.32 ps=12.32 $ leg stays saturated at ss_cold
 
 * replica of the core
@@ -44,8 +44,8 @@ xbuffer_diode buffer_bias buffer_bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 
 * needs tens of ns to remove. These gate capacitors on the inverse mode signal
 * carry the opposite charge, and at L = 1 um they track the legs' Vov; half
 * switch early and half late to straddle the legs' own timing at every corner.
-xbalance_early normal_mode pbias normal_mode vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=2.32 ps=12.32 $ half the charge of 32 switched units
-xbalance_late normal_mode_late pbias normal_mode_late vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=2.32 ps=12.32 $ half the charge of 32 switched units
+xbalance_early normal_mode pbias normal_mode vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=2.32 ps=12.32 $ about half the charge of the 30 switched units
+xbalance_late normal_mode_late pbias normal_mode_late vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=2.32 ps=12.32 $ about half the charge of the 30 switched units
 
 * filter
 xcore_filter1 core_bias vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 4 pF in four units, absorbs the switched leg's charge
