@@ -99,7 +99,7 @@ def gate_capacitance(folder, width, lg, ls):
     return simulate.figures(output)["cgs"]
 
 
-def search(folder, width, grid, step):
+def search(folder, sources, grid, step):
     """The grid point with the least Ls among those matched to MATCH_S11, or the least S11 if none is."""
     circuit = simulate.circuit("ac")
     control = ".control\nset num_threads=1\noptran 1 1 1 0 0 0\nop\n"
@@ -107,7 +107,7 @@ def search(folder, width, grid, step):
         control += coil_alters(lg, ls)
         control += f"ac lin 1 2.44g 2.44g\nlet s11 = mag(2*v(rf_in) - 1)\necho \"match_{index} = $&s11\"\n"
     output = simulate.run(Path(folder) / f"match_{step}", "ANNOLA input match search", simulate.corners()["tt"],
-                          circuit + control + ".endc", variant(width, *grid[0]))
+                          circuit + control + ".endc", sources)
     figures = simulate.figures(output)
     reflection = [figures[f"match_{index}"] for index in range(len(grid))]
     matched = [index for index in range(len(grid)) if reflection[index] < 10 ** (MATCH_S11 / 20)]
@@ -116,7 +116,7 @@ def search(folder, width, grid, step):
     return grid[min(range(len(grid)), key=lambda index: reflection[index])]
 
 
-def match(folder, width):
+def match(folder, sources):
     """Lg and Ls that match the input at 2.44 GHz with the least degeneration: a coarse grid, then four finer ones.
 
     The S11 minimum is flat, and the least-S11 point drifts toward a large Ls that
@@ -124,12 +124,12 @@ def match(folder, width):
     still meets MATCH_S11 at tt. Ls is held to 2 nH, about the largest coil that fits beside the core.
     """
     coarse = [(4e-9 * 6 ** (i / 12), 0.3e-9 * (2 / 0.3) ** (j / 8)) for i in range(13) for j in range(9)]
-    lg, ls = search(folder, width, coarse, 0)
+    lg, ls = search(folder, sources, coarse, 0)
     spread = 0.15
     for step in range(1, 5):
         fine = [(lg * math.exp(spread * i / 3), min(ls * math.exp(spread * j / 3), 2e-9))
                 for i in range(-3, 4) for j in range(-3, 4)]
-        lg, ls = search(folder, width, fine, step)
+        lg, ls = search(folder, sources, fine, step)
         spread /= 2.5
     return lg, ls
 
@@ -164,7 +164,7 @@ def corner_point(job):
 
 
 def plan(width, folder):
-    lg, ls = match(folder, width)
+    lg, ls = match(folder, variant(width, 9e-9, 1e-9))
     cgs = gate_capacitance(folder, width, lg, ls)
     return width, lg, ls, 1 / (2 * math.pi * FREQUENCY * 50 * cgs), cgs
 
@@ -175,8 +175,16 @@ def main():
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--csv", default="doc/qs_sweep.csv")
     parser.add_argument("--plot", default="doc/figures/qs_sweep.png")
+    parser.add_argument("--extracted", help="match the chosen width on this extracted annola_core instead of sweeping")
     arguments = parser.parse_args()
     folder = Path(arguments.folder).resolve()
+
+    if arguments.extracted:
+        sources = {"spice/annola_core.spice": Path(arguments.extracted).read_text()}
+        lg, ls = match(folder / "extracted", sources)
+        print(f"lg_nh = {lg * 1e9:.3f}")
+        print(f"ls_nh = {ls * 1e9:.3f}")
+        return
 
     with ProcessPoolExecutor(arguments.jobs) as pool:
         points = list(pool.map(plan, WIDTHS, [folder / f"w{width}" for width in WIDTHS]))
