@@ -9,12 +9,17 @@ ANNOLA whole circuit from a supply ramp with a -40 dBm tone in each mode
 .include fixtures.spice
 
 * -40 dBm available is 3.162 mV across a matched input, so the source swings twice that
-.param tone=2.44g amplitude=3.1623m start=3u
+.param tone=2.44g amplitude=3.1623m
 
 vsupply vdd 0 pwl(0 0 1u {vdd})
 vmode mode_drive 0 pwl(0 0 3.2u 0 3.201u {vdd})
 rmode mode_drive low_power 500
-vsource source 0 dc 0 sin(0 {2*amplitude} {tone} {start})
+* The tone is on for 100 ns (244 whole periods) around each measurement, since
+* a tone that runs throughout holds the time step to a fraction of its period.
+vnormal_on source normal_off dc 0 sin(0 {2*amplitude} {tone} 3.1u)
+vnormal_off normal_off lowpower_on dc 0 sin(0 {-2*amplitude} {tone} 3.2u)
+vlowpower_on lowpower_on lowpower_off dc 0 sin(0 {2*amplitude} {tone} 4u)
+vlowpower_off lowpower_off 0 dc 0 sin(0 {-2*amplitude} {tone} 4.1u)
 rsource source rf_in 50
 
 xdut rf_in rf_out low_power vdd 0 annola
@@ -25,7 +30,7 @@ set num_threads=1
 * no transient fallback, so a failed operating point stops the run
 optran 1 1 1 0 0 0
 
-tran 10p 4.1u 0 10p
+tran 1n 4.1u 0 1n
 let core = i(l.xdut.xls.l1)
 meas tran core_normal avg core from=3.1u to=3.2u
 meas tran core_lowpower avg core from=4u to=4.1u

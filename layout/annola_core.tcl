@@ -14,9 +14,9 @@ set rb_w 0.35  ;  set rb_l 15.2                        ;# xrb
 set rcascode_n 2                                       ;# xrcascode1.., in parallel
 set rcascode_w 5.73 ;  set rcascode_l 0.51
 set rfix_w 5.73 ;  set rfix_l 2.25                     ;# xrfix, vdd to drain
-set rsw_w 5.73  ;  set rsw_l 2.51                      ;# xrsw, switched to drain
+set rsw_w 5.73  ;  set rsw_l 3.3                       ;# xrsw, switched to drain
 set sw_nf 20    ;  set sw_finger_w 5.0                 ;# xsw: w 100 in 20 fingers
-set cin_side 23.0 ;  set ccas_side 22.0 ;  set ctune_side 15.6
+set cin_side 23.0 ;  set ccas_side 22.0 ;  set ctune_side 8.0
 set ndecouple 4 ;  set decouple_side 30.0              ;# xdecouple units, two to a row
 
 # drawing helpers

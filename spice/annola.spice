@@ -1,13 +1,13 @@
 .subckt annola rf_in rf_out low_power vdd vss
 
 * input match
-xlg rf_in pad coil_lg l=9.25n
+xlg rf_in pad coil_lg l=8n
 xpad pad vss bond_pad
-xls source source_return vss coil_ls l=0.98n
+xls source source_return vss coil_ls l=1.2n
 
 * core and its load
 xcore pad source drain core_bias cascode_bias low_power vdd vss annola_core
-xld vdd drain vss coil_ld l=5n
+xld vdd drain vss coil_ld l=6.5n
 
 * bias chain
 xbias pbias vdd vss annola_bias

@@ -79,9 +79,9 @@ xrcascode2 cascode_bias cascode_gate vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 
 * drain shunt and tuning
 xrfix vdd drain vss sky130_fd_pr__res_high_po w=5.73 l=2.25 $ 200 ohm, the low-power load, low enough that it tracks the reference's RS
-xrsw switched drain vss sky130_fd_pr__res_high_po w=5.73 l=2.51 $ 215 ohm, with xrfix 107 ohm in normal mode for 16.2 dB at tt
+xrsw switched drain vss sky130_fd_pr__res_high_po w=5.73 l=3.3 $ 260 ohm, with xrfix 116 ohm in normal mode, which sets the gain step
 xsw switched low_power vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=100 nf=20 ad=29 as=29 pd=11.6 ps=21.6 $ about 15 ohm on, small beside 161 ohm
-xctune drain vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ 0.5 pF, resonates Ld 5 nH at 2.44 GHz with the device capacitance
+xctune drain vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.15 pF, trims the tank of Ld 6.5 nH to 2.44 GHz beside the drawn drain capacitance
 
 * supply decoupling
 xdecouple1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit, 7 pF in all beside the core
