@@ -5,7 +5,7 @@ LAYOUTS := annola_core annola_mirror annola_buffer
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typical layout test qs-sweep vdd-sweep crossings noise-summary operating-point clean
+.PHONY: all typical layout extracted test qs-sweep vdd-sweep crossings noise-summary operating-point clean
 
 all: typical
 
@@ -27,6 +27,10 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
 	@test -s $@ || { cat build/layout/$*.log; echo "no GDS from layout/$*.tcl"; exit 1; }
 
+# the drawn blocks' extractions, for the make targets below that run outside signoff
+extracted: layout
+	@for cell in $(LAYOUTS); do signoff extract signoff/annola.toml $$cell || exit 1; done
+
 test: layout
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build
@@ -45,7 +49,7 @@ qs-sweep:
 vdd-sweep:
 	$(PYTHON) scripts/vdd_sweep.py
 
-crossings:
+crossings: extracted
 	$(PYTHON) scripts/crossings.py
 
 noise-summary:

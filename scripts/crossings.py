@@ -28,9 +28,10 @@ def rows():
 
 def run(point, folder):
     figures = {}
+    sources = simulate.extracted()
     for bench in BENCHES:
         output = simulate.run(Path(folder) / point["name"] / bench, f"ANNOLA {bench} at {point['name']}", point,
-                              simulate.bench_body(bench))
+                              simulate.bench_body(bench), sources)
         figures.update({f"{bench}.{key}": value for key, value in simulate.figures(output).items()})
     return figures
 

@@ -83,3 +83,14 @@ def substitute(text, pattern, replacement):
     if count != 1:
         raise RuntimeError(f"expected one match of {pattern!r}, found {count}")
     return text
+
+
+def extracted(cells=("annola_core", "annola_mirror", "annola_buffer")):
+    """The drawn cells' extracted netlists in place of their schematics; a missing extraction raises."""
+    sources = {}
+    for cell in cells:
+        path = ROOT / "build/extracted" / f"{cell}.spice"
+        if not path.is_file():
+            raise RuntimeError(f"{path} is missing; run make extracted")
+        sources[f"spice/{cell}.spice"] = path.read_text()
+    return sources
