@@ -5,7 +5,7 @@ LAYOUTS := annola_core annola_mirror annola_buffer
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typical layout extracted test qs-sweep vdd-sweep crossings noise-summary operating-point clean
+.PHONY: all typical layout extracted test qs-sweep vdd-sweep crossings single-tone noise-summary operating-point mismatch-sensitivity clean
 
 all: typical
 
@@ -52,8 +52,14 @@ vdd-sweep:
 crossings: extracted
 	$(PYTHON) scripts/crossings.py
 
+single-tone: extracted
+	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/single_tone.py
+
 noise-summary:
 	$(PYTHON) scripts/noise_summary.py
+
+mismatch-sensitivity:
+	$(PYTHON) scripts/mismatch_sensitivity.py
 
 operating-point:
 	$(PYTHON) scripts/operating_point.py

@@ -36,9 +36,59 @@ Without a filter on pbias, the reference started during the supply ramp on coupl
 Input match with two solutions
 ------------------------------
 
-The first Qs sweep matched Lg and Ls for the least S11 alone, and at 360 um it settled on Ls = 2.8 nH, whose strong degeneration took 5 dB of gain and raised NF above 4 dB. The pad makes the input an L-section with a second solution at a large Ls. The sweep now starts from a coarse grid and holds Ls to 2 nH.
+The first Qs sweep matched Lg and Ls for the least S11 alone, and at 360 um it settled on Ls = 2.8 nH, whose strong degeneration took 5 dB of gain and raised NF above 4 dB. The pad makes the input an L-section with a second solution at a large Ls, and the S11 minimum is flat, so the least-S11 point drifts toward large Ls at every width. The sweep now starts from a coarse grid, holds Ls to 2 nH and takes the least Ls whose S11 at tt is below -20 dB.
 
 Noise reference temperature
 ---------------------------
 
 The instance parameter temp = 16.85 on the source resistor gave the noise of about 317 K, so NF read high. The noise bench now sets dtemp from the corner's temperature with alter, which was checked on a divider of two resistors at -40 C.
+
+Start-up leg held on at slow, cold and high supply
+--------------------------------------------------
+
+The design review found the start-up leg stuck on at ss, 1.98 V and -40 C, a case that the five corners do not reach because they run ss at 1.62 V only. Its sense device, a single 0.42 um finger near threshold, could not sink the pull-up's current at slow and cold. xsense is now two fingers of the pair's own unit (14.4 um at L = 0.6 um), so it tracks nbias. startup_leg_off holds the leg's current once the reference runs at 10 nA or less at both supply ends and both temperature ends of every corner. On the extracted blocks the largest is 0.003 nA, at ff, 85 C and 1.98 V (``signoff run signoff/annola.toml``).
+
+Normal power at three sigma
+---------------------------
+
+The review read a core current sigma of 4.96 % over 20 samples and a normal power near 12.3 mW at three sigma. The reference was grown to about four times its gate area (pfets 40 um at L = 1 um, nfet pair 115.2 and 460.8 um at L = 0.6 um, RS 4 um wide). power_normal_3sigma now reads 11.55 mW on the extracted blocks. The core current sigma is still about 3 %, because the replica M1r is the largest single term (Mismatch in doc/design.rst).
+
+Cascode bias low at ss_cold
+---------------------------
+
+The single cascode-bias diode, in strong inversion, fell with the current at cold and left the M1 drains at 0.21 V at ss_cold, with 0.13 V above Vdsat. It is now two stacked 40 um diodes at L = 0.15 um in weak inversion (xcascode_diode on xcascode_level), which follow the core's own Vgs, and on the schematic the M1 drains sit between 0.45 and 0.63 V at tt, ss_cold and ff_hot in both modes (``make operating-point``).
+
+Low-power gain above normal gain
+--------------------------------
+
+With the whole shunt opened in low-power mode, the low-power load was the 600 ohm fixed shunt alone, and low-power gain ran above normal gain at tt and spread over 8.5 dB across the corners. The shunt is now a 200 ohm resistor that stays and a switched 260 ohm resistor, and the follower keeps 0.8 mA in low-power mode. gain_step is 1.40 to 4.24 dB on the extracted blocks.
+
+Damping resistors and noise
+---------------------------
+
+The series resistors for stability margin, on the cascode gate and on the follower's gate, were first single res_high_po units, and each added noise at the output. Each is now two units in parallel, about 51 ohm, at 0.51 um, the shortest length that drew without DRC errors in Magic.
+
+Cin bottom plate on the gate
+----------------------------
+
+With Cin's top plate on the pad side, the bottom plates (metal 3, with the larger capacitance to the substrate) loaded the gate node, where that capacitance adds to Cgs1 and lowers the gain ahead of M1. Cin now has its top plate on the gate, and the bottom-plate capacitance sits at the pad, where Lg absorbs it into the match.
+
+Input match of the drawn core
+-----------------------------
+
+The first extraction of the core gave S11 of -9 dB at ss_hot, 1.4 dB less gain and 0.5 dB more NF than the schematic, and a gain step of 5.4 dB at ss_hot. The drawing adds 42 fF from the input to vss (Cin's bottom plates), 22 fF from the gate to vss and 9 fF from the gate to the source, and about 100 fF at the drain. Lg, Ls, Ld, the tuning capacitor and the switched shunt were chosen again on the extraction: Lg 8.0 nH, Ls 1.2 nH, Ld 6.5 nH, Ctune 8 by 8 um and xrsw 260 ohm. On the extracted blocks S11 is now -12.8 dB at its worst corner and the gain step 1.40 to 4.24 dB. The schematic lacks those parasitics, so its S11 and gain step read worse than the drawn circuit's (Results in README.md).
+
+Single-tone sweep before the bias settled
+-----------------------------------------
+
+The first single-tone sweep ran 33 ns, shorter than the RB (Cin + Cgs1) time constant of about 65 ns, so its window saw the gate bias still moving with the tone's rectified current. The sweep now leaves out the first 450 ns and fits the last 40 periods, and measure/iip3.py reports the log-log slope of the departure from the linear term, which is 3 where the third-order term rules.
+
+Mode fault lost when the mirror was drawn
+-----------------------------------------
+
+The planted swapped mode polarity first patched the mirror's netlist only. Once the mirror had its layout key, the benches simulated its extraction and the patch no longer reached the circuit, so the fault passed. The patch now swaps the driver's input in the netlist and in the layout script alike, and the fault's build rebuilds the layouts, so LVS stays clean and gain_normal catches it.
+
+Function bench run time
+-----------------------
+
+The function bench held a 10 ps time step for 4.1 us, since its tone ran from 3 us to the end, and took about 700 s a corner with the core extracted. The tone is now on only for 100 ns (244 whole periods) around each measurement, from two pairs of sine sources that cancel outside the windows, and the step is free elsewhere. All five corners take 14 s on the extracted blocks. At tt on the schematic the normal and low-power gains agree with the old bench within 0.04 dB (16.27 against 16.25 dB, 13.67 against 13.63 dB).
