@@ -9,7 +9,7 @@ xrb core_bias gate vss sky130_fd_pr__res_high_po w=0.35 l=15.2 $ RB 15 kohm, F-1
 
 * dual-gate M1/M2, 60 stacks of one 4.5 um finger each
 * Each stack has a shared diffusion of its own, so no contact and no bridge
-* loads the node between M1 and M2. Qs 5.2 at 3.7 mA, chosen by the Qs sweep.
+* loads the node between M1 and M2. Qs about 4.5 at 3.7 mA, chosen by the Qs sweep.
 xstack1 drain cascode_gate gate source vss annola_core_stack
 xstack2 drain cascode_gate gate source vss annola_core_stack
 xstack3 drain cascode_gate gate source vss annola_core_stack
@@ -80,7 +80,7 @@ xrcascode2 cascode_bias cascode_gate vss sky130_fd_pr__res_high_po w=5.73 l=0.51
 * drain shunt and tuning
 xrfix vdd drain vss sky130_fd_pr__res_high_po w=5.73 l=2.25 $ 200 ohm, the low-power load, low enough that it tracks the reference's RS
 xrsw switched drain vss sky130_fd_pr__res_high_po w=5.73 l=3.3 $ 260 ohm, with xrfix 116 ohm in normal mode, which sets the gain step
-xsw switched low_power vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=100 nf=20 ad=29 as=29 pd=11.6 ps=21.6 $ about 15 ohm on, small beside 161 ohm
+xsw switched low_power vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=100 nf=20 ad=29 as=29 pd=11.6 ps=21.6 $ about 15 ohm on, small beside xrsw
 xctune drain vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.15 pF, trims the tank of Ld 6.5 nH to 2.44 GHz beside the drawn drain capacitance
 
 * supply decoupling
