@@ -1,6 +1,6 @@
 # ANNOLA
 
-ANNOLA is a 2.4 GHz low-noise amplifier for a Bluetooth Low Energy receiver on SKY130. It is an inductively degenerated cascode whose input device M1 and cascode M2 have equal width and share one uncontacted diffusion. A constant-gm reference feeds a switched current mirror that biases the core and the output follower in one of two ranges, chosen by the static pin `low_power`. A source follower drives the mixer input. The circuit uses only the PDK's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, with Lg, Ls and Ld as lumped coil models.
+ANNOLA is a 2.4 GHz low-noise amplifier for a Bluetooth Low Energy receiver on SKY130. It is an inductively degenerated cascode whose input device M1 and cascode M2 are one dual-gate device of 60 stacks, each stack a 4.5 um finger of M1 and one of M2 that share an uncontacted diffusion. A constant-gm reference feeds a switched current mirror that biases the core and the output follower in one of two ranges, chosen by the static pin `low_power`. A source follower drives the mixer input. The circuit uses only the PDK's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, with Lg (8.0 nH, off chip), Ls (1.2 nH) and Ld (6.5 nH) as lumped coil models. The core, the mirror and the follower are drawn in Magic, and the reference stays a schematic.
 
 ```
                                      vdd
@@ -28,28 +28,70 @@ ANNOLA is a 2.4 GHz low-noise amplifier for a Bluetooth Low Energy receiver on S
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads, no layout yet), from `signoff run signoff/annola.toml` over the five corners of the specification, with 20 fixed-seed mismatch samples at tt where a row asks for them. Gain is the voltage from half the source's open-circuit voltage to the mixer input. The worst corner is named.
+The table gives the worst value of each row over the five corners of the specification, with 20 fixed-seed mismatch samples at tt where a row asks for them. The extracted column comes from `signoff run signoff/annola.toml`, which simulates the core, the mirror and the follower from their Magic extractions (capacitance only) and the reference from its schematic, with the coils attached in the testbenches. The schematic column comes from `signoff sim signoff/annola.toml ac noise power mode startup stability stability_out impedance function --schematic`. The three block rows come from `signoff run signoff/<block>.toml`, with that block alone extracted. Gain is the voltage from half the source's open-circuit voltage to the mixer input.
 
-| Row | Limit | Worst value | Where |
+| Row | Limit | Schematic | Extracted |
 |---|---|---|---|
-| gain, normal mode | 13 dB min | 15.12 dB | ss_cold |
-| NF, normal mode | 4.0 dB max | 3.05 dB | ss_hot |
-| S11, normal mode | -10 dB max | -17.6 dB | ss_cold |
-| gain, low-power mode | 9 dB min | 11.08 dB | ss_cold |
-| bias settling after a mode edge | 1 us max | 0.34 us | ss_hot |
-| supply power, normal mode | 12 mW max | 10.67 mW | tt |
-| supply power, normal mode, mismatch | 12 mW max | 11.77 mW | tt, sample 1 |
-| start-up error after a 10 us ramp | 5 % max | 0.001 % | tt, 85 C |
-| stability factor mu, 0.1 to 20 GHz | 1.0 min | 1.016 | ff_hot |
-| whole circuit with a -40 dBm tone, normal mode | 13 dB min | 15.34 dB | ss_cold |
-| mode current ratio (own row) | 3.6 to 4.4 | 3.93 to 4.09 | ff_hot, ss_cold |
-| S11, low-power mode (stretch) | -7 dB max | -10.3 dB | ss_cold |
-| supply power, low-power mode (stretch) | 3 mW max | 3.03 mW, missed | tt |
+| gain_normal | 13 dB min | 15.41 dB, ff_hot | 14.98 dB, ff_hot |
+| nf_normal | 4.0 dB max | 2.97 dB, ss_hot | 3.15 dB, ss_hot |
+| s11_normal | -10 dB max | -8.62 dB, ff_cold, missed | -12.82 dB, ff_cold |
+| gain_lowpower | 9 dB min | 12.51 dB, ss_cold | 11.73 dB, ss_cold |
+| iip3_normal | -12 dBm min, on the model | not built | not built |
+| bias_settle | 1 us max | 0.35 us, ss_hot | 0.37 us, ss_hot |
+| power_normal | 12 mW max, tt | 10.74 mW | 10.74 mW |
+| model_gain | 1 dB max, on the model | not built | not built |
+| startup | 5 % max | 0.034 %, ss at 85 C | 0.034 %, ss at 85 C |
+| stability | 1.0 min | 1.016, ff_cold | 1.016, ff_cold |
+| function_typical | 13 dB min, tt | 16.27 dB | 15.44 dB |
+| function_corners | 13 dB min | 15.52 dB, ff_hot | 14.68 dB, ff_hot |
+| gain_normal_mismatch | 13 dB min | 16.05 dB, sample 2 | 15.52 dB, sample 10 |
+| s11_normal_mismatch | -10 dB max | -10.40 dB, sample 10 | -13.70 dB, sample 10 |
+| gain_lowpower_mismatch | 9 dB min | 13.04 dB, sample 6 | 12.05 dB, sample 10 |
+| power_normal_mismatch | 12 mW max | 11.11 mW, sample 10 | 11.27 mW, sample 12 |
+| s11_lowpower (stretch) | -7 dB max | -9.77 dB, ff_hot | -8.46 dB, ss_cold |
+| power_lowpower (stretch) | 3 mW max, tt | 3.82 mW, missed | 3.82 mW, missed |
+| annola_core: nf_normal | 4.0 dB max | 2.97 dB, ss_hot | 3.22 dB, ss_hot |
+| annola_mirror: bias_settle | 1 us max | 0.35 us, ss_hot | 0.35 us, ss_hot |
+| annola_buffer: gain_normal | 13 dB min | 15.41 dB, ff_hot | 15.39 dB, ff_hot |
+| mode_current_ratio | 3.6 to 4.4 | 3.80, ff_hot | 3.84, ff_hot |
+| startup_supply | 5 % max | 0.034 %, ss at 1.62 V, 85 C | 0.034 %, ss at 1.62 V, 85 C |
+| startup_leg_off | 10 nA max | 0.003 nA, ff at 1.98 V, 85 C | 0.003 nA, ff at 1.98 V, 85 C |
+| stability_out | 1.05 min | 2.56, ff_cold | 2.57, ff_cold |
+| drain_real_normal | 0 ohm min | 3.47 ohm, ss_hot | 2.13 ohm, ff_cold |
+| drain_real_lowpower | 0 ohm min | 3.38 ohm, ss_hot | 2.53 ohm, ss_hot |
+| cascode_real_normal | 0 ohm min | 14.81 ohm, ss_hot | 11.32 ohm, ss_hot |
+| cascode_real_lowpower | 0 ohm min | 14.45 ohm, ss_hot | 11.12 ohm, ss_hot |
+| gain_step | 1 to 5 dB | 0.97 dB, ff_cold, missed (up to 3.96 dB) | 1.40 dB, ff_cold (up to 4.24 dB, ss_hot) |
+| power_normal_3sigma | 12 mW max, tt | 11.33 mW | 11.55 mW |
 
-IIP3 and the model's gain agreement are judged on the real-number model, which is not built yet. Those rows, the layout and the other open parts are listed in `signoff/pending`. The Qs sweep on transistors (`make qs-sweep`, doc/qs_sweep.csv) reads an IIP3 of -11.3 dBm at ss_cold for the chosen point. The design is described in doc/design.rst.
+The rows above mode_current_ratio are the specification's, and the rest are the project's own. Sign-off is on the extracted column, where every row that has a figure is met except the stretch row power_lowpower. Lg, Ls, Ld, the tuning capacitor and the switched shunt were chosen on the extraction, so the schematic, which lacks about 70 fF at the input and 100 fF at the drain, misses s11_normal and gain_step at ff_cold.
+
+iip3_normal and model_gain are judged on the real-number model, which is not built yet. On the extracted blocks, a settled single-tone sweep (`make single-tone`, doc/single_tone_fits.csv) reads an IIP3 of -8.18 dBm at ss_cold over 8 to 20 mV, where the departure from the linear gain rises with a slope of 3.05. Those rows and the other open parts are listed in `signoff/pending`. The design is described in doc/design.rst.
+
+## Layout
+
+| Block | Area | Picture |
+|---|---|---|
+| annola_core | 12711 um2 | doc/figures/annola_core_layout.png |
+| annola_mirror | 5190 um2 | doc/figures/annola_mirror_layout.png |
+| annola_buffer | 478 um2 | doc/figures/annola_buffer_layout.png |
+
+The areas are the bounding boxes that `signoff run` reports for each block. Each block passes Magic DRC and netgen LVS against its schematic. The coils are not drawn.
 
 ## Use
 
-`make` runs each testbench at the typical corner and prints its figures and rows. `make test` runs the measurement's tests, then `signoff run` on every configuration in signoff/, then prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR. `make qs-sweep` and `make vdd-sweep` rerun the design sweeps whose results are committed under doc/.
+`make` runs each testbench at the typical corner and prints its figures and rows. `make layout` builds the three GDS files into build/layout/, and `make extracted` extracts them through `signoff extract`. `make test` builds the layouts, runs the measurement's tests, then `signoff run` on every configuration in signoff/, and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR.
 
-The project needs `signoff`, the project's sign-off tool, on the PATH, together with ngspice and the sky130A PDK under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. CI runs `.ci/run`, which installs the Python packages it needs and calls `make test`.
+The design sweeps run outside CI and write their results under doc/.
+
+| Target | Result | Netlist |
+|---|---|---|
+| `make qs-sweep` | doc/qs_sweep.csv, doc/figures/qs_sweep.png | schematic |
+| `make single-tone` | doc/single_tone.csv, doc/single_tone_fits.csv | extracted |
+| `make crossings` | doc/crossings.csv | extracted |
+| `make operating-point` | doc/operating_point.csv | schematic |
+| `make noise-summary` | doc/noise_contributions.csv | schematic |
+| `make mismatch-sensitivity` | doc/mismatch_sensitivity.csv | schematic |
+| `make vdd-sweep` | doc/core_current_vdd.csv | schematic |
+
+The project needs `signoff`, the project's sign-off tool, on the PATH, together with ngspice, Magic, netgen and the sky130A PDK under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. CI runs `.ci/run`, which installs the packages it needs and calls `make test`.
