@@ -1,5 +1,4 @@
 import argparse
-import csv
 import math
 import re
 
@@ -51,12 +50,7 @@ def main():
 
     rows = [{"device": name, "threshold_sigma_mv": round(1000 * sigmas[name], 3),
              "core_change_pct": round(100 * (figures[name] / figures["base"] - 1), 3)} for _, name in DEVICES]
-    with open(simulate.ROOT / arguments.csv, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, list(rows[0]))
-        writer.writeheader()
-        writer.writerows(rows)
-    for row in rows:
-        print(f"{row['device']}: {row['core_change_pct']:+.2f} % for {row['threshold_sigma_mv']} mV")
+    simulate.write_rows(arguments.csv, rows)
     print(f"root sum square: {math.sqrt(sum(row['core_change_pct'] ** 2 for row in rows)):.2f} %")
 
 

@@ -1,4 +1,3 @@
-import csv
 from pathlib import Path
 
 import simulate
@@ -42,12 +41,7 @@ def main():
                               simulate.corners()[corner], simulate.circuit("ac") + control)
         values = simulate.figures(output)
         rows.append({"corner": corner, "mode": mode, **{key: round(value, 4) for key, value in values.items()}})
-    with open(simulate.ROOT / "doc/operating_point.csv", "w", newline="") as handle:
-        writer = csv.DictWriter(handle, list(rows[0]))
-        writer.writeheader()
-        writer.writerows(rows)
-    for row in rows:
-        print(", ".join(f"{key} = {value}" for key, value in row.items()))
+    simulate.write_rows("doc/operating_point.csv", rows)
 
 
 if __name__ == "__main__":

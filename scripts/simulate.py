@@ -1,3 +1,4 @@
+import csv
 import os
 import re
 import subprocess
@@ -94,3 +95,13 @@ def extracted(cells=("annola_core", "annola_mirror", "annola_buffer")):
             raise RuntimeError(f"{path} is missing; run make extracted")
         sources[f"spice/{cell}.spice"] = path.read_text()
     return sources
+
+
+def write_rows(path, rows):
+    """Writes rows of one shape as a CSV file under the project and prints each row."""
+    with open(ROOT / path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, list(rows[0]))
+        writer.writeheader()
+        writer.writerows(rows)
+    for row in rows:
+        print(", ".join(f"{key} = {value}" for key, value in row.items()))

@@ -54,22 +54,15 @@ def main():
     with ProcessPoolExecutor(arguments.jobs) as pool:
         fundamentals = dict(zip([(corner, amplitude) for corner, amplitude, _ in jobs], pool.map(tone, jobs)))
 
-    rows = []
-    for corner in corners:
-        for window in WINDOWS_MV:
-            row = {"corner": corner, **window_fit(window, np.array([fundamentals[corner, a] for a in window]))}
-            rows.append(row)
-            print(", ".join(f"{key} = {value}" for key, value in row.items()))
+    rows = [{"corner": corner, **window_fit(window, np.array([fundamentals[corner, a] for a in window]))}
+            for corner in corners for window in WINDOWS_MV]
     with open(simulate.ROOT / arguments.csv, "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["corner", "amplitude_mv", "gain_db", "phase_deg"])
         for (corner, amplitude), value in fundamentals.items():
             writer.writerow([corner, amplitude, f"{20 * math.log10(abs(value) / (amplitude / 1000)):.5f}",
                              f"{math.degrees(np.angle(value)):.3f}"])
-    with open(simulate.ROOT / arguments.csv.replace(".csv", "_fits.csv"), "w", newline="") as handle:
-        writer = csv.DictWriter(handle, list(rows[0]))
-        writer.writeheader()
-        writer.writerows(rows)
+    simulate.write_rows(arguments.csv.replace(".csv", "_fits.csv"), rows)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,3 @@
-import csv
 from pathlib import Path
 
 import simulate
@@ -30,12 +29,7 @@ def main():
                                                corner, circuit + CONTROL))
         rows.append({"vdd_v": supply, "core_ma": round(values["core_ma"], 4),
                      "replica_ua": round(values["replica_ua"], 2), "core_over_replica": round(values["ratio"], 3)})
-    with open(simulate.ROOT / "doc/core_current_vdd.csv", "w", newline="") as handle:
-        writer = csv.DictWriter(handle, list(rows[0]))
-        writer.writeheader()
-        writer.writerows(rows)
-    for row in rows:
-        print(", ".join(f"{key} = {value}" for key, value in row.items()))
+    simulate.write_rows("doc/core_current_vdd.csv", rows)
 
 
 if __name__ == "__main__":
