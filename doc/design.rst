@@ -1,148 +1,298 @@
 Design of ANNOLA
 ================
 
-ANNOLA is a single-ended inductively degenerated cascode LNA for 2.40 to 2.48 GHz. M1 and M2 are nfet_01v8 devices of equal width at L = 0.15 um, drawn as one dual-gate device, so the node between them is an uncontacted diffusion with little junction capacitance. The drain load is Ld (5 nH, Q 8) in parallel with a res_high_po shunt and a tuning MIM capacitor. A pfet switch opens part of the shunt in low-power mode. A constant-gm reference sets a unit current, and a switched mirror copies it into a cascoded 1:10 replica of M1/M2, a cascode bias leg and the follower's sink diode. A source follower drives the mixer input model.
+ANNOLA is a single-ended inductively degenerated cascode LNA for 2.40 to 2.48 GHz. M1 and M2 are nfet_01v8 devices of equal width at L = 0.15 um, drawn as one dual-gate device of 60 stacks. In each stack a 4.5 um finger of M1 and one of M2 share a diffusion that carries no contact, so the node between them has little junction capacitance. The drain load is Ld (6.5 nH, Q 8) in parallel with two res_high_po shunts and a tuning MIM capacitor, and a pfet switch opens one shunt in low-power mode. A constant-gm reference sets a unit current, and a switched mirror copies it into a cascoded 1:10 replica of M1/M2, a cascode bias leg and the follower's sink diode. A source follower drives the mixer input model.
 
-All figures in this document come from the schematic, that is, transistors with junction areas and estimated wire loads, simulated in ngspice with the PDK's models. The run that made each is named beside it.
+The core, the mirror and the follower are drawn in Magic and signed off on their extractions. The reference stays a schematic. Each figure below names the run that made it and says whether it comes from the schematic or from the extracted blocks.
 
 Blocks
 ------
 
-+---------------+----------------------------------------------------------+--------------------------------------------------------------+
-| Block         | Contents                                                 | Ports                                                        |
-+===============+==========================================================+==============================================================+
-| annola        | blocks, Lg, Ls, Ld, pad, wire loads between blocks       | rf_in rf_out low_power vdd vss                               |
-+---------------+----------------------------------------------------------+--------------------------------------------------------------+
-| annola_core   | M1/M2, RB 15 kohm, Cin 4.3 pF, cascode decoupling 2 pF,  | in source drain core_bias cascode_bias low_power vdd vss     |
-|               | shunt 600 ohm fixed and 161 ohm switched, tuning 0.5 pF  |                                                              |
-+---------------+----------------------------------------------------------+--------------------------------------------------------------+
-| annola_bias   | beta multiplier (K = 4, L 0.15 um nfets, 1.8 kohm RS),   | pbias vdd vss                                                |
-|               | start-up leg, 1 pF filter from pbias to vdd              |                                                              |
-+---------------+----------------------------------------------------------+--------------------------------------------------------------+
-| annola_mirror | unit legs on pbias, mode switches and their drivers,     | pbias low_power core_bias cascode_bias buffer_bias vdd vss   |
-|               | 1:10 replica, cascode bias diode, buffer diode           |                                                              |
-+---------------+----------------------------------------------------------+--------------------------------------------------------------+
-| annola_buffer | follower 60 um, sink 50 um at L 0.5 um                   | in out buffer_bias vdd vss                                   |
-+---------------+----------------------------------------------------------+--------------------------------------------------------------+
++----------------+----------------------------------------------------------+------------------------------------------+
+| Block          | Contents                                                 | Ports                                    |
++================+==========================================================+==========================================+
+| annola         | blocks, Lg 8.0 nH, Ls 1.2 nH, Ld 6.5 nH, pad, wire loads | rf_in rf_out low_power vdd vss           |
+|                | between blocks, 0.5 ohm shared source return             |                                          |
++----------------+----------------------------------------------------------+------------------------------------------+
+| annola_core    | M1/M2 as 60 dual-gate stacks, RB 15 kohm, Cin 4.3 pF,    | in source drain core_bias cascode_bias   |
+|                | cascode decoupling 2 pF behind 51 ohm, shunt 200 ohm     | low_power vdd vss                        |
+|                | fixed and 260 ohm switched, tuning 0.15 pF, supply       |                                          |
+|                | decoupling 7 pF                                          |                                          |
++----------------+----------------------------------------------------------+------------------------------------------+
+| annola_bias    | beta multiplier (K = 4, nfets at L 0.6 um, 510 ohm RS),  | pbias vdd vss                            |
+|                | start-up leg with a sense device that tracks the pair, 1 |                                          |
+|                | pF filter from pbias to vdd                              |                                          |
++----------------+----------------------------------------------------------+------------------------------------------+
+| annola_mirror  | unit legs on pbias, mode switches and their drivers,     | pbias low_power core_bias cascode_bias   |
+|                | charge balance, 1:10 replica, stacked cascode bias       | buffer_bias replica_return vdd vss       |
+|                | diodes, buffer diode, 4 pF filter on core_bias           |                                          |
++----------------+----------------------------------------------------------+------------------------------------------+
+| annola_buffer  | 51 ohm gate damping, follower 60 um, sink 50 um at L 0.5 | in out buffer_bias vdd vss               |
+|                | um                                                       |                                          |
++----------------+----------------------------------------------------------+------------------------------------------+
 
-The mirror's legs are whole units of the reference's output device (pfet_01v8, 5 um fingers, L = 1 um). The replica has 7 units on in both modes and 24 more switched on in normal mode. The follower's diode has 4 units always and 8 switched, and the cascode bias diode 2 and 1. The switches sit on the drain side of each leg, so that their drop does not change the ratio to the reference.
+The mirror's legs are whole units of the reference's output device (pfet_01v8, 5 um fingers, L = 1 um). The replica has 7 units on in both modes and 23 more switched on in normal mode. The follower's diode has 6 units always and 6 switched, and the cascode bias leg 2 and 1. The switches sit on the drain side of each leg, so that their drop does not change the ratio to the reference. The replica's source leaves the mirror on its own port, replica_return, and joins the core's source at the ground end of Ls, so a drop in that return moves M1 and its replica alike.
 
 Operating point
 ---------------
 
-The table gives the operating point at tt, 1.8 V and 27 C, and at the two current extremes. It was printed by an operating-point run of the ac testbench's circuit through scripts/simulate.py.
+The table gives the operating point on the schematic at tt (1.8 V, 27 C) and at the two current extremes, ss_cold and ff_hot, in both modes. It comes from ``make operating-point`` (doc/operating_point.csv). The M1 figures are those of one stack, except gm, which is that of all 60.
 
-+-----------------------------+---------------+--------------+---------------+--------------+
-| Quantity                    | tt normal     | tt low power | ss_cold normal| ff_hot normal|
-+=============================+===============+==============+===============+==============+
-| core current                | 3.74 mA       | 0.93 mA      | 1.97 mA       | 6.41 mA      |
-+-----------------------------+---------------+--------------+---------------+--------------+
-| follower current            | 1.54 mA       | 0.53 mA      | 0.79 mA       | 2.58 mA      |
-+-----------------------------+---------------+--------------+---------------+--------------+
-| supply current              | 5.93 mA       | 1.68 mA      | 3.10 mA       | 10.09 mA     |
-+-----------------------------+---------------+--------------+---------------+--------------+
-| M1 Vgs and threshold        | 0.81, 0.71 V  | 0.72, 0.71 V | 0.83, 0.79 V  | 0.79, 0.65 V |
-+-----------------------------+---------------+--------------+---------------+--------------+
-| M1 drain (shared node)      | 0.38 V        | 0.36 V       | 0.21 V        | 0.62 V       |
-+-----------------------------+---------------+--------------+---------------+--------------+
-| cascode_bias                | 1.20 V        | 1.08 V       | 1.04 V        | 1.42 V       |
-+-----------------------------+---------------+--------------+---------------+--------------+
-| M1 gm                       | 47.6 mS       | 16.3 mS      | 34.0 mS       | 60.4 mS      |
-+-----------------------------+---------------+--------------+---------------+--------------+
++------------------------+------------------+------------------+------------------+------------------+------------------+------------------+
+| Quantity               | tt normal        | tt low power     | ss_cold normal   | ss_cold low      | ff_hot normal    | ff_hot low power |
+|                        |                  |                  |                  | power            |                  |                  |
++========================+==================+==================+==================+==================+==================+==================+
+| core current           | 3.64 mA          | 0.93 mA          | 2.43 mA          | 0.61 mA          | 5.37 mA          | 1.41 mA          |
++------------------------+------------------+------------------+------------------+------------------+------------------+------------------+
+| follower current       | 1.54 mA          | 0.78 mA          | 1.07 mA          | 0.54 mA          | 2.14 mA          | 1.10 mA          |
++------------------------+------------------+------------------+------------------+------------------+------------------+------------------+
+| supply current         | 5.97 mA          | 2.12 mA          | 4.05 mA          | 1.44 mA          | 8.61 mA          | 3.07 mA          |
++------------------------+------------------+------------------+------------------+------------------+------------------+------------------+
+| M1 Vgs                 | 0.799 V          | 0.705 V          | 0.832 V          | 0.757 V          | 0.785 V          | 0.664 V          |
++------------------------+------------------+------------------+------------------+------------------+------------------+------------------+
+| M1 threshold           | 0.713 V          | 0.712 V          | 0.787 V          | 0.786 V          | 0.651 V          | 0.649 V          |
++------------------------+------------------+------------------+------------------+------------------+------------------+------------------+
+| M1 Vdsat               | 0.098 V          | 0.062 V          | 0.071 V          | 0.046 V          | 0.129 V          | 0.077 V          |
++------------------------+------------------+------------------+------------------+------------------+------------------+------------------+
+| M1 drain (shared node) | 0.520 V          | 0.561 V          | 0.586 V          | 0.626 V          | 0.454 V          | 0.502 V          |
++------------------------+------------------+------------------+------------------+------------------+------------------+------------------+
+| cascode_bias           | 1.349 V          | 1.311 V          | 1.486 V          | 1.462 V          | 1.214 V          | 1.170 V          |
++------------------------+------------------+------------------+------------------+------------------+------------------+------------------+
+| M1 gm                  | 47.1 mS          | 16.3 mS          | 40.1 mS          | 13.4 mS          | 52.9 mS          | 19.7 mS          |
++------------------------+------------------+------------------+------------------+------------------+------------------+------------------+
 
-The constant-gm reference holds gm rather than current, so the core current runs from 0.53 times (ss_cold) to 1.7 times (ff_hot) its typical value while the normal-mode gain stays within 1.7 dB.
+The constant-gm reference holds gm rather than current, so the core current runs from 0.67 times (ss_cold) to 1.47 times (ff_hot) its typical value while the normal-mode gain on the extracted blocks stays within 1.3 dB. The stacked cascode-bias diodes follow the core's own Vgs, so the M1 drains sit at 0.45 to 0.63 V at every point of the table, at least 0.32 V above Vdsat.
 
 Power-constrained noise optimization
 ------------------------------------
 
-The core current was fixed first, at 3.8 mA in normal mode, from the power budget. The width of M1 then follows from the source quality factor
+The core current was fixed first, at about 3.7 mA in normal mode, from the power budget. The width of M1 then follows from the source quality factor
 
 .. math::
 
    Q_s = \frac{1}{\omega_0 R_s C_{gs1}}
 
-At W = 270 um (60 fingers of 4.5 um) and 3.74 mA, the operating point gives Cgs1 = 147.0 fF at tt, so Qs = 1/(2 pi x 2.44 GHz x 50 ohm x 147.0 fF) = 8.9. The replica at 1:10 then has 27 x 0.15 um = 4.05 um2 of gate, which meets its mismatch budget.
+Cgs1 is taken from the gate's input admittance at 2.44 GHz and at the operating point. A 0 V probe is put in series with every stack's gate, with the source returned through Ls, and Cgs1 is the imaginary part of the admittance over omega. That includes the overlap and gate-bulk parts that BSIM's intrinsic cgs leaves out. At W = 270 um (60 stacks) and tt, Cgs1 is 304.8 fF and Qs is 4.28. The intrinsic cgs alone, 147 fF, would have given 8.9.
 
-``make qs-sweep`` (scripts/qs_sweep.py) sweeps the width from 135 to 450 um at the same mirror setting, so at the same core current. At each width it matches Lg and Ls again for the least S11 at 2.44 GHz at tt, with Ls held to 2 nH, and then runs the noise bench and a single-tone sweep at tt, ss_cold and ff_hot. The single-tone sweep is fitted by measure/iip3.py. The smallest amplitude set (2 to 10 mV, then 4 to 20 mV) that passes the fit's own 0.3 dB test is recorded. The result is doc/qs_sweep.csv and doc/figures/qs_sweep.png, where the chosen point is starred.
+``make qs-sweep`` (scripts/qs_sweep.py) sweeps the width from 135 to 450 um on the schematic at the same mirror setting, so at about the same core current. At each width it matches Lg and Ls at tt, taking the least Ls whose S11 at 2.44 GHz is below -20 dB, or the least S11 where no point of its search reaches -20 dB, with Ls held to 2 nH. It then runs the noise and ac benches and the settled single-tone sweep at tt, ss_cold and ff_hot. The single-tone sweep is fitted by measure/iip3.py, and the smallest amplitude set (2 to 10 mV, then 4 to 20 mV) that passes the fit's 0.3 dB test is recorded. Where neither passes, the point is left empty. The result is doc/qs_sweep.csv and doc/figures/qs_sweep.png, where the chosen point is starred.
 
-+-----------+------+------------+-----------------+------------------+-----------------+-----------------+
-| W (um)    | Qs   | Lg, Ls (nH)| gain tt, ss_cold| NF tt, ss_cold   | IIP3 tt (dBm)   | IIP3 ss_cold    |
-+===========+======+============+=================+==================+=================+=================+
-| 135       | 16.6 | 13.2, 1.18 | 18.6, 17.1 dB   | 2.26, 2.25 dB    | -7.5            | -14.9           |
-+-----------+------+------------+-----------------+------------------+-----------------+-----------------+
-| 180       | 12.8 | 11.6, 1.17 | 18.2, 16.8 dB   | 2.24, 2.26 dB    | -5.9            | -13.4           |
-+-----------+------+------------+-----------------+------------------+-----------------+-----------------+
-| 225       | 10.4 | 10.4, 1.20 | 17.6, 16.1 dB   | 2.30, 2.39 dB    | -4.4            | -12.1           |
-+-----------+------+------------+-----------------+------------------+-----------------+-----------------+
-| 270       | 8.9  | 9.6, 1.30  | 16.7, 15.1 dB   | 2.48, 2.64 dB    | -2.9            | -11.3           |
-+-----------+------+------------+-----------------+------------------+-----------------+-----------------+
-| 360       | 6.9  | 8.6, 1.60  | 14.6, 12.9 dB   | 3.05, 3.40 dB    | fit refused     | -8.7            |
-+-----------+------+------------+-----------------+------------------+-----------------+-----------------+
-| 450       | 5.7  | 8.1, 2.00  | 12.3, 10.4 dB   | 3.94, 4.54 dB    | fit refused     | -3.1            |
-+-----------+------+------------+-----------------+------------------+-----------------+-----------------+
++--------+------+-----------+-------------+------------------+------------------+---------------+--------------+
+| W (um) | Qs   | Cgs1 (fF) | Lg, Ls (nH) | gain tt, ss_cold | NF tt, ss_cold   | IIP3 tt (dBm) | IIP3 ss_cold |
++========+======+===========+=============+==================+==================+===============+==============+
+| 135    | 7.51 | 173.7     | 13.21, 0.81 | 18.7, 18.8 dB    | 2.29, 1.94 dB    | -7.74         | -10.81       |
++--------+------+-----------+-------------+------------------+------------------+---------------+--------------+
+| 180    | 5.87 | 222.3     | 11.47, 0.86 | 18.3, 18.3 dB    | 2.27, 1.96 dB    | -6.86         | -10.02       |
++--------+------+-----------+-------------+------------------+------------------+---------------+--------------+
+| 225    | 5.42 | 240.9     | 10.70, 1.24 | 16.5, 16.5 dB    | 2.61, 2.29 dB    | -5.12         | -8.69        |
++--------+------+-----------+-------------+------------------+------------------+---------------+--------------+
+| 270    | 4.28 | 304.8     | 9.32, 1.02  | 17.0, 16.9 dB    | 2.48, 2.20 dB    | -5.03         | -8.86        |
++--------+------+-----------+-------------+------------------+------------------+---------------+--------------+
+| 360    | 3.54 | 368.2     | 8.11, 1.25  | 15.4, 15.3 dB    | 2.91, 2.64 dB    | -4.53         | refused      |
++--------+------+-----------+-------------+------------------+------------------+---------------+--------------+
+| 450    | 3.15 | 414.4     | 7.36, 1.52  | 13.7, 13.6 dB    | 3.49, 3.24 dB    | refused       | refused      |
++--------+------+-----------+-------------+------------------+------------------+---------------+--------------+
 
-The noise optimum is flat between Qs 11 and 17. ss_cold is the worst corner for IIP3 at every width. There the fitted a3/a1 is compressive up to 360 um, with its phase between -137 and -148 degrees, and near quadrature (-84 degrees) at 450 um. On this PDK IIP3 was bought by moving Qs below the noise optimum, as in Kihara et al., "Design of CMOS Low-Noise Amplifier Considering Noise and Linearity" (IEICE Trans. C, 2006), section 3, and not above it. The cause is that the output side sets IIP3 here. The core current is held by the mirror, so a narrower M1 does raise its overdrive, but it also raises the gate swing per volt of source and the gain ahead of the drain and the follower. At ss_cold, lowering the shunt by 1.1 dB of gain raised IIP3 by 0.9 dB, and raising the follower's current from 1.35 to 1.6 mA raised it by 1.4 dB with the gain unchanged, while a wider follower did not help. A lower Qs lowers that gain and the gate swing together.
+NF is lowest and flat from Qs 5.9 to 7.5, and IIP3 rises as Qs falls, with ss_cold the worst corner at every width. On this PDK the intercept is bought by moving Qs below the noise optimum, as in Kihara et al., "Design of CMOS Low-Noise Amplifier Considering Noise and Linearity" (IEICE Trans. C, 2006), section 3. The core current is held by the mirror, so a narrower M1 raises its overdrive, but it also raises the gate swing per volt of source and the gain ahead of the drain and the follower, and here the output side sets the intercept.
 
-W = 270 um (Qs 8.9) is the chosen point. It is the lowest Qs that still meets gain_normal at ss_cold with 2 dB to spare, and its worst-corner IIP3 of -11.3 dBm meets -12 dBm. Its NF at the three sweep corners is at most 2.64 dB and its S11 is -17.6 dB at ss_cold. At W = 360 um the IIP3 margin is larger, but gain_normal at ss_cold falls to 12.9 dB. Where the fit refused a figure, the measurement found the 0.3 dB test failed at both amplitude sets, because terms above the fifth order are not small near the typical and fast corners' high intercepts. Those points are left empty rather than given a figure.
+W = 270 um (Qs 4.28) is the chosen point. Its NF is 2.48 dB at tt and 2.20 dB at ss_cold, within 0.26 dB of the flat optimum, and its ss_cold intercept of -8.86 dBm is 1.2 dB better than at 180 um. At 225 um the intercept is about the same and NF is higher at both corners. From 360 um NF rises quickly and the ss_cold fit is refused. The sweep's Lg and Ls are the schematic's match; the drawn core needs other values (next section). The fit refuses ff_hot at four of the six widths, because terms above the fifth order are not small near the fast corner's high intercept.
+
+Input match and tank on the drawn core
+--------------------------------------
+
+The drawing adds 42 fF from the input to vss (Cin's bottom plates), 22 fF from the gate to vss, 9 fF from the gate to the source and about 100 fF at the drain. With the values chosen on the schematic, the extracted core gave S11 of -9 dB at ss_hot. Lg, Ls, Ld, the tuning capacitor and the switched shunt were therefore chosen again with the core extracted, from S11, gain, NF and the gain step at the five corners. The result is Lg 8.0 nH, Ls 1.2 nH, Ld 6.5 nH, an 8 by 8 um tuning capacitor and a 260 ohm switched shunt. The larger Ld needs less tuning capacitance, and it raises the tank's parallel resistance to about 800 ohm at Q 8, so the poly shunts set the load in both modes.
+
+On the extracted blocks (``signoff run signoff/annola.toml``) S11 in normal mode is -13.9 dB at tt and -12.8 dB at its worst corner, ff_cold. The schematic lacks the input and drain capacitance, so its input is matched higher in frequency, and its S11 reads -8.6 dB at ff_cold. Sign-off is on the extraction.
+
+Linearity at ss_cold
+--------------------
+
+``make single-tone`` (scripts/single_tone.py) runs benches/single_tone.sp on the extracted blocks at tt and ss_cold, one ngspice run for each amplitude from 2 to 20 mV in steps of 2 mV. The amplitude is that of half the source's open-circuit voltage. Each run leaves out the first 450 ns, about seven times RB (Cin + Cgs1), so the gate bias has settled with the tone on, and fits the fundamental over the last 40 periods. measure/iip3.py then fits a1, a3 and a5 over several windows of amplitude and applies its own test, which refuses a fit whose IIP3 moves by more than 0.3 dB when the largest amplitude is dropped. It also reports the log-log slope of the fundamental's departure from a1 A. That slope is 3 where the third-order term rules and rises toward 5 where the fifth-order term takes over. The results are in doc/single_tone.csv and doc/single_tone_fits.csv.
+
++----------+--------------+--------+------------+-------+-------------+----------------------------+
+| Corner   | Amplitudes   | Points | IIP3       | Slope | a3/a1 phase | 0.3 dB test                |
++==========+==============+========+============+=======+=============+============================+
+| tt       | 2 to 10 mV   | 5      | -0.43 dBm  | 2.23  | -115.6 deg  | passed                     |
++----------+--------------+--------+------------+-------+-------------+----------------------------+
+| tt       | 4 to 20 mV   | 5      | -1.18 dBm  | 3.0   | -87.3 deg   | passed                     |
++----------+--------------+--------+------------+-------+-------------+----------------------------+
+| tt       | 8 to 20 mV   | 7      | -1.39 dBm  | 3.49  | -87.4 deg   | refused, moves -0.31 dB    |
+|          |              |        |            |       |             | (0.02 V)                   |
++----------+--------------+--------+------------+-------+-------------+----------------------------+
+| tt       | 2 to 20 mV   | 10     | -1.22 dBm  | 2.85  | -89.2 deg   | passed                     |
++----------+--------------+--------+------------+-------+-------------+----------------------------+
+| ss_cold  | 2 to 10 mV   | 5      | -6.67 dBm  | 2.46  | -130.3 deg  | refused, moves +1.84 dB    |
+|          |              |        |            |       |             | (0.01 V)                   |
++----------+--------------+--------+------------+-------+-------------+----------------------------+
+| ss_cold  | 4 to 20 mV   | 5      | -7.9 dBm   | 2.76  | -134.3 deg  | refused, moves +0.71 dB    |
+|          |              |        |            |       |             | (0.02 V)                   |
++----------+--------------+--------+------------+-------+-------------+----------------------------+
+| ss_cold  | 8 to 20 mV   | 7      | -8.18 dBm  | 3.05  | -136.0 deg  | passed                     |
++----------+--------------+--------+------------+-------+-------------+----------------------------+
+| ss_cold  | 2 to 20 mV   | 10     | -7.84 dBm  | 2.35  | -133.3 deg  | passed                     |
++----------+--------------+--------+------------+-------+-------------+----------------------------+
+
+The ss_cold figure is taken from the 8 to 20 mV window. There the departure rises with a slope of 3.05, so the third-order term rules it, and the fit passes its 0.3 dB test. It reads -8.18 dBm, 2.3 dB better than the -10.5 dBm aimed at and 3.8 dB above the specification's -12 dBm. Below 8 mV the departure is under 1e-4 of the fundamental, near the transient's own accuracy, which is why the 2 to 10 mV window is refused at ss_cold and reads a slope under 3 at both corners. a3 is compressive at ss_cold, with a3/a1 at -136 degrees. The IIP3 row itself is judged on the real-number model, which is not built yet.
+
+The first circuit read -11.3 dBm at ss_cold on its schematic. Since then the cascode bias has come to follow the core's Vgs, which lifts the M1 drains at ss_cold from 0.21 to 0.59 V, and the retuned input has a lower Qs, which lowers the gate swing per volt of source. Both lower the distortion at ss_cold. Their separate shares were not run.
 
 Testbenches
 -----------
 
-Each testbench under benches/ is a plain ngspice deck. It includes spice/annola.spice, the coil models and benches/fixtures.spice (the mixer input model of 2 pF in series, then 250 fF in parallel with 10 kohm, all PDK devices). The supply comes from {vdd}, the RF source is 50 ohm, and the mode pin is driven through 500 ohm with 1 ns edges. Every bench prints the core current, read from the source coil Ls, beside its figures. Benches that rely on an operating point disable ngspice's transient fallback with ``optran 1 1 1 0 0 0`` and set a nodeset on pbias, because the reference also has a zero-current state.
+Each testbench under benches/ is a plain ngspice deck. It includes the four block files, spice/annola.spice, the coil models and benches/fixtures.spice (the mixer input model of 2 pF in series, then 250 fF in parallel with 10 kohm, all PDK devices). signoff replaces the blocks that have a layout with their extractions. The supply comes from {vdd}, the RF source is 50 ohm, and the mode pin is driven through 500 ohm with 1 ns edges. Every bench prints the core current, read from the source coil Ls, beside its figures. Benches that rely on an operating point disable ngspice's transient fallback with ``optran 1 1 1 0 0 0`` and set a nodeset on pbias, because the reference also has a zero-current state.
 
-+-----------+---------------------------------------------------------------------------------------+
-| Bench     | Method                                                                                |
-+===========+=======================================================================================+
-| ac        | operating point and .ac over 2.40 to 2.48 GHz in both modes with the real load,       |
-|           | S11 = 2 v(rf_in)/vs - 1 from the same run                                             |
-+-----------+---------------------------------------------------------------------------------------+
-| noise     | .noise in normal mode, source resistor held at 290 K by dtemp, contributions of RB,   |
-|           | Lg and the source printed as shares of the output noise                               |
-+-----------+---------------------------------------------------------------------------------------+
-| power     | supply ramp, then the mean supply current over 1 us in each mode                      |
-+-----------+---------------------------------------------------------------------------------------+
-| mode      | both edges of low_power; an edge is timed only if the core current crosses the        |
-|           | midpoint of the two modes' currents, so a dead switch leaves no settle_us             |
-+-----------+---------------------------------------------------------------------------------------+
-| startup   | operating point with the start-up leg disabled by alter, then a 10 us supply ramp     |
-|           | and 10 us of settling with the leg restored                                           |
-+-----------+---------------------------------------------------------------------------------------+
-| stability | sp from rf_in to the mixer input, 0.1 to 20 GHz, both modes, with the frequency of    |
-|           | the minimum and the minimum above 1 GHz                                               |
-+-----------+---------------------------------------------------------------------------------------+
-| function  | supply ramp, then a -40 dBm tone at 2.44 GHz through the source, gain from the        |
-|           | fundamental over 40 periods in each mode                                              |
-+-----------+---------------------------------------------------------------------------------------+
++----------------+----------------------------------------------------------------------------------+
+| Bench          | Method                                                                           |
++================+==================================================================================+
+| ac             | operating point and .ac over 2.40 to 2.48 GHz in both modes with the real load,  |
+|                | S11 = 2 v(rf_in)/vs - 1 from the same run, and the gain step at 2.44 GHz         |
++----------------+----------------------------------------------------------------------------------+
+| noise          | .noise in normal mode, source resistor held at 290 K by dtemp, with the source's |
+|                | and Lg's shares of the output noise                                              |
++----------------+----------------------------------------------------------------------------------+
+| power          | supply ramp, then the mean supply current over 1 us in each mode                 |
++----------------+----------------------------------------------------------------------------------+
+| mode           | both edges of low_power; an edge is timed only if the core current crosses the   |
+|                | midpoint of the two modes' currents, so a dead switch leaves no settle_us        |
++----------------+----------------------------------------------------------------------------------+
+| startup        | operating point with the start-up leg disabled by alter, a 10 us supply ramp and |
+|                | 10 us of settling with the leg restored, the leg's current at the end, and the   |
+|                | same ramp again with the leg disabled                                            |
++----------------+----------------------------------------------------------------------------------+
+| stability      | sp from rf_in to the mixer input, 0.1 to 20 GHz, both modes, with the frequency  |
+|                | of the minimum and the minimum above 1 GHz                                       |
++----------------+----------------------------------------------------------------------------------+
+| stability_out  | the same with the second port at rf_out and the mixer input model removed        |
++----------------+----------------------------------------------------------------------------------+
+| impedance      | a 1 A ac probe current into the drain node and into the cascode-gate node,       |
+|                | everything attached, the least real part of the voltage over 0.1 to 20 GHz in    |
+|                | both modes                                                                       |
++----------------+----------------------------------------------------------------------------------+
+| function       | supply ramp, then a -40 dBm tone at 2.44 GHz for 100 ns around each measurement, |
+|                | gain from the fundamental over 40 periods in each mode                           |
++----------------+----------------------------------------------------------------------------------+
 
-benches/single_tone.sp is the amplitude sweep used by the Qs sweep, and is not a row's bench. ngspice 45 crashes on conj() and on meas over sp data, so the stability bench writes both out by hand. Its instance parameter temp on a resistor did not give the temperature asked for, so the noise bench sets the source's dtemp from the corner's temperature instead.
+benches/single_tone.sp is the amplitude sweep used by the Qs sweep and by ``make single-tone``, and is not a row's bench. ngspice 45 crashes on conj() and on meas over sp data, so the stability benches write both out by hand. Its instance parameter temp on a resistor did not give the temperature asked for, so the noise bench sets the source's dtemp from the corner's temperature instead.
+
+The function bench's tone comes from two pairs of sine sources in series, each pair started 100 ns apart so that the second cancels the first after exactly 244 periods. With the tone off, ngspice's time step grows freely between the windows, and the five corners run in 14 s on the extracted blocks.
+
+Stability and inner nodes
+-------------------------
+
+The locked stability row reads mu from rf_in to the mixer input, which the mixer model's 2 pF series capacitor holds near 1.02 at 0.1 GHz whatever the core does. Three rows of the project's own look inside. mu with the second port at rf_out is at least 2.57 on the extracted blocks (ff_cold). The least real part of the impedance at the drain node is 2.13 ohm (ff_cold), and behind the cascode gate's damping resistor 11.1 ohm (ss_hot), both over 0.1 to 20 GHz in both modes. The follower's input has the negative real part of a capacitively loaded follower, and 51 ohm in series with its gate, with 51 ohm between the cascode decoupling and M2's gates, gives that margin. Above 1 GHz the locked row's mu is 1.21 to 1.38 in normal mode and 1.14 to 1.30 in low-power mode.
+
+Start-up
+--------
+
+The startup bench runs at 1.62 and 1.98 V and at -40 and 85 C at every corner. The reference reaches its operating point within 0.034 % everywhere, and the start-up leg then carries at most 0.003 nA, at ff, 85 C and 1.98 V. The bench's second ramp, with the leg disabled, shows where it is needed. Without it the reference ends the run more than 5 % from its operating point at -40 C at every corner, and at 85 C at every corner but ff at 1.98 V, where leakage starts it. The leg is therefore needed at both temperature ends with the present reference, not only at -40 C.
+
+Crossings
+---------
+
+``make crossings`` (scripts/crossings.py) runs the ac, noise, mode and startup benches on the extracted blocks at ss and ff with resistors and capacitors both low and both high, at 1.62 and 1.98 V and at -40 and 85 C, and at tt with resistors and capacitors low and high, 18 points in all. It writes doc/crossings.csv. No row misses its limit at any crossing. The least margin of each row is below, with the value in brackets.
+
++--------------------------+------------------------+------------------------------------+
+| Row                      | Least margin           | Where                              |
++==========================+========================+====================================+
+| gain_normal              | 1.54 dB (14.54 dB)     | ff, passives low, 1.62 V, 85 C     |
++--------------------------+------------------------+------------------------------------+
+| nf_normal                | 0.79 dB (3.21 dB)      | ff, passives high, 1.62 V, 85 C    |
++--------------------------+------------------------+------------------------------------+
+| s11_normal               | 1.61 dB (-11.61 dB)    | ff, passives high, 1.62 V, 85 C    |
++--------------------------+------------------------+------------------------------------+
+| gain_lowpower            | 2.73 dB (11.73 dB)     | ss, passives high, 1.62 V, -40 C   |
++--------------------------+------------------------+------------------------------------+
+| bias_settle              | 0.61 us (0.39 us)      | ff, passives high, 1.62 V, 85 C    |
++--------------------------+------------------------+------------------------------------+
+| startup                  | 4.97 % (0.034 %)       | ss, passives high, 1.62 V, 85 C    |
++--------------------------+------------------------+------------------------------------+
+| s11_lowpower (stretch)   | 0.79 dB (-7.79 dB)     | ff, passives high, 1.62 V, 85 C    |
++--------------------------+------------------------+------------------------------------+
+| mode_current_ratio       | 0.24 (3.84)            | ff, passives low, 1.62 V, 85 C     |
++--------------------------+------------------------+------------------------------------+
+| startup_supply           | 4.97 % (0.034 %)       | ss, passives high, 1.62 V, 85 C    |
++--------------------------+------------------------+------------------------------------+
+| startup_leg_off          | 10 nA (0.003 nA)       | ff, passives high, 1.98 V, 85 C    |
++--------------------------+------------------------+------------------------------------+
+| gain_step                | 0.40 dB (1.40 dB)      | ff, passives low, 1.98 V, -40 C    |
++--------------------------+------------------------+------------------------------------+
+
+The fast corner at low supply and high temperature is the tightest point for NF and S11, and the low-passive fast corner at cold for the gain step.
 
 Noise contributions
 -------------------
 
-At tt the noise bench (``signoff sim signoff/annola.toml noise --corner tt``) gives RB 1.7 % of the output noise at 2.44 GHz and Lg 11 %, which shows that the poly resistors make noise in these models. The source itself is 55 %.
+``make noise-summary`` (scripts/noise_summary.py) gives each device's share of the output noise at 2.44 GHz at tt on the schematic (doc/noise_contributions.csv). The source is 56.0 %, Lg's loss 9.5 %, M1 8.0 % and the follower 5.7 %. RB takes 1.2 %, and each gate damping unit of the follower 1.6 %.
 
 Core current against supply
 ---------------------------
 
-``make vdd-sweep`` (scripts/vdd_sweep.py) writes doc/core_current_vdd.csv from operating points at tt in normal mode.
+``make vdd-sweep`` (scripts/vdd_sweep.py) writes doc/core_current_vdd.csv from operating points on the schematic at tt in normal mode.
 
-+---------+--------------+-----------------+----------------------+
-| vdd (V) | core (mA)    | replica (uA)    | core over replica    |
-+=========+==============+=================+======================+
-| 1.62    | 3.082        | 328.2           | 9.39                 |
-+---------+--------------+-----------------+----------------------+
-| 1.71    | 3.422        | 366.3           | 9.34                 |
-+---------+--------------+-----------------+----------------------+
-| 1.80    | 3.740        | 402.2           | 9.30                 |
-+---------+--------------+-----------------+----------------------+
-| 1.89    | 4.037        | 435.8           | 9.26                 |
-+---------+--------------+-----------------+----------------------+
-| 1.98    | 4.317        | 467.6           | 9.23                 |
-+---------+--------------+-----------------+----------------------+
++----------+------------+--------------+--------------------+
+| vdd (V)  | core (mA)  | replica (uA) | core over replica  |
++==========+============+==============+====================+
+| 1.62     | 3.485      | 371.8        | 9.37               |
++----------+------------+--------------+--------------------+
+| 1.71     | 3.567      | 380.3        | 9.38               |
++----------+------------+--------------+--------------------+
+| 1.80     | 3.641      | 387.7        | 9.39               |
++----------+------------+--------------+--------------------+
+| 1.89     | 3.708      | 394.5        | 9.40               |
++----------+------------+--------------+--------------------+
+| 1.98     | 3.772      | 400.9        | 9.41               |
++----------+------------+--------------+--------------------+
 
-The core follows the replica within 1.7 % over the supply range, because both cascode gates share the low-voltage cascode bias and both M1 drains sit near 0.38 V. The ratio is 9.3 rather than 10 because the core's source coil drops about 7 mV and the core's M2 sees a larger Vds than the replica's. The core current itself moves by 16 % over the range. That comes from the reference, whose wide L = 0.15 um nfet has a low output resistance, and the mirror copies it faithfully. The gain moves by only 1.2 dB over the same range, since gm tracks 1/RS.
+The core follows the replica within 0.4 % over the supply range, because both cascode gates share one cascode bias and the replica returns through the core's own source ground. The ratio is 9.4 rather than 10 because the core's source coil drops a few mV and the core's M2 sees a larger Vds than the replica's. The core current moves by 8 % over the range, which comes from the reference's output resistance, and the mirror copies it.
 
 Mismatch
 --------
 
-The power bench's 20 fixed-seed samples at tt (``signoff sim signoff/annola.toml power --corner tt``) give a worst normal-mode supply power of 11.77 mW and a core current sigma of 0.19 mA, or 5.1 %. Most of it is the reference's threshold mismatch, because the beta multiplier's nfets run near weak inversion, where the current error is the threshold offset over n Vt ln K. The pair is therefore 28.8 um and 115.2 um wide, about 1 uA/um, well below the core's 14 uA/um. The gain still follows 1/RS over the corners, as the table of results shows.
+power_normal_3sigma holds the normal power at 12 mW or less at the mean plus three sigma of the 20 fixed-seed samples at tt. It reads 11.55 mW on the extracted blocks and 11.33 mW on the schematic. Over the same samples the core current sigma is 3.56 % on the extracted blocks and 2.66 % on the schematic. The two draw different numbers for the same seed, because the extracted netlist has other devices in another order, and three further seeds (``signoff sim signoff/annola.toml power --corner tt --seed N``, N = 2 to 4) gave 2.5 to 4.2 % on both. The sigma is therefore about 3.3 %, a little above the 3 % aimed at.
+
+``make mismatch-sensitivity`` (scripts/mismatch_sensitivity.py) moves the threshold of one device at a time by one sigma of the kit's mismatch model and records the change in the core current at tt on the schematic (doc/mismatch_sensitivity.csv).
+
++------------------+------------------+----------------------+
+| Device           | Threshold sigma  | Core current change  |
++==================+==================+======================+
+| xm1r             | 1.67 mV          | +1.80 %              |
++------------------+------------------+----------------------+
+| xm2r             | 1.67 mV          | +0.10 %              |
++------------------+------------------+----------------------+
+| xreplica_on      | 0.99 mV          | +0.15 %              |
++------------------+------------------+----------------------+
+| xreplica_sw      | 0.55 mV          | +0.28 %              |
++------------------+------------------+----------------------+
+| xcascode_diode   | 1.37 mV          | +0.00 %              |
++------------------+------------------+----------------------+
+| xcascode_level   | 1.37 mV          | +0.00 %              |
++------------------+------------------+----------------------+
+| xpdiode          | 0.93 mV          | -1.12 %              |
++------------------+------------------+----------------------+
+| xpmirror         | 0.93 mV          | +0.52 %              |
++------------------+------------------+----------------------+
+| xnunit           | 0.40 mV          | +0.61 %              |
++------------------+------------------+----------------------+
+| xnwide           | 0.20 mV          | -0.31 %              |
++------------------+------------------+----------------------+
+
+The replica's M1r is the largest term, since the core copies its Vgs at a gm/I near 13 per volt. Scaling this table's terms to the measured sigma, a 1:5 replica would bring the whole sigma to about 2.8 %. Its extra 0.36 mA (0.65 mW) would take the three-sigma normal power, now 11.55 mW, past 12 mW, so the replica stays at 1:10 and the 3 % aim stays open in signoff/pending. The threshold terms add up to 2.3 %, and this run does not resolve the rest. RS alone should give about 0.9 %, from the kit's sheet-resistance mismatch and a current that goes as 1/RS squared, and the kit's models have mismatch parameters besides the threshold.
+
+Layout
+------
+
+Each drawn block is a Magic Tcl script under layout/, built by ``make layout`` into build/layout/. The scripts place the kit's generated devices and draw the wires between them with box and paint commands. Every port is labelled on metal in the block's top cell, and each block passes Magic DRC and netgen LVS in its own configuration, signoff/<block>.toml.
+
+annola_core (12711 um2) paints the 60 stacks as one row, each stack a source strip, M1's gate, the shared island, M2's gate and a drain strip, with neighbours mirrored so that they share source and drain strips. Each stack keeps its shared island to itself, because Magic gives every finger that borders a joined node the whole node's junction area. Source and drain straps run over the device on metal 2 and metal 3. Cin's four units have their top plates joined on metal 4 over metal 3 links of the bottom plates, so that the gate wiring faces the input rather than the substrate. RB, the cascode decoupling with its damping resistors, the tuning capacitor, both shunts, the 20-finger switch, four 30 by 30 um supply decoupling capacitors and a vss guard ring complete the block.
+
+annola_mirror (5190 um2) puts the pfet units of the replica, buffer and cascode legs and the charge-balance devices in three interleaved rows with dummies at both ends and pbias bars between the rows. The series switches, the mode inverters, the replica, the stacked cascode-bias diodes, the buffer diode and the core_bias filter sit below. The replica's shared columns are joined round the strip ends by diffusion bridges, since LVS needs one net for the six fingers' shared node. Magic then gives that node more junction area than it has, which only adds a little capacitance at a node that carries no signal.
+
+annola_buffer (478 um2) holds the follower, its sink and the two gate damping units side by side.
+
+The extraction is of capacitance only. It leaves out the gate resistance of M1's fingers, about 8 ohm for the 60 stacks fed from one end of each gate, which adds a little noise that the extracted NF does not show. doc/figures/ holds a picture of each layout, drawn from the GDS by scripts/layout_picture.py through KLayout.
+
+Sign-off
+--------
+
+signoff/annola.toml (kind models) includes the locked limits, lists the four leaf blocks and gives the three drawn blocks their layout keys, so every row there runs on the extractions. signoff/annola_core.toml, signoff/annola_mirror.toml and signoff/annola_buffer.toml (kind analog) each judge one block's own row with that block alone extracted, with DRC and LVS. Unmet rows, parts not built yet and the review's open aims stand in signoff/pending, which CI prints. There is no logic, since the mode pin drives the mirror's switches through a transistor inverter, so no logic bench, reset test or OpenROAD flow applies. Two faults are planted: a swapped mode polarity in the mirror's netlist and layout, which gain_normal catches, and an open follower drain in the buffer's layout, which LVS catches. The core slip that moves the model comes with the model.
+
+CI runs on 8 cores and aims at 30 minutes. Each ngspice run has one thread, fixed seeds and counted limits.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each note gives what failed, the cause and the fix. Figures are from the schematic, from ``signoff sim`` runs of the named bench or single-tone fits through measure/iip3.py on the netlist of that time. Those intermediate runs are not kept; the final figures are in README.md.
+Each note gives what failed, the cause and the fix. A figure of what failed comes from a ``signoff sim`` run of the named bench, or a single-tone fit through measure/iip3.py, on the netlist of that time, and is from the schematic unless the note names the extraction. Those intermediate runs are not kept. A figure of the fixed circuit names its run, and the final figures are in README.md.
 
 Reference mismatch
 ------------------

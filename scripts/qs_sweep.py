@@ -176,8 +176,16 @@ def main():
     parser.add_argument("--csv", default="doc/qs_sweep.csv")
     parser.add_argument("--plot", default="doc/figures/qs_sweep.png")
     parser.add_argument("--extracted", help="match the chosen width on this extracted annola_core instead of sweeping")
+    parser.add_argument("--replot", action="store_true", help="draw the plot again from the CSV file without simulating")
     arguments = parser.parse_args()
     folder = Path(arguments.folder).resolve()
+
+    if arguments.replot:
+        with open(simulate.ROOT / arguments.csv, newline="") as handle:
+            rows = [{key: (float(value) if key in ("qs", "nf_db") or (key in ("iip3_dbm", "chosen") and value) else value)
+                     for key, value in row.items()} for row in csv.DictReader(handle)]
+        plot(rows, simulate.ROOT / arguments.plot)
+        return
 
     if arguments.extracted:
         sources = {"spice/annola_core.spice": Path(arguments.extracted).read_text()}

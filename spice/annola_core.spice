@@ -9,7 +9,7 @@ xrb core_bias gate vss sky130_fd_pr__res_high_po w=0.35 l=15.2 $ RB 15 kohm, F-1
 
 * dual-gate M1/M2, 60 stacks of one 4.5 um finger each
 * Each stack has a shared diffusion of its own, so no contact and no bridge
-* loads the node between M1 and M2. Qs about 4.5 at 3.7 mA, chosen by the Qs sweep.
+* loads the node between M1 and M2. Qs about 4.3 at 3.7 mA, chosen by the Qs sweep.
 xstack1 drain cascode_gate gate source vss annola_core_stack
 xstack2 drain cascode_gate gate source vss annola_core_stack
 xstack3 drain cascode_gate gate source vss annola_core_stack
