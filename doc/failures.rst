@@ -6,27 +6,27 @@ Each note gives what failed, the cause and the fix. A figure of what failed come
 Reference mismatch
 ------------------
 
-With the beta multiplier's nfets at 1.8 and 7.2 um, 20 mismatch samples gave a 22 % sigma of the reference current, and at 7.2 and 28.8 um the worst sample of power_normal_mismatch was 12.42 mW against 12 mW. The pair runs near weak inversion, where the current error is the threshold offset over n Vt ln K, so only gate area helps. The pair is now 28.8 and 115.2 um at L = 0.15 um, and the worst sample is 11.77 mW.
+With the beta multiplier's nfets at 1.8 and 7.2 um, 20 mismatch samples gave a 22 % sigma of the reference current, and at 7.2 and 28.8 um the worst sample of power_normal_mismatch was 12.42 mW against 12 mW. The pair runs near weak inversion, where the current error is the threshold offset over n Vt ln K, so only gate area helps. The pair went to 28.8 and 115.2 um at L = 0.15 um, which brought the worst sample to 11.77 mW. The note on normal power at three sigma below takes the reference further.
 
 Low-power gain at ss_cold
 -------------------------
 
-With a 388 ohm fixed shunt and 0.38 mA in the follower, gain_lowpower was 7.7 dB at ss_cold. The follower lost 6.4 dB there at its low current, and the core runs at about half its typical current. The fixed shunt was raised to 600 ohm (loaded Q 4 in low-power mode), the follower's low-power current to 0.5 mA and the replica's always-on leg kept at 7 units. gain_lowpower is now 11.1 dB at ss_cold. The low-power supply power rose to 3.03 mW, which misses the 3 mW stretch row.
+With a 388 ohm fixed shunt and 0.38 mA in the follower, gain_lowpower was 7.7 dB at ss_cold. The follower lost 6.4 dB there at its low current, and the core runs at about half its typical current. The fixed shunt was raised to 600 ohm (loaded Q 4 in low-power mode), the follower's low-power current to 0.5 mA and the replica's always-on leg kept at 7 units. gain_lowpower was then 11.1 dB at ss_cold, and the low-power supply power rose to 3.03 mW, which missed the 3 mW stretch row. The note on low-power gain above normal gain below changed the shunt again.
 
 IIP3 at ss_cold
 ---------------
 
-At 17.2 dB of typical gain, a single-tone fit of the whole circuit gave -12.5 dBm at ss_cold. The output side set it, since a body-tied follower added 0.8 dB of gain and took 1.0 dB from IIP3. The switched shunt was lowered for 16.7 dB at tt, the follower's normal-mode current raised to 1.54 mA and the core's normal current lowered by one mirror unit, which holds the supply power. The Qs sweep reads -11.3 dBm at ss_cold for the chosen point.
+At 17.2 dB of typical gain, a single-tone fit of the whole circuit gave -12.5 dBm at ss_cold. The output side set it, since a body-tied follower added 0.8 dB of gain and took 1.0 dB from IIP3. The switched shunt was lowered for 16.7 dB at tt, the follower's normal-mode current raised to 1.54 mA and the core's normal current lowered by one mirror unit, which holds the supply power. The Qs sweep then read -11.3 dBm at ss_cold for the chosen point.
 
 Cascode bias level
 ------------------
 
-A diode at a quarter of M2's W/L per unit current left the M1 drains near 0.17 V, because M2's overdrive is only about 0.1 V. A long, narrow diode (W 1 um, L 1 um) now sets cascode_bias, with its current switched 3:2 with the mode, which puts both M1 drains near 0.38 V at tt and 0.21 V at ss_cold.
+A diode at a quarter of M2's W/L per unit current left the M1 drains near 0.17 V, because M2's overdrive is only about 0.1 V. A long, narrow diode (W 1 um, L 1 um) then set cascode_bias, with its current switched 3:2 with the mode, which put both M1 drains near 0.38 V at tt and 0.21 V at ss_cold. The note on the cascode bias at ss_cold below replaced it.
 
 Mode-switch kick on pbias
 -------------------------
 
-A switched leg leaving or entering saturation moved pbias by 60 to 75 mV, and the reference took tens of ns to recover. Two pfet gate capacitors driven by the inverse mode signal, one early and one a gate delay later, return that charge, and a 4 pF MIM capacitor on core_bias absorbs what reaches the replica. bias_settle is 0.34 us at its worst corner.
+A switched leg leaving or entering saturation moved pbias by 60 to 75 mV, and the reference took tens of ns to recover. Two pfet gate capacitors driven by the inverse mode signal, one early and one a gate delay later, return that charge, and a 4 pF MIM capacitor on core_bias absorbs what reaches the replica. bias_settle is 0.37 us at its worst corner on the extracted blocks (``signoff run signoff/annola.toml``).
 
 Start-up leg bypassed by coupling
 ---------------------------------
