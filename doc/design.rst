@@ -178,12 +178,12 @@ The function bench's tone comes from two pairs of sine sources in series, each p
 Stability and inner nodes
 -------------------------
 
-The locked stability row reads mu from rf_in to the mixer input, which the mixer model's 2 pF series capacitor holds near 1.02 at 0.1 GHz whatever the core does. Three rows of the project's own look inside. mu with the second port at rf_out is at least 2.57 on the extracted blocks (ff_cold). The least real part of the impedance at the drain node is 2.13 ohm (ff_cold), and behind the cascode gate's damping resistor 11.1 ohm (ss_hot), both over 0.1 to 20 GHz in both modes. The follower's input has the negative real part of a capacitively loaded follower, and 51 ohm in series with its gate, with 51 ohm between the cascode decoupling and M2's gates, gives that margin. Above 1 GHz the locked row's mu is 1.21 to 1.38 in normal mode and 1.14 to 1.30 in low-power mode.
+The locked stability row reads mu from rf_in to the mixer input, which the mixer model's 2 pF series capacitor holds near 1.02 at 0.1 GHz whatever the core does. Three rows of the project's own look inside. In ``signoff run signoff/annola.toml``, on the extracted blocks, mu with the second port at rf_out is at least 2.57 (ff_cold). The least real part of the impedance at the drain node is 2.13 ohm (ff_cold), and behind the cascode gate's damping resistor 11.1 ohm (ss_hot), both over 0.1 to 20 GHz in both modes. The follower's input has the negative real part of a capacitively loaded follower, and 51 ohm in series with its gate, with 51 ohm between the cascode decoupling and M2's gates, gives that margin. Above 1 GHz the locked row's mu is 1.21 to 1.38 in normal mode and 1.14 to 1.30 in low-power mode.
 
 Start-up
 --------
 
-The startup bench runs at 1.62 and 1.98 V and at -40 and 85 C at every corner. The reference reaches its operating point within 0.034 % everywhere, and the start-up leg then carries at most 0.003 nA, at ff, 85 C and 1.98 V. The bench's second ramp, with the leg disabled, shows where it is needed. Without it the reference ends the run more than 5 % from its operating point at -40 C at every corner, and at 85 C at every corner but ff at 1.98 V, where leakage starts it. The leg is therefore needed at both temperature ends with the present reference, not only at -40 C.
+The startup bench runs at 1.62 and 1.98 V and at -40 and 85 C at every corner. In ``signoff run signoff/annola.toml``, on the extracted blocks, the reference reaches its operating point within 0.034 % everywhere, and the start-up leg then carries at most 0.003 nA, at ff, 85 C and 1.98 V. The bench's second ramp, with the leg disabled, shows where it is needed. Without it the reference ends the run more than 5 % from its operating point at -40 C at every corner, and at 85 C at every corner but ff at 1.98 V, where leakage starts it. The leg is therefore needed at both temperature ends with the present reference, not only at -40 C.
 
 Crossings
 ---------
@@ -282,7 +282,7 @@ Layout
 
 Each drawn block is a Magic Tcl script under layout/, built by ``make layout`` into build/layout/. The scripts place the kit's generated devices and draw the wires between them with box and paint commands. Every port is labelled on metal in the block's top cell, and each block passes Magic DRC and netgen LVS in its own configuration, signoff/<block>.toml.
 
-annola_core (12711 um2) paints the 60 stacks as one row, each stack a source strip, M1's gate, the shared island, M2's gate and a drain strip, with neighbours mirrored so that they share source and drain strips. Each stack keeps its shared island to itself, because Magic gives every finger that borders a joined node the whole node's junction area. Source and drain straps run over the device on metal 2 and metal 3. Cin's four units have their top plates joined on metal 4 over metal 3 links of the bottom plates, so that the gate wiring faces the input rather than the substrate. RB, the cascode decoupling with its damping resistors, the tuning capacitor, both shunts, the 20-finger switch, four 30 by 30 um supply decoupling capacitors and a vss guard ring complete the block.
+The areas are the bounding boxes that ``signoff run`` reports for each block's configuration. annola_core (12711 um2) paints the 60 stacks as one row, each stack a source strip, M1's gate, the shared island, M2's gate and a drain strip, with neighbours mirrored so that they share source and drain strips. Each stack keeps its shared island to itself, because Magic gives every finger that borders a joined node the whole node's junction area. Source and drain straps run over the device on metal 2 and metal 3. Cin's four units have their top plates joined on metal 4 over metal 3 links of the bottom plates, so that the gate wiring faces the input rather than the substrate. RB, the cascode decoupling with its damping resistors, the tuning capacitor, both shunts, the 20-finger switch, four 30 by 30 um supply decoupling capacitors and a vss guard ring complete the block.
 
 annola_mirror (5190 um2) puts the pfet units of the replica, buffer and cascode legs and the charge-balance devices in three interleaved rows with dummies at both ends and pbias bars between the rows. The series switches, the mode inverters, the replica, the stacked cascode-bias diodes, the buffer diode and the core_bias filter sit below. The replica's shared columns are joined round the strip ends by diffusion bridges, since LVS needs one net for the six fingers' shared node. Magic then gives that node more junction area than it has, which only adds a little capacitance at a node that carries no signal.
 
