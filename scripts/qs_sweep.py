@@ -175,23 +175,12 @@ def main():
     parser.add_argument("--jobs", type=int, default=3)
     parser.add_argument("--csv", default="doc/qs_sweep.csv")
     parser.add_argument("--plot", default="doc/figures/qs_sweep.png")
-    parser.add_argument("--extracted", help="match the chosen width on this extracted annola_core instead of sweeping")
     parser.add_argument("--replot", action="store_true", help="draw the plot again from the CSV file without simulating")
     arguments = parser.parse_args()
     folder = Path(arguments.folder).resolve()
 
     if arguments.replot:
-        with open(simulate.ROOT / arguments.csv, newline="") as handle:
-            rows = [{key: (float(value) if key in ("qs", "nf_db") or (key in ("iip3_dbm", "chosen") and value) else value)
-                     for key, value in row.items()} for row in csv.DictReader(handle)]
-        plot(rows, simulate.ROOT / arguments.plot)
-        return
-
-    if arguments.extracted:
-        sources = {"spice/annola_core.spice": Path(arguments.extracted).read_text()}
-        lg, ls = match(folder / "extracted", sources)
-        print(f"lg_nh = {lg * 1e9:.3f}")
-        print(f"ls_nh = {ls * 1e9:.3f}")
+        plot(read_rows(simulate.ROOT / arguments.csv), simulate.ROOT / arguments.plot)
         return
 
     with ProcessPoolExecutor(arguments.jobs) as pool:
@@ -214,6 +203,16 @@ def main():
         writer.writeheader()
         writer.writerows(rows)
     plot(rows, simulate.ROOT / arguments.plot)
+
+
+def read_rows(path):
+    """The sweep's rows as written, with the plotted columns as numbers again."""
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    for row in rows:
+        row.update(qs=float(row["qs"]), nf_db=float(row["nf_db"]), chosen=int(row["chosen"]),
+                   iip3_dbm=float(row["iip3_dbm"]) if row["iip3_dbm"] else "")
+    return rows
 
 
 def plot(rows, path):
