@@ -5,7 +5,7 @@ LAYOUTS := annola_core annola_mirror annola_buffer
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typical layout extracted test qs-sweep vdd-sweep crossings single-tone noise-summary operating-point mismatch-sensitivity clean
+.PHONY: all typical layout extracted test model model-record two-tone datasheet-sweeps datasheet qs-sweep vdd-sweep crossings single-tone noise-summary operating-point mismatch-sensitivity clean
 
 all: typical
 
@@ -31,7 +31,7 @@ build/layout/%.gds: layout/%.tcl
 extracted: layout
 	@for cell in $(LAYOUTS); do signoff extract signoff/annola.toml $$cell || exit 1; done
 
-test: layout
+test: layout model
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
@@ -42,6 +42,28 @@ test: layout
 	done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# the model's testbench on the hand-written parameters in tests/cases
+model:
+	@mkdir -p build/model
+	iverilog -g2012 -I tests/cases -o build/model/annola_tb.vvp model/annola.sv model/annola_tb.sv
+	@vvp -n build/model/annola_tb.vvp +sweep=build/model/two_tone_sweep.csv > build/model/annola_tb.log 2>&1; \
+		status=$$?; cat build/model/annola_tb.log; \
+		test $$status -eq 0 && tail -n 1 build/model/annola_tb.log | grep -qx "MODEL PASS"
+
+# the model bench at every corner, with the model's two-tone record against input level
+model-record: layout
+	signoff sim signoff/annola.toml model --samples 0 --out build/model_record
+	$(PYTHON) scripts/model_record.py build/model_record doc/model_two_tone.csv
+
+two-tone: extracted
+	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/two_tone.py
+
+datasheet-sweeps: extracted
+	$(PYTHON) scripts/datasheet_sweeps.py
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py
 
 qs-sweep:
 	$(PYTHON) scripts/qs_sweep.py

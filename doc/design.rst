@@ -103,37 +103,47 @@ The drawing adds 42 fF from the input to vss (Cin's bottom plates), 22 fF from t
 
 On the extracted blocks (``signoff run signoff/annola.toml``) S11 in normal mode is -13.9 dB at tt and -12.8 dB at its worst corner, ff_cold. The schematic lacks the input and drain capacitance, so its input is matched higher in frequency, and its S11 reads -8.6 dB at ff_cold. Sign-off is on the extraction.
 
-Linearity at ss_cold
---------------------
+Linearity and the model
+-----------------------
 
-``make single-tone`` (scripts/single_tone.py) runs benches/single_tone.sp on the extracted blocks at tt and ss_cold, one ngspice run for each amplitude from 2 to 20 mV in steps of 2 mV. The amplitude is that of half the source's open-circuit voltage. Each run leaves out the first 450 ns, about seven times RB (Cin + Cgs1), so the gate bias has settled with the tone on, and fits the fundamental over the last 40 periods. measure/iip3.py then fits a1, a3 and a5 over several windows of amplitude and applies its own test, which refuses a fit whose IIP3 moves by more than 0.3 dB when the largest amplitude is dropped. It also reports the log-log slope of the fundamental's departure from a1 A. That slope is 3 where the third-order term rules and rises toward 5 where the fifth-order term takes over. The results are in doc/single_tone.csv and doc/single_tone_fits.csv.
+The IIP3 row is judged on the real-number model (doc/model.rst), whose parameters the command bench ``model`` (benches/model.py) takes from the transistors at each corner. The bench runs the single-tone circuit of benches/single_tone.sp once for each amplitude and mode, with the drawn blocks extracted. The amplitude is that of half the source's open-circuit voltage, 8, 14, 20, 26 and 32 mV in normal mode and 6 to 30 mV in steps of 4 mV in low-power mode. Each run holds a step of 5.12 ps (an eightieth of the period) for 130 ns and takes the fundamental over 40 periods ending at 70, 100 and 130 ns. The bias is still settling through RB and Cin then, so the bench extrapolates the first-order settling from the three windows, with the ratio between windows taken from the largest amplitude (0.63 to 0.71).
 
-+----------+--------------+--------+------------+-------+-------------+----------------------------+
-| Corner   | Amplitudes   | Points | IIP3       | Slope | a3/a1 phase | 0.3 dB test                |
-+==========+==============+========+============+=======+=============+============================+
-| tt       | 2 to 10 mV   | 5      | -0.43 dBm  | 2.23  | -115.6 deg  | passed                     |
-+----------+--------------+--------+------------+-------+-------------+----------------------------+
-| tt       | 4 to 20 mV   | 5      | -1.18 dBm  | 3.0   | -87.3 deg   | passed                     |
-+----------+--------------+--------+------------+-------+-------------+----------------------------+
-| tt       | 8 to 20 mV   | 7      | -1.39 dBm  | 3.49  | -87.4 deg   | refused, moves -0.31 dB    |
-|          |              |        |            |       |             | (0.02 V)                   |
-+----------+--------------+--------+------------+-------+-------------+----------------------------+
-| tt       | 2 to 20 mV   | 10     | -1.22 dBm  | 2.85  | -89.2 deg   | passed                     |
-+----------+--------------+--------+------------+-------+-------------+----------------------------+
-| ss_cold  | 2 to 10 mV   | 5      | -6.67 dBm  | 2.46  | -130.3 deg  | refused, moves +1.84 dB    |
-|          |              |        |            |       |             | (0.01 V)                   |
-+----------+--------------+--------+------------+-------+-------------+----------------------------+
-| ss_cold  | 4 to 20 mV   | 5      | -7.9 dBm   | 2.76  | -134.3 deg  | refused, moves +0.71 dB    |
-|          |              |        |            |       |             | (0.02 V)                   |
-+----------+--------------+--------+------------+-------+-------------+----------------------------+
-| ss_cold  | 8 to 20 mV   | 7      | -8.18 dBm  | 3.05  | -136.0 deg  | passed                     |
-+----------+--------------+--------+------------+-------+-------------+----------------------------+
-| ss_cold  | 2 to 20 mV   | 10     | -7.84 dBm  | 2.35  | -133.3 deg  | passed                     |
-+----------+--------------+--------+------------+-------+-------------+----------------------------+
+measure/iip3.py fits a1, a3 and a5 over the longest run of neighbouring amplitudes that passes its 0.3 dB test and whose departure from a1 A rises with a slope between 2.7 and 3.3. In normal mode all five amplitudes pass at every corner. In low-power mode all seven pass at four corners and 10 to 30 mV at ff_hot. The model's gain comes from the fitted a1 and its IIP3 from a two-tone run of the model at 2.43 and 2.45 GHz. The bench also runs .ac and .noise at 2.44 GHz in each mode and a transient of both mode edges, from which the model takes its noise figure and the time constant of each edge.
 
-The ss_cold figure is taken from the 8 to 20 mV window. There the departure rises with a slope of 3.05, so the third-order term rules it, and the fit passes its 0.3 dB test. It reads -8.18 dBm, 2.3 dB better than the -10.5 dBm aimed at and 3.8 dB above the specification's -12 dBm. Below 8 mV the departure is under 1e-4 of the fundamental, near the transient's own accuracy, which is why the 2 to 10 mV window is refused at ss_cold and reads a slope under 3 at both corners. a3 is compressive at ss_cold, with a3/a1 at -136 degrees. The IIP3 row itself is judged on the real-number model, which is not built yet.
+The table gives the model bench's figures from ``signoff sim signoff/annola.toml model --samples 0`` on the extracted blocks. IIP3 is the model's two-tone intercept, the phase is that of a3/a1 from the fit, and the gain error is the model's gain against the .ac gain of the transistors.
 
-The first circuit read -11.3 dBm at ss_cold on its schematic. Since then the cascode bias has come to follow the core's Vgs, which lifts the M1 drains at ss_cold from 0.21 to 0.59 V, and the retuned input has a lower Qs, which lowers the gate swing per volt of source. Both lower the distortion at ss_cold. Their separate shares were not run.
++----------+------------+-------------+-------------+--------------+--------------+------------+
+| Corner   | IIP3       | a3/a1 phase | IIP3 low    | Gain error   | Gain error   | NF normal  |
+|          | normal     | normal      | power       | normal       | low power    | (.noise)   |
++==========+============+=============+=============+==============+==============+============+
+| tt       | -4.11 dBm  | -145 deg    | -2.41 dBm   | 0.008 dB     | 0.007 dB     | 2.62 dB    |
++----------+------------+-------------+-------------+--------------+--------------+------------+
+| ss_cold  | -8.28 dBm  | -135 deg    | -7.22 dBm   | 0.012 dB     | 0.012 dB     | 2.29 dB    |
++----------+------------+-------------+-------------+--------------+--------------+------------+
+| ss_hot   | -6.52 dBm  | -140 deg    | -3.11 dBm   | 0.012 dB     | 0.002 dB     | 3.10 dB    |
++----------+------------+-------------+-------------+--------------+--------------+------------+
+| ff_cold  | -3.26 dBm  | -157 deg    | -7.15 dBm   | 0.009 dB     | 0.011 dB     | 1.91 dB    |
++----------+------------+-------------+-------------+--------------+--------------+------------+
+| ff_hot   | -0.68 dBm  | -159 deg    | -2.99 dBm   | 0.008 dB     | 0.005 dB     | 3.01 dB    |
++----------+------------+-------------+-------------+--------------+--------------+------------+
+
+ss_cold is the worst corner, 3.7 dB above the specification's -12 dBm. a3 is compressive in normal mode at every corner, with a3/a1 between -135 and -159 degrees, and a real-valued fit, which keeps only the part in phase with a1, would have read IIP3 up to 1.5 dB high at ss_cold. The model's gain agrees with the .ac gain within 0.012 dB, because the extrapolated transient and the .ac run see the same small-signal circuit. The mode-edge time constants, taken where the core current has covered 1 - 1/e of its step, are 0.05 to 0.08 us into low-power mode and 0.08 to 0.14 us back. The current then creeps the last few percent more slowly, which the mode bench's 5 % settling time of up to 0.37 us shows and the model's single pole leaves out.
+
+``make two-tone`` (scripts/two_tone.py, benches/two_tone.sp) checks the model on the extracted blocks in normal mode. Two tones at 2.43 and 2.45 GHz, and again at 2.439 and 2.441 GHz, run at six levels from -43 to -28 dBm per tone after 450 ns of settling, with a step of 5 ps that agreed with 2.5 ps within 0.04 dB at -40 dBm. The intercept is the mean over the levels where the IM3 products rise with a slope within 3 +- 0.3 (doc/two_tone.csv, doc/two_tone_fits.csv, doc/figures/two_tone.png).
+
++----------+-------------------+-------------------+------------+------------+
+| Corner   | Two-tone, 20 MHz  | Two-tone, 2 MHz   | IM3 slope  | Model      |
++==========+===================+===================+============+============+
+| tt       | -4.38 dBm         | -4.36 dBm         | 2.91-3.13  | -4.11 dBm  |
++----------+-------------------+-------------------+------------+------------+
+| ss_cold  | -8.49 dBm         | -8.53 dBm         | 3.01-3.24  | -8.28 dBm  |
++----------+-------------------+-------------------+------------+------------+
+
+The model reads 0.2 to 0.3 dB above the two-tone runs at both corners, within the 1 dB that would need an explanation. With 2 MHz between the tones the lower IM3 product lies 2.5 to 5.5 dB below the upper one, against under 1 dB at 20 MHz, because the gate bias network (RB with Cin and Cgs1, a corner near 2 MHz) follows the slower beat. The worse product, which sets the intercept, is the same at both spacings within 0.05 dB, so the model's memoryless a3 holds for BLE channel spacings.
+
+``make single-tone`` and the Qs sweep's IIP3 column were made earlier with a 10.25 ps step held for 490 ns, which misread the compression (doc/failures.rst, Single-tone sweep at a fixed 10 ps step). Their records are kept as made, and the figures above replace them.
+
+The first circuit read -11.3 dBm at ss_cold on its schematic, with the 10 ps single-tone sweep. Since then the cascode bias has come to follow the core's Vgs, which lifts the M1 drains at ss_cold from 0.21 to 0.59 V, and the retuned input has a lower Qs, which lowers the gate swing per volt of source. Both lower the distortion at ss_cold. Their separate shares were not run.
 
 Testbenches
 -----------
@@ -171,7 +181,7 @@ Each testbench under benches/ is a plain ngspice deck. It includes the four bloc
 |                | gain from the fundamental over 40 periods in each mode                           |
 +----------------+----------------------------------------------------------------------------------+
 
-benches/single_tone.sp is the amplitude sweep used by the Qs sweep and by ``make single-tone``, and is not a row's bench. ngspice 45 crashes on conj() and on meas over sp data, so the stability benches write both out by hand. Its instance parameter temp on a resistor did not give the temperature asked for, so the noise bench sets the source's dtemp from the corner's temperature instead.
+benches/single_tone.sp is the single-tone circuit that the model bench runs with a control block of its own, and that the Qs sweep and ``make single-tone`` run with the deck's own. benches/two_tone.sp serves ``make two-tone``. Neither is a row's deck. The model bench is a command bench, benches/model.py, which includes signoff's header and netlist in decks it writes from the circuits of the ac, mode and single-tone benches. ngspice 45 crashes on conj() and on meas over sp data, so the stability benches write both out by hand. Its instance parameter temp on a resistor did not give the temperature asked for, so the noise bench sets the source's dtemp from the corner's temperature instead.
 
 The function bench's tone comes from two pairs of sine sources in series, each pair started 100 ns apart so that the second cancels the first after exactly 244 periods. With the tone off, ngspice's time step grows freely between the windows, and the five corners run in 14 s on the extracted blocks.
 
@@ -293,6 +303,6 @@ The extraction is of capacitance only. It leaves out the gate resistance of M1's
 Sign-off
 --------
 
-signoff/annola.toml (kind models) includes the locked limits, lists the four leaf blocks and gives the three drawn blocks their layout keys, so every row there runs on the extractions. signoff/annola_core.toml, signoff/annola_mirror.toml and signoff/annola_buffer.toml (kind analog) each judge one block's own row with that block alone extracted, with DRC and LVS. Unmet rows, parts not built yet and the review's open aims stand in signoff/pending, which CI prints. There is no logic, since the mode pin drives the mirror's switches through a transistor inverter, so no logic bench, reset test or OpenROAD flow applies. Two faults are planted: a swapped mode polarity in the mirror's netlist and layout, which gain_normal catches, and an open follower drain in the buffer's layout, which LVS catches. The core slip that moves the model comes with the model.
+signoff/annola.toml (kind models) includes the locked limits, lists the four leaf blocks and gives the three drawn blocks their layout keys, so every row there runs on the extractions. signoff/annola_core.toml, signoff/annola_mirror.toml and signoff/annola_buffer.toml (kind analog) each judge one block's own row with that block alone extracted, with DRC and LVS. Unmet rows, parts not built yet and the review's open aims stand in signoff/pending, which CI prints. There is no logic, since the mode pin drives the mirror's switches through a transistor inverter, so no logic bench, reset test or OpenROAD flow applies. Two faults are planted: a swapped mode polarity in the mirror's netlist and layout, which gain_normal catches, and an open follower drain in the buffer's layout, which LVS catches. No planted slip that moves the model's IIP3 below -12 dBm has been found yet, and that fault stays open in signoff/pending (doc/failures.rst, Model fault not found).
 
-CI runs on 8 cores and aims at 30 minutes. Each ngspice run has one thread, fixed seeds and counted limits.
+CI runs on 8 cores and aims at 30 minutes, of which the model bench at five corners takes about 13 minutes and 100 core-minutes. Each ngspice run has one thread, fixed seeds and counted limits.

@@ -19,16 +19,20 @@ The plan was reviewed before design work by reading and hand calculation against
 |      |          | and core M1 sit at different Vds, and the | gates.                                    | (schematic): core over replica 9.37 to    |
 |      |          | core runs 10 to 50 % above its ratio.     |                                           | 9.41 from 1.62 to 1.98 V.                 |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
-| DR4  | high     | A typical point on the expansive side of  | The Qs sweep runs at tt, ss_cold and      | make qs-sweep; make single-tone: -8.18    |
-|      |          | the gm3 null reads -18 to -20 dBm at      | ff_hot, and the point is chosen by the    | dBm at ss_cold, compressive. iip3_normal  |
-|      |          | ss_cold.                                  | worst corner.                             | on the model is pending.                  |
+| DR4  | high     | A typical point on the expansive side of  | The Qs sweep runs at tt, ss_cold and      | make qs-sweep; iip3_normal on the model:  |
+|      |          | the gm3 null reads -18 to -20 dBm at      | ff_hot, and the point is chosen by the    | -8.28 dBm at ss_cold, compressive (a3/a1  |
+|      |          | ss_cold.                                  | worst corner.                             | at -135 degrees).                         |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | DR5  | medium   | Gain from sp puts 50 ohm across the mixer | Gain and S11 come from one .ac run with   | ac bench.                                 |
 |      |          | input and reads about 5 dB low.           | the mixer input model as the load.        |                                           |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | DR6  | high     | A real-valued fit of a3 reads IIP3 high   | The fit is complex and reports the phase  | tests/test_iip3.py (quadrature cubic at   |
-|      |          | when a3 is out of phase with a1.          | of a3/a1.                                 | 90 degrees). The two-tone make target is  |
-|      |          |                                           |                                           | pending.                                  |
+|      |          | when a3 is out of phase with a1.          | of a3/a1.                                 | 90 degrees). The model bench fits the     |
+|      |          |                                           |                                           | complex a1 and a3 at every corner and     |
+|      |          |                                           |                                           | prints the phase of a3/a1. make two-tone  |
+|      |          |                                           |                                           | on the extracted blocks reads -4.38 dBm   |
+|      |          |                                           |                                           | at tt and -8.49 dBm at ss_cold, within    |
+|      |          |                                           |                                           | 0.3 dB of the model.                      |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | DR7  | medium   | A 1:20 replica with 2 um2 of gate gives   | Replica at 1:10 with 4.05 um2 of gate,    | power_normal_mismatch 11.27 mW worst of   |
 |      |          | 4.5 to 6 % current sigma, and the         | and a reference grown for matching.       | 20; see DR13.                             |
@@ -53,10 +57,11 @@ The plan was reviewed before design work by reading and hand calculation against
 |      |          |                                           |                                           | DR14.                                     |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | R1   | high     | A cubic-only fit of a sweep to 60 mV,     | The fit has a complex fifth-order term,   | tests/test_iip3.py runs the exact case    |
-|      |          | with a3/a1 = +280 V^-2 and a5/a1 = -3e4   | still returns a1 and a3, and fails when   | and recovers -13.2 dBm; another test      |
-|      |          | V^-4, reads about -10.6 dBm where the     | dropping the largest amplitude moves IIP3 | drives a sweep deep into compression and  |
-|      |          | truth is -13.2 dBm, so the IIP3 row would | by more than 0.3 dB.                      | checks that the measurement refuses it.   |
-|      |          | pass a corner that misses.                |                                           | No model bench uses the fit yet.          |
+|      |          | with a3/a1 = +280 V^-2 and a5/a1 = -3e4   | still returns a1 and a3, and fails when   | and recovers -13.2 dBm, and another test  |
+|      |          | V^-4, reads about -10.6 dBm where the     | dropping the largest amplitude moves IIP3 | checks that a sweep deep into compression |
+|      |          | truth is -13.2 dBm, so the IIP3 row would | by more than 0.3 dB.                      | is refused. The model bench fits every    |
+|      |          | pass a corner that misses.                |                                           | corner and mode with this test and fails  |
+|      |          |                                           |                                           | when no window of its sweep passes it.    |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | DR12 | high     | At ss, 1.98 V and -40 C the start-up leg  | xsense is two fingers of the pair's unit, | startup_supply and startup_leg_off at     |
 |      |          | never turns off and the core runs 22.5 %  | so it tracks nbias.                       | 1.62 and 1.98 V and -40 and 85 C at every |
@@ -82,10 +87,14 @@ The plan was reviewed before design work by reading and hand calculation against
 |      |          | parts.                                    | stack.                                    | the intrinsic cgs gave 8.9. The width     |
 |      |          |                                           |                                           | stands.                                   |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
-| DR17 | medium   | The single-tone fit at tt reads well      | The sweep settles for 450 ns, and its     | make single-tone: -8.18 dBm at ss_cold    |
-|      |          | above a two-tone run, and the ss_cold     | amplitudes lie where the departure from   | over 8 to 20 mV, slope 3.05, passing the  |
-|      |          | margin is under 1 dB.                     | the linear term rises 3:1, shown by the   | 0.3 dB test. The model bench and the two- |
-|      |          |                                           | fit's slope.                              | tone target are pending.                  |
+| DR17 | medium   | The single-tone fit at tt reads well      | The model bench extrapolates the bias     | Model bench (signoff sim                  |
+|      |          | above a two-tone run, and the ss_cold     | settling from three windows of each run,  | signoff/annola.toml model): -8.28 dBm at  |
+|      |          | margin is under 1 dB.                     | and its fit takes the longest window      | ss_cold with slope 3.08, 3.7 dB above the |
+|      |          |                                           | whose departure from a1 A rises with a    | limit. make two-tone: -8.49 dBm at        |
+|      |          |                                           | slope of 2.7 to 3.3 and which passes the  | ss_cold and -4.38 dBm at tt, slopes 2.91  |
+|      |          |                                           | 0.3 dB test. The two-tone target runs at  | to 3.24, within 0.3 dB of the model.      |
+|      |          |                                           | tt and ss_cold and records the IM3 slope  |                                           |
+|      |          |                                           | at each level.                            |                                           |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | DR18 | low      | M1 has 0.13 V of Vds above Vdsat at       | Two stacked weak-inversion diodes set     | make operating-point (schematic): M1      |
 |      |          | ss_cold (drain 0.21 V).                   | cascode_bias and follow the core's Vgs.   | drain 0.59 V at ss_cold, 0.51 V above     |

@@ -92,3 +92,13 @@ Function bench run time
 -----------------------
 
 The function bench held a 10 ps time step for 4.1 us, since its tone ran from 3 us to the end, and took about 700 s a corner with the core extracted. The tone is now on only for 100 ns (244 whole periods) around each measurement, from two pairs of sine sources that cancel outside the windows, and the step is free elsewhere. All five corners take 14 s on the extracted blocks. At tt on the schematic the normal and low-power gains agree with the old bench within 0.04 dB (16.27 against 16.25 dB, 13.67 against 13.63 dB).
+
+Single-tone sweep at a fixed 10 ps step
+---------------------------------------
+
+The settled single-tone sweep held a step of 10.25 ps (a fortieth of the period) for 490 ns. At ss_cold on the extracted blocks its compression from 8 to 24 mV read 0.27 dB. The same run read 0.14, 0.19 and 0.22 dB at steps of 5.12, 2.56 and 1.28 ps, so the error did not shrink steadily with the step, and in low-power mode at ss_cold the 10 ps run read about three times the 1.28 ps compression. The residue from one amplitude to the next was also irregular at 1e-4 to 1e-3 of the fundamental, enough to make the fit's 0.3 dB test refuse most windows. The cause within ngspice was not found; the source node's impedance has only a broad peak near the third harmonic, so no sharp resonance explains it. The model bench now runs each amplitude for 130 ns at 5.12 ps and takes the fundamental in three windows while the bias still settles, then extrapolates the first-order settling to its end. At ss_cold that reads the same fundamentals within 0.006 dB at 5.12, 2.56 and 1.28 ps, and the model's IIP3 agrees with the two-tone target within 0.3 dB at tt and ss_cold. The figures of ``make single-tone`` and of the Qs sweep's IIP3 column were made with the 10 ps step and are kept as that record.
+
+Model fault not found
+---------------------
+
+A core slip that moves the model's IIP3 below -12 dBm while the model bench still measures it was sought at ss_cold on the extracted blocks. The switch gate tied to vdd, which leaves the switched shunt open in normal mode, and the switched shunt drawn ten times long each raised the normal gain by about 3 dB and gave -10.8 and -10.6 dBm. The fixed shunt drawn at the kit's 0.69 um width raised both gains so far that no window of the normal-mode sweep passed the fit's 0.3 dB test, so the bench stops with an error, which is no catch. A further fault run would also repeat the model bench at all five corners, about 100 core-minutes, which takes CI past 30 minutes on 8 cores. The planted model fault stays open in signoff/pending.

@@ -36,10 +36,10 @@ The table gives the worst value of each row over the five corners of the specifi
 | nf_normal | 4.0 dB max | 2.97 dB, ss_hot | 3.15 dB, ss_hot |
 | s11_normal | -10 dB max | -8.62 dB, ff_cold, missed | -12.82 dB, ff_cold |
 | gain_lowpower | 9 dB min | 12.51 dB, ss_cold | 11.73 dB, ss_cold |
-| iip3_normal | -12 dBm min, on the model | not built | not built |
+| iip3_normal | -12 dBm min, on the model | not run | -8.28 dBm, ss_cold |
 | bias_settle | 1 us max | 0.35 us, ss_hot | 0.37 us, ss_hot |
 | power_normal | 12 mW max, tt | 10.74 mW | 10.74 mW |
-| model_gain | 1 dB max, on the model | not built | not built |
+| model_gain | 1 dB max, on the model | not run | 0.012 dB, ss_cold |
 | startup | 5 % max | 0.034 %, ss at 85 C | 0.034 %, ss at 85 C |
 | stability | 1.0 min | 1.016, ff_cold | 1.016, ff_cold |
 | function_typical | 13 dB min, tt | 16.27 dB | 15.44 dB |
@@ -66,7 +66,7 @@ The table gives the worst value of each row over the five corners of the specifi
 
 The rows above mode_current_ratio are the specification's, and the rest are the project's own. Sign-off is on the extracted column, where every row that has a figure is met except the stretch row power_lowpower. Lg, Ls, Ld, the tuning capacitor and the switched shunt were chosen on the extraction, so the schematic, which lacks about 70 fF at the input and 100 fF at the drain, misses s11_normal and gain_step at ff_cold.
 
-iip3_normal and model_gain are judged on the real-number model, which is not built yet. On the extracted blocks, a settled single-tone sweep (`make single-tone`, doc/single_tone_fits.csv) reads an IIP3 of -8.18 dBm at ss_cold over 8 to 20 mV, where the departure from the linear gain rises with a slope of 3.05. Those rows and the other open parts are listed in `signoff/pending`. The design is described in doc/design.rst.
+iip3_normal and model_gain are judged on the real-number SystemVerilog model (doc/model.rst), whose a1 and a3 the command bench `model` fits at each corner from a single-tone sweep of the extracted blocks. The model's two-tone IIP3 is within 0.3 dB of `make two-tone` on the extracted blocks at tt and ss_cold (doc/design.rst, Linearity and the model). The schematic column does not run the model bench. The planted fault that should move the model and the other open items are listed in `signoff/pending`. The datasheet, doc/datasheet.rst, gives every row with its least, typical and greatest value over the corners and mismatch samples, and the main curves. The design is described in doc/design.rst.
 
 ## Layout
 
@@ -80,18 +80,22 @@ The areas are the bounding boxes that `signoff run` reports for each block. Each
 
 ## Use
 
-`make` runs each testbench at the typical corner and prints its figures and rows. `make layout` builds the three GDS files into build/layout/, and `make extracted` extracts them through `signoff extract`. `make test` builds the layouts, runs the measurement's tests, then `signoff run` on every configuration in signoff/, and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR.
+`make` runs each testbench at the typical corner and prints its figures and rows. `make layout` builds the three GDS files into build/layout/, and `make extracted` extracts them through `signoff extract`. `make model` compiles the model and its testbench in Icarus on tests/cases/annola_parameters.svh and runs it. `make test` builds the layouts, runs the measurement's tests and `make model`, then `signoff run` on every configuration in signoff/, and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR.
 
-The design sweeps run outside CI and write their results under doc/.
+The design sweeps run outside CI and write their results under doc/. The plots need matplotlib.
 
 | Target | Result | Netlist |
 |---|---|---|
 | `make qs-sweep` | doc/qs_sweep.csv, doc/figures/qs_sweep.png | schematic |
-| `make single-tone` | doc/single_tone.csv, doc/single_tone_fits.csv | extracted |
+| `make single-tone` | doc/single_tone.csv, doc/single_tone_fits.csv (10 ps step, superseded by the model bench) | extracted |
+| `make two-tone` | doc/two_tone.csv, doc/two_tone_fits.csv, doc/figures/two_tone.png | extracted |
+| `make model-record` | doc/model_two_tone.csv | model, from the extracted blocks |
+| `make datasheet-sweeps` | doc/ac_sweep.csv, doc/noise_sweep.csv, doc/mode_edges.csv, doc/startup_ramp.csv | extracted |
+| `make datasheet` | doc/datasheet.rst, doc/figures/datasheet_*.png | from the files above and the last `signoff run` |
 | `make crossings` | doc/crossings.csv | extracted |
 | `make operating-point` | doc/operating_point.csv | schematic |
 | `make noise-summary` | doc/noise_contributions.csv | schematic |
 | `make mismatch-sensitivity` | doc/mismatch_sensitivity.csv | schematic |
 | `make vdd-sweep` | doc/core_current_vdd.csv | schematic |
 
-The project needs `signoff`, the project's sign-off tool, on the PATH, together with ngspice, Magic, netgen and the sky130A PDK under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. CI runs `.ci/run`, which installs the packages it needs and calls `make test`.
+The project needs `signoff`, the project's sign-off tool, on the PATH, together with ngspice, Magic, netgen, Icarus Verilog (iverilog and vvp) and the sky130A PDK under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. CI runs `.ci/run`, which installs the packages it needs and calls `make test`.
