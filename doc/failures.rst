@@ -101,4 +101,4 @@ The settled single-tone sweep held a step of 10.25 ps (a fortieth of the period)
 Model fault not found
 ---------------------
 
-A core slip that moves the model's IIP3 below -12 dBm while the model bench still measures it was sought at ss_cold on the extracted blocks. The switch gate tied to vdd, which leaves the switched shunt open in normal mode, and the switched shunt drawn ten times long each raised the normal gain by about 3 dB and gave -10.8 and -10.6 dBm. The fixed shunt drawn at the kit's 0.69 um width raised both gains so far that no window of the normal-mode sweep passed the fit's 0.3 dB test, so the bench stops with an error, which is no catch. A further fault run would also repeat the model bench at all five corners, about 100 core-minutes, which takes CI past 30 minutes on 8 cores. The planted model fault stays open in signoff/pending.
+A core slip that moves the model's IIP3 below -12 dBm while the model bench still measures it was sought at ss_cold on the extracted blocks. The switch gate tied to vdd, which leaves the switched shunt open in normal mode, and the switched shunt drawn ten times long each raised the normal gain by about 3 dB and gave -10.8 and -10.6 dBm. The fixed shunt drawn at the kit's 0.69 um width raised both gains so far that no window of the normal-mode sweep passed the fit's 0.3 dB test, so the bench stops with an error, which is no catch. A fault run repeats the model bench at all five corners, about 13 minutes and 100 core-minutes on 8 cores beside the 14 minutes that CI takes now. The planted model fault stays open in signoff/pending.
