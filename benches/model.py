@@ -9,8 +9,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "scripts")]
 
+import simulate as decks  # noqa: E402
 from measure import iip3  # noqa: E402
 
 FREQUENCY = 2.44e9
@@ -93,23 +94,6 @@ class BenchError(RuntimeError):
     pass
 
 
-def body(bench):
-    """A testbench without its title, includes and end, to follow the includes of this bench."""
-    lines = (ROOT / f"benches/{bench}.sp").read_text().split("\n")[1:]
-    return "\n".join(line for line in lines if not line.startswith(".include") and line.strip() != ".end")
-
-
-def circuit(bench):
-    return body(bench).split(".control")[0]
-
-
-def substitute(text, pattern, replacement):
-    text, count = re.subn(pattern, replacement, text, flags=re.M)
-    if count != 1:
-        raise BenchError(f"expected one match of {pattern!r}, found {count}")
-    return text
-
-
 def deck(title, text):
     includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]] + [str(ROOT / level) for level in LEVELS]
     return f"{title}\n" + "".join(f".include {path}\n" for path in includes) + text + "\n.end\n"
@@ -136,19 +120,19 @@ def simulate(folder, text):
 
 
 def small_signal(folder, lowpower):
-    text = substitute(circuit("ac"), r"^\.param lowpower=0$", f".param lowpower={lowpower}") + SMALL_SIGNAL
+    text = decks.substitute(decks.circuit("ac"), r"^\.param lowpower=0$", f".param lowpower={lowpower}") + SMALL_SIGNAL
     values = simulate(folder, deck("ANNOLA model bench, gain and noise at 2.44 GHz", text))
     return require(values, folder, ["core_current_ma", "ac_gain_re", "ac_gain_im", "noise_factor"])
 
 
 def mode_edges(folder):
-    values = simulate(folder, deck("ANNOLA model bench, mode edges", circuit("mode") + MODE_EDGES))
+    values = simulate(folder, deck("ANNOLA model bench, mode edges", decks.circuit("mode") + MODE_EDGES))
     return require(values, folder, ["tau_to_lowpower", "tau_to_normal"])
 
 
 def tone(folder, lowpower, amplitude_mv):
     """The complex fundamental at the mixer input in each window, for one amplitude."""
-    text = substitute(circuit("single_tone"), r"^\.param lowpower=0 amplitude=5m$",
+    text = decks.substitute(decks.circuit("single_tone"), r"^\.param lowpower=0 amplitude=5m$",
                       f".param lowpower={lowpower} amplitude={amplitude_mv}m") + TONE
     simulate(folder, deck(f"ANNOLA model bench, single tone {amplitude_mv} mV", text))
     time, voltage = iip3.read_waveform(folder / "tone")
@@ -298,6 +282,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, iip3.WaveformError, KeyError) as error:
+    except (BenchError, RuntimeError, iip3.WaveformError, KeyError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
