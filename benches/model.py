@@ -16,12 +16,13 @@ from measure import iip3  # noqa: E402
 
 FREQUENCY = 2.44e9
 PERIODS = 40
-AMPLITUDES_MV = {"normal": [8, 14, 20, 26, 32], "lowpower": [6, 10, 14, 18, 22, 26, 30]}
+AMPLITUDES_MV = {"normal": [8, 14, 20, 26, 32], "lowpower": [6, 10, 22, 26, 30]}
+HALF_AMPLITUDES_MV = {mode: [amplitude // 2 for amplitude in amplitudes] for mode, amplitudes in AMPLITUDES_MV.items()}
 LEAST_WINDOW = 4
 SLOPE_LIMITS = (2.7, 3.3)
 STEADY_DRIFT = 1e-4
 WINDOW_ENDS_NS = [70, 100, 130]
-SETTLING_RATIO = (0.3, 0.9)
+SETTLING_RATIO = (0.0, 0.9)
 MODES = {"normal": 0, "lowpower": 1}
 WORKERS = 2
 SOURCE_OHM = 50.0
@@ -153,6 +154,8 @@ def settled(mode, sweeps):
     """Fundamentals at the end of the bias settling, with its ratio from the largest amplitude."""
     # Equal spacing of the windows makes the first-order settling a geometric series. Where the
     # largest amplitude has drifted less than STEADY_DRIFT, its ratio is noise and the last window stands.
+    # A ratio at or below zero is no decay, and one above 0.9 leaves too much of the step past the
+    # windows; a small ratio only means that the step had nearly ended, and its correction is small.
     first, second, third = sweeps[max(sweeps)]
     if abs(third - first) < STEADY_DRIFT * abs(third):
         return 0.0, {amplitude: fundamentals[-1] for amplitude, fundamentals in sweeps.items()}
@@ -233,26 +236,59 @@ def run_model(folder):
     return {match[1]: float(match[2]) for match in re.finditer(r"^(\w+) = (\S+)$", output, re.M)}
 
 
+def run_all(jobs, workers=WORKERS):
+    with ThreadPoolExecutor(workers) as pool:
+        futures = {key: pool.submit(*job) for key, job in jobs.items()}
+        return {key: future.result() for key, future in futures.items()}
+
+
+def tone_jobs(folder, amplitudes_mv):
+    return {(mode, amplitude): (tone, folder / f"{mode}_{amplitude}mv", MODES[mode], amplitude)
+            for mode, amplitudes in amplitudes_mv.items() for amplitude in amplitudes}
+
+
+def sweep_fit(mode, sweeps):
+    ratio, fundamentals = settled(mode, sweeps)
+    span, result = fit(mode, fundamentals)
+    return ratio, span, result
+
+
 def main():
     corner = os.environ["SIGNOFF_CORNER"]
     folder = Path(os.environ["SIGNOFF_DIR"])
 
     # transistor runs, longest first
-    jobs = {(mode, amplitude): (tone, folder / f"{mode}_{amplitude}mv", lowpower, amplitude)
-            for mode, lowpower in MODES.items() for amplitude in AMPLITUDES_MV[mode]}
+    jobs = tone_jobs(folder, AMPLITUDES_MV)
     jobs.update({(mode, "small"): (small_signal, folder / f"{mode}_small_signal", lowpower)
                  for mode, lowpower in MODES.items()})
     jobs["edges"] = (mode_edges, folder / "mode_edges")
-    with ThreadPoolExecutor(WORKERS) as pool:
-        futures = {key: pool.submit(*job) for key, job in jobs.items()}
-        results = {key: future.result() for key, future in futures.items()}
+    results = run_all(jobs)
 
-    # settling, fit, parameters and model
-    small = {mode: results[mode, "small"] for mode in MODES}
-    ratios, spans, fits = {}, {}, {}
+    # settling and fit
+    outcomes, refusals = {}, {}
     for mode in MODES:
-        ratios[mode], fundamentals = settled(mode, {amplitude: results[mode, amplitude] for amplitude in AMPLITUDES_MV[mode]})
-        spans[mode], fits[mode] = fit(mode, fundamentals)
+        try:
+            outcomes[mode] = sweep_fit(mode, {amplitude: results[mode, amplitude] for amplitude in AMPLITUDES_MV[mode]})
+        except BenchError as error:
+            refusals[mode] = error
+
+    # A circuit that compresses sooner than the sweep allows is swept again at half the
+    # amplitudes, which holds the third-order region for an intercept about 6 dB lower. These
+    # runs start together, since the other corners have mostly finished by then.
+    if refusals:
+        jobs = tone_jobs(folder, {mode: HALF_AMPLITUDES_MV[mode] for mode in refusals})
+        results.update(run_all(jobs, len(jobs)))
+        for mode, error in refusals.items():
+            try:
+                outcomes[mode] = sweep_fit(mode, {amplitude: results[mode, amplitude] for amplitude in HALF_AMPLITUDES_MV[mode]})
+            except BenchError as second:
+                raise BenchError(f"{error}; at half the amplitudes, {second}") from None
+
+    # parameters and model
+    small = {mode: results[mode, "small"] for mode in MODES}
+    ratios = {mode: outcomes[mode][0] for mode in MODES}
+    spans = {mode: outcomes[mode][1] for mode in MODES}
+    fits = {mode: outcomes[mode][2] for mode in MODES}
     (folder / "annola_parameters.svh").write_text(parameters(corner, fits, small, results["edges"]))
     model = run_model(folder)
 

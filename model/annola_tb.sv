@@ -19,7 +19,7 @@ module annola_tb;
   localparam integer GAIN_SAMPLES = 64;
   localparam integer NOISE_SAMPLES = 65536;
   localparam real SMALL_TONE_DBM = -40.0;
-  localparam real TWO_TONE_DBM = -30.0;
+  localparam real TWO_TONE_BACKOFF_DB = 30.0;
   localparam real SETTLE_BAND = 0.05;
   localparam real SETTLE_WAIT_TAUS = 20.0;
 
@@ -184,12 +184,16 @@ module annola_tb;
   endtask
 
   task intercept(input string name, input real a1_re, input real a1_im, input real a3_re, input real a3_im);
-    real fundamental_dbm, im3_dbm, iip3_dbm;
-    two_tone(TWO_TONE_DBM, TWO_TONE_CYCLES, fundamental_dbm, im3_dbm);
-    iip3_dbm = TWO_TONE_DBM + (fundamental_dbm - im3_dbm) / 2.0;
+    real closed_form_dbm, tone_dbm, fundamental_dbm, im3_dbm, iip3_dbm;
+    closed_form_dbm = dbm($sqrt(4.0 / 3.0 * magnitude(a1_re, a1_im) / magnitude(a3_re, a3_im)));
+
+    // The tones sit a fixed distance below the intercept, so that the compression of the
+    // fundamentals moves the result by about 0.01 dB at any intercept.
+    tone_dbm = closed_form_dbm - TWO_TONE_BACKOFF_DB;
+    two_tone(tone_dbm, TWO_TONE_CYCLES, fundamental_dbm, im3_dbm);
+    iip3_dbm = tone_dbm + (fundamental_dbm - im3_dbm) / 2.0;
     $display("%s_iip3_dbm = %.4f", name, iip3_dbm);
-    check({name, "_iip3_dbm"}, iip3_dbm,
-          dbm($sqrt(4.0 / 3.0 * magnitude(a1_re, a1_im) / magnitude(a3_re, a3_im))), IIP3_TOLERANCE_DB);
+    check({name, "_iip3_dbm"}, iip3_dbm, closed_form_dbm, IIP3_TOLERANCE_DB);
   endtask
 
   task noise_figure(input string name, input real a1_re, input real a1_im, input real expected_db);
