@@ -24,7 +24,9 @@ STEADY_DRIFT = 1e-4
 WINDOW_ENDS_NS = [70, 100, 130]
 SETTLING_RATIO = (0.0, 0.9)
 MODES = {"normal": 0, "lowpower": 1}
-WORKERS = 2
+# One worker for each amplitude of a sweep. signoff runs a fault on four cores, so one corner
+# of five runs alone at the end, and it still uses five cores then.
+WORKERS = 5
 SOURCE_OHM = 50.0
 LEVELS = ["spice/coils.spice", "spice/annola.spice", "benches/fixtures.spice"]
 
@@ -236,8 +238,8 @@ def run_model(folder):
     return {match[1]: float(match[2]) for match in re.finditer(r"^(\w+) = (\S+)$", output, re.M)}
 
 
-def run_all(jobs, workers=WORKERS):
-    with ThreadPoolExecutor(workers) as pool:
+def run_all(jobs):
+    with ThreadPoolExecutor(WORKERS) as pool:
         futures = {key: pool.submit(*job) for key, job in jobs.items()}
         return {key: future.result() for key, future in futures.items()}
 
@@ -273,11 +275,9 @@ def main():
             refusals[mode] = error
 
     # A circuit that compresses sooner than the sweep allows is swept again at half the
-    # amplitudes, which holds the third-order region for an intercept about 6 dB lower. These
-    # runs start together, since the other corners have mostly finished by then.
+    # amplitudes, which holds the third-order region for an intercept about 6 dB lower.
     if refusals:
-        jobs = tone_jobs(folder, {mode: HALF_AMPLITUDES_MV[mode] for mode in refusals})
-        results.update(run_all(jobs, len(jobs)))
+        results.update(run_all(tone_jobs(folder, {mode: HALF_AMPLITUDES_MV[mode] for mode in refusals})))
         for mode, error in refusals.items():
             try:
                 outcomes[mode] = sweep_fit(mode, {amplitude: results[mode, amplitude] for amplitude in HALF_AMPLITUDES_MV[mode]})
