@@ -106,40 +106,40 @@ On the extracted blocks (``signoff run signoff/annola.toml``) S11 in normal mode
 Linearity and the model
 -----------------------
 
-The IIP3 row is judged on the real-number model (doc/model.rst), whose parameters the command bench ``model`` (benches/model.py) takes from the transistors at each corner. The bench runs the single-tone circuit of benches/single_tone.sp once for each amplitude and mode, with the drawn blocks extracted. The amplitude is that of half the source's open-circuit voltage, 8, 14, 20, 26 and 32 mV in normal mode and 6 to 30 mV in steps of 4 mV in low-power mode. Each run holds a step of 5.12 ps (an eightieth of the period) for 130 ns and takes the fundamental over 40 periods ending at 70, 100 and 130 ns. The bias is still settling through RB and Cin then, so the bench extrapolates the first-order settling from the three windows, with the ratio between windows taken from the largest amplitude (0.63 to 0.71).
+The IIP3 row is judged on the real-number model (doc/model.rst), whose parameters the command bench ``model`` (benches/model.py) takes from the transistors at each corner. The bench runs the single-tone circuit of benches/single_tone.sp once for each amplitude and mode, with the drawn blocks extracted. The amplitude is that of half the source's open-circuit voltage, 8, 14, 20, 26 and 32 mV in normal mode and 6, 10, 22, 26 and 30 mV in low-power mode. Each run holds a step of 5.12 ps (an eightieth of the period) for 130 ns and takes the fundamental over 40 periods ending at 70, 100 and 130 ns. The bias is still settling through RB and Cin then, so the bench extrapolates the first-order settling from the three windows, with the ratio between windows taken from the largest amplitude (0.62 to 0.73).
 
-measure/iip3.py fits a1, a3 and a5 over the longest run of neighbouring amplitudes that passes its 0.3 dB test and whose departure from a1 A rises with a slope between 2.7 and 3.3. In normal mode all five amplitudes pass at every corner. In low-power mode all seven pass at four corners and 10 to 30 mV at ff_hot. The model's gain comes from the fitted a1 and its IIP3 from a two-tone run of the model at 2.43 and 2.45 GHz. The bench also runs .ac and .noise at 2.44 GHz in each mode and a transient of both mode edges, from which the model takes its noise figure and the time constant of each edge.
+measure/iip3.py fits a1, a3 and a5 over the longest run of neighbouring amplitudes that passes its 0.3 dB test and whose departure from a1 A rises with a slope between 2.7 and 3.3. Where no run of the first sweep passes, the bench sweeps that mode again at half the amplitudes (4 to 16 mV in normal mode, 3 to 15 mV in low-power mode), which keeps the third-order region for an intercept about 6 dB lower. The nominal circuit never needs the second sweep, and the planted fault on the buffer's bias diode does (Sign-off below). In normal mode all five amplitudes pass at every corner. In low-power mode all five pass at four corners and 10 to 30 mV at ff_hot. The model's gain comes from the fitted a1 and its IIP3 from a two-tone run of the model at 2.43 and 2.45 GHz. The bench also runs .ac and .noise at 2.44 GHz in each mode and a transient of both mode edges, from which the model takes its noise figure and the time constant of each edge.
 
-The table gives the model bench's figures from ``signoff sim signoff/annola.toml model --samples 0`` on the extracted blocks. IIP3 is the model's two-tone intercept, the phase is that of a3/a1 from the fit, and the gain error is the model's gain against the .ac gain of the transistors.
+The table gives the model bench's figures from ``signoff run signoff/annola.toml`` on the extracted blocks. IIP3 is the model's two-tone intercept, the phase is that of a3/a1 from the fit, and the gain error is the model's gain against the .ac gain of the transistors.
 
 +----------+------------+-------------+-------------+--------------+--------------+------------+
 | Corner   | IIP3       | a3/a1 phase | IIP3 low    | Gain error   | Gain error   | NF normal  |
 |          | normal     | normal      | power       | normal       | low power    | (.noise)   |
 +==========+============+=============+=============+==============+==============+============+
-| tt       | -4.11 dBm  | -145 deg    | -2.41 dBm   | 0.008 dB     | 0.007 dB     | 2.62 dB    |
+| tt       | -4.09 dBm  | -145 deg    | -2.36 dBm   | 0.008 dB     | 0.009 dB     | 2.62 dB    |
 +----------+------------+-------------+-------------+--------------+--------------+------------+
-| ss_cold  | -8.28 dBm  | -135 deg    | -7.22 dBm   | 0.012 dB     | 0.012 dB     | 2.29 dB    |
+| ss_cold  | -8.23 dBm  | -135 deg    | -7.14 dBm   | 0.012 dB     | 0.013 dB     | 2.29 dB    |
 +----------+------------+-------------+-------------+--------------+--------------+------------+
-| ss_hot   | -6.52 dBm  | -140 deg    | -3.11 dBm   | 0.012 dB     | 0.002 dB     | 3.10 dB    |
+| ss_hot   | -6.49 dBm  | -140 deg    | -3.11 dBm   | 0.012 dB     | 0.002 dB     | 3.10 dB    |
 +----------+------------+-------------+-------------+--------------+--------------+------------+
-| ff_cold  | -3.26 dBm  | -157 deg    | -7.15 dBm   | 0.009 dB     | 0.011 dB     | 1.91 dB    |
+| ff_cold  | -3.25 dBm  | -157 deg    | -7.12 dBm   | 0.009 dB     | 0.011 dB     | 1.91 dB    |
 +----------+------------+-------------+-------------+--------------+--------------+------------+
-| ff_hot   | -0.68 dBm  | -159 deg    | -2.99 dBm   | 0.008 dB     | 0.005 dB     | 3.01 dB    |
+| ff_hot   | -0.68 dBm  | -159 deg    | -2.92 dBm   | 0.007 dB     | 0.004 dB     | 3.01 dB    |
 +----------+------------+-------------+-------------+--------------+--------------+------------+
 
-ss_cold is the worst corner, 3.7 dB above the specification's -12 dBm. a3 is compressive in normal mode at every corner, with a3/a1 between -135 and -159 degrees, and a real-valued fit, which keeps only the part in phase with a1, would have read IIP3 up to 1.5 dB high at ss_cold. The model's gain agrees with the .ac gain within 0.012 dB, because the extrapolated transient and the .ac run see the same small-signal circuit. The mode-edge time constants, taken where the core current has covered 1 - 1/e of its step, are 0.05 to 0.08 us into low-power mode and 0.08 to 0.14 us back. The current then creeps the last few percent more slowly, which the mode bench's 5 % settling time of up to 0.37 us shows and the model's single pole leaves out.
+ss_cold is the worst corner, 3.8 dB above the specification's -12 dBm. a3 is compressive in normal mode at every corner, with a3/a1 between -135 and -159 degrees, and a real-valued fit, which keeps only the part in phase with a1, would have read IIP3 up to 1.5 dB high at ss_cold. The model's gain agrees with the .ac gain within 0.013 dB, because the extrapolated transient and the .ac run see the same small-signal circuit. The mode-edge time constants, taken where the core current has covered 1 - 1/e of its step, are 0.05 to 0.08 us into low-power mode and 0.08 to 0.14 us back. The current then creeps the last few percent more slowly, which the mode bench's 5 % settling time of up to 0.37 us shows and the model's single pole leaves out.
 
 ``make two-tone`` (scripts/two_tone.py, benches/two_tone.sp) checks the model on the extracted blocks in normal mode. Two tones at 2.43 and 2.45 GHz, and again at 2.439 and 2.441 GHz, run at six levels from -43 to -28 dBm per tone after 450 ns of settling, with a step of 5 ps that agreed with 2.5 ps within 0.04 dB at -40 dBm. The intercept is the mean over the levels where the IM3 products rise with a slope within 3 +- 0.3 (doc/two_tone.csv, doc/two_tone_fits.csv, doc/figures/two_tone.png).
 
 +----------+-------------------+-------------------+------------+------------+
 | Corner   | Two-tone, 20 MHz  | Two-tone, 2 MHz   | IM3 slope  | Model      |
 +==========+===================+===================+============+============+
-| tt       | -4.38 dBm         | -4.36 dBm         | 2.91-3.13  | -4.11 dBm  |
+| tt       | -4.38 dBm         | -4.36 dBm         | 2.91-3.13  | -4.09 dBm  |
 +----------+-------------------+-------------------+------------+------------+
-| ss_cold  | -8.49 dBm         | -8.53 dBm         | 3.01-3.24  | -8.28 dBm  |
+| ss_cold  | -8.49 dBm         | -8.53 dBm         | 3.01-3.24  | -8.23 dBm  |
 +----------+-------------------+-------------------+------------+------------+
 
-The model reads 0.2 to 0.3 dB above the two-tone runs at both corners, within the 1 dB that would need an explanation. With 2 MHz between the tones the lower IM3 product lies 2.5 to 5.5 dB below the upper one, against under 1 dB at 20 MHz, because the gate bias network (RB with Cin and Cgs1, a corner near 2 MHz) follows the slower beat. The worse product, which sets the intercept, is the same at both spacings within 0.05 dB, so the model's memoryless a3 holds for BLE channel spacings.
+The model reads 0.26 to 0.30 dB above the two-tone runs at both corners, within the 1 dB that would need an explanation. With 2 MHz between the tones the lower IM3 product lies 2.5 to 5.5 dB below the upper one, against under 1 dB at 20 MHz, because the gate bias network (RB with Cin and Cgs1, a corner near 2 MHz) follows the slower beat. The worse product, which sets the intercept, is the same at both spacings within 0.05 dB, so the model's memoryless a3 holds for BLE channel spacings.
 
 ``make single-tone`` and the Qs sweep's IIP3 column were made earlier with a 10.25 ps step held for 490 ns, which misread the compression (doc/failures.rst, Single-tone sweep at a fixed 10 ps step). Their records are kept as made, and the figures above replace them.
 
@@ -303,6 +303,6 @@ The extraction is of capacitance only. It leaves out the gate resistance of M1's
 Sign-off
 --------
 
-signoff/annola.toml (kind models) includes the locked limits, lists the four leaf blocks and gives the three drawn blocks their layout keys, so every row there runs on the extractions. signoff/annola_core.toml, signoff/annola_mirror.toml and signoff/annola_buffer.toml (kind analog) each judge one block's own row with that block alone extracted, with DRC and LVS. Unmet rows, parts not built yet and the review's open aims stand in signoff/pending, which CI prints. There is no logic, since the mode pin drives the mirror's switches through a transistor inverter, so no logic bench, reset test or OpenROAD flow applies. Two faults are planted: a swapped mode polarity in the mirror's netlist and layout, which gain_normal catches, and an open follower drain in the buffer's layout, which LVS catches. No planted slip that moves the model's IIP3 below -12 dBm has been found yet, and that fault stays open in signoff/pending (doc/failures.rst, Model fault not found).
+signoff/annola.toml (kind models) includes the locked limits, lists the four leaf blocks and gives the three drawn blocks their layout keys, so every row there runs on the extractions. signoff/annola_core.toml, signoff/annola_mirror.toml and signoff/annola_buffer.toml (kind analog) each judge one block's own row with that block alone extracted, with DRC and LVS. Unmet rows, parts not built yet and the review's open aims stand in signoff/pending, which CI prints. There is no logic, since the mode pin drives the mirror's switches through a transistor inverter, so no logic bench, reset test or OpenROAD flow applies. Three faults are planted. A swapped mode polarity in the mirror's netlist and layout fails gain_normal, and an open follower drain in the buffer's layout fails LVS. The third draws the buffer's bias diode at the kit's minimum length of 0.15 um in the mirror's netlist and layout alike, so the sink no longer mirrors it 10:1 and the follower loses part of its bias. DRC and LVS stay clean, the normal-mode sweep compresses past the first set of amplitudes at ss_cold and ff_cold, and the second sweep gives the model an IIP3 of -12.58 dBm at ss_cold, -12.40 dBm at ss_hot and -13.78 dBm at ff_cold, so iip3_normal fails (the fault buffer_diode_short of ``signoff run signoff/annola.toml``, on the extracted blocks).
 
 CI runs on 8 cores and aims at 30 minutes, of which the model bench at five corners takes about 13 minutes and 100 core-minutes. Each ngspice run has one thread, fixed seeds and counted limits.

@@ -20,7 +20,7 @@ The plan was reviewed before design work by reading and hand calculation against
 |      |          | core runs 10 to 50 % above its ratio.     |                                           | 9.41 from 1.62 to 1.98 V.                 |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | DR4  | high     | A typical point on the expansive side of  | The Qs sweep runs at tt, ss_cold and      | make qs-sweep; iip3_normal on the model:  |
-|      |          | the gm3 null reads -18 to -20 dBm at      | ff_hot, and the point is chosen by the    | -8.28 dBm at ss_cold, compressive (a3/a1  |
+|      |          | the gm3 null reads -18 to -20 dBm at      | ff_hot, and the point is chosen by the    | -8.23 dBm at ss_cold, compressive (a3/a1  |
 |      |          | ss_cold.                                  | worst corner.                             | at -135 degrees).                         |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | DR5  | medium   | Gain from sp puts 50 ohm across the mixer | Gain and S11 come from one .ac run with   | ac bench.                                 |
@@ -60,8 +60,10 @@ The plan was reviewed before design work by reading and hand calculation against
 |      |          | with a3/a1 = +280 V^-2 and a5/a1 = -3e4   | still returns a1 and a3, and fails when   | and recovers -13.2 dBm, and another test  |
 |      |          | V^-4, reads about -10.6 dBm where the     | dropping the largest amplitude moves IIP3 | checks that a sweep deep into compression |
 |      |          | truth is -13.2 dBm, so the IIP3 row would | by more than 0.3 dB.                      | is refused. The model bench fits every    |
-|      |          | pass a corner that misses.                |                                           | corner and mode with this test and fails  |
-|      |          |                                           |                                           | when no window of its sweep passes it.    |
+|      |          | pass a corner that misses.                |                                           | corner and mode with this test, sweeps a  |
+|      |          |                                           |                                           | mode again at half the amplitudes when no |
+|      |          |                                           |                                           | window passes, and fails when no window   |
+|      |          |                                           |                                           | of the second sweep passes either.        |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | DR12 | high     | At ss, 1.98 V and -40 C the start-up leg  | xsense is two fingers of the pair's unit, | startup_supply and startup_leg_off at     |
 |      |          | never turns off and the core runs 22.5 %  | so it tracks nbias.                       | 1.62 and 1.98 V and -40 and 85 C at every |
@@ -87,9 +89,9 @@ The plan was reviewed before design work by reading and hand calculation against
 |      |          | parts.                                    | stack.                                    | the intrinsic cgs gave 8.9. The width     |
 |      |          |                                           |                                           | stands.                                   |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
-| DR17 | medium   | The single-tone fit at tt reads well      | The model bench extrapolates the bias     | Model bench (signoff sim                  |
-|      |          | above a two-tone run, and the ss_cold     | settling from three windows of each run,  | signoff/annola.toml model): -8.28 dBm at  |
-|      |          | margin is under 1 dB.                     | and its fit takes the longest window      | ss_cold with slope 3.08, 3.7 dB above the |
+| DR17 | medium   | The single-tone fit at tt reads well      | The model bench extrapolates the bias     | Model bench (signoff run                  |
+|      |          | above a two-tone run, and the ss_cold     | settling from three windows of each run,  | signoff/annola.toml): -8.23 dBm at        |
+|      |          | margin is under 1 dB.                     | and its fit takes the longest window      | ss_cold with slope 3.08, 3.8 dB above the |
 |      |          |                                           | whose departure from a1 A rises with a    | limit. make two-tone: -8.49 dBm at        |
 |      |          |                                           | slope of 2.7 to 3.3 and which passes the  | ss_cold and -4.38 dBm at tt, slopes 2.91  |
 |      |          |                                           | 0.3 dB test. The two-tone target runs at  | to 3.24, within 0.3 dB of the model.      |

@@ -98,7 +98,9 @@ Single-tone sweep at a fixed 10 ps step
 
 The settled single-tone sweep held a step of 10.25 ps (a fortieth of the period) for 490 ns. At ss_cold on the extracted blocks its compression from 8 to 24 mV read 0.27 dB. The same run read 0.14, 0.19 and 0.22 dB at steps of 5.12, 2.56 and 1.28 ps, so the error did not shrink steadily with the step, and in low-power mode at ss_cold the 10 ps run read about three times the 1.28 ps compression. The residue from one amplitude to the next was also irregular at 1e-4 to 1e-3 of the fundamental, enough to make the fit's 0.3 dB test refuse most windows. The cause within ngspice was not found; the source node's impedance has only a broad peak near the third harmonic, so no sharp resonance explains it. The model bench now runs each amplitude for 130 ns at 5.12 ps and takes the fundamental in three windows while the bias still settles, then extrapolates the first-order settling to its end. At ss_cold that reads the same fundamentals within 0.006 dB at 5.12, 2.56 and 1.28 ps, and the model's IIP3 agrees with the two-tone target within 0.3 dB at tt and ss_cold. The figures of ``make single-tone`` and of the Qs sweep's IIP3 column were made with the 10 ps step and are kept as that record.
 
-Model fault not found
----------------------
+Model fault beyond the sweep
+----------------------------
 
-A core slip that moves the model's IIP3 below -12 dBm while the model bench still measures it was sought at ss_cold on the extracted blocks. The switch gate tied to vdd, which leaves the switched shunt open in normal mode, and the switched shunt drawn ten times long each raised the normal gain by about 3 dB and gave -10.8 and -10.6 dBm. The fixed shunt drawn at the kit's 0.69 um width raised both gains so far that no window of the normal-mode sweep passed the fit's 0.3 dB test, so the bench stops with an error, which is no catch. A fault run repeats the model bench at all five corners, about 13 minutes and 100 core-minutes on 8 cores beside the 14 minutes that CI takes now. The planted model fault stays open in signoff/pending.
+A planted slip that moves the model's IIP3 below -12 dBm was first sought with the model bench's single sweep of 8 to 32 mV in normal mode, at ss_cold on the extracted blocks. The switch gate tied to vdd, which leaves the switched shunt open in normal mode, and the switched shunt drawn ten times long each raised the normal gain by about 3 dB and gave -10.8 and -10.6 dBm. Slips that cost more, the fixed shunt at the kit's 0.69 um width and the buffer's bias diode at 0.15 um, compressed so early that no run of amplitudes passed the fit's 0.3 dB test, and the bench stopped with an error, which catches nothing. The output side sets the intercept, so a slip that takes 4 dB from IIP3 brings the onset of compression 4 dB lower as well, into the sweep's upper amplitudes. At 4 to 16 mV the same two slips fitted with slopes of 3.13 and 3.06 and read -12.1 and -12.6 dBm. The settling check also refused other follower slips whose drift decayed with a ratio below 0.3 between windows, although such a step has nearly ended by the last window and its correction is small. The bench now sweeps a mode again at half the amplitudes where no run of the first sweep passes, and takes any settling ratio between 0 and 0.9. The planted fault is the buffer's bias diode at the minimum length (Sign-off in doc/design.rst). The model's testbench, which measured its two-tone intercept at -30 dBm per tone, read that fault at tt 0.11 dB (normal mode) and 0.22 dB (low-power mode) from the closed form, because the fundamentals compress when the intercept is near -11 dBm. Its tones now sit 30 dB below the closed-form intercept.
+
+To hold CI near its 30 minutes with the fault's second run of the model bench, the low-power sweep went from seven amplitudes (6 to 30 mV in steps of 4 mV) to five (6, 10, 22, 26 and 30 mV). Fitted again from the seven-amplitude waveforms of ``signoff run signoff/annola.toml``, the five-amplitude set moved the low-power intercept by no more than 0.07 dB at any corner.

@@ -146,11 +146,12 @@ model/annola_tb.sv drives two instances of the model with the same parameters, o
 |               | mean of y/A over 64 samples                                 | :math:`20 \log_{10}|a_1 +          |
 |               |                                                             | \tfrac{3}{4} a_3 A^2|`             |
 +---------------+-------------------------------------------------------------+------------------------------------+
-| IIP3          | two tones of -30 dBm each, 20 MHz apart, on the noiseless   | within 0.1 dB of the closed form   |
-|               | instance, with a DFT over 64 periods of 100 ns at           | above                              |
-|               | :math:`\pm \Delta f/2` and :math:`\pm 3 \Delta f/2`. Each   |                                    |
-|               | side gives :math:`P_{in} + (P_{fund} - P_{IM3})/2` and the  |                                    |
-|               | lower of the two is taken                                   |                                    |
+| IIP3          | two tones 20 MHz apart, each 30 dB below the closed-form    | within 0.1 dB of the closed form   |
+|               | intercept, on the noiseless instance, with a DFT over 64    | above                              |
+|               | periods of 100 ns at :math:`\pm \Delta f/2` and             |                                    |
+|               | :math:`\pm 3 \Delta f/2`. Each side gives                   |                                    |
+|               | :math:`P_{in} + (P_{fund} - P_{IM3})/2` and the lower of    |                                    |
+|               | the two is taken                                            |                                    |
 +---------------+-------------------------------------------------------------+------------------------------------+
 | noise figure  | x = 0 on the noisy instance for 65536 samples,              | within 0.1 dB of the parameter     |
 |               | :math:`F = 1 + E|y|^2 / (|a_1|^2 \cdot 2 k T_0 R_s f_s)`    |                                    |

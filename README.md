@@ -36,10 +36,10 @@ The table gives the worst value of each row over the five corners of the specifi
 | nf_normal | 4.0 dB max | 2.97 dB, ss_hot | 3.15 dB, ss_hot |
 | s11_normal | -10 dB max | -8.62 dB, ff_cold, missed | -12.82 dB, ff_cold |
 | gain_lowpower | 9 dB min | 12.51 dB, ss_cold | 11.73 dB, ss_cold |
-| iip3_normal | -12 dBm min, on the model | not run | -8.28 dBm, ss_cold |
+| iip3_normal | -12 dBm min, on the model | not run | -8.23 dBm, ss_cold |
 | bias_settle | 1 us max | 0.35 us, ss_hot | 0.37 us, ss_hot |
 | power_normal | 12 mW max, tt | 10.74 mW | 10.74 mW |
-| model_gain | 1 dB max, on the model | not run | 0.012 dB, ss_cold |
+| model_gain | 1 dB max, on the model | not run | 0.013 dB, ss_cold |
 | startup | 5 % max | 0.034 %, ss at 85 C | 0.034 %, ss at 85 C |
 | stability | 1.0 min | 1.016, ff_cold | 1.016, ff_cold |
 | function_typical | 13 dB min, tt | 16.27 dB | 15.44 dB |
@@ -66,7 +66,7 @@ The table gives the worst value of each row over the five corners of the specifi
 
 The rows above mode_current_ratio are the specification's, and the rest are the project's own. Sign-off is on the extracted column, where every row that has a figure is met except the stretch row power_lowpower. Lg, Ls, Ld, the tuning capacitor and the switched shunt were chosen on the extraction, so the schematic, which lacks about 70 fF at the input and 100 fF at the drain, misses s11_normal and gain_step at ff_cold.
 
-iip3_normal and model_gain are judged on the real-number SystemVerilog model (doc/model.rst), whose a1 and a3 the command bench `model` fits at each corner from a single-tone sweep of the extracted blocks. The model's two-tone IIP3 is within 0.3 dB of `make two-tone` on the extracted blocks at tt and ss_cold (doc/design.rst, Linearity and the model). The schematic column does not run the model bench. The planted fault that should move the model and the other open items are listed in `signoff/pending`. The datasheet, doc/datasheet.rst, gives every row with its least, typical and greatest value over the corners and mismatch samples, and the main curves. The design is described in doc/design.rst.
+iip3_normal and model_gain are judged on the real-number SystemVerilog model (doc/model.rst), whose a1 and a3 the command bench `model` fits at each corner from a single-tone sweep of the extracted blocks. The model's two-tone IIP3 is within 0.3 dB of `make two-tone` on the extracted blocks at tt and ss_cold (doc/design.rst, Linearity and the model). The schematic column does not run the model bench. A planted slip in the buffer's bias diode takes the model's IIP3 below the specification's -12 dBm and fails iip3_normal (doc/design.rst, Sign-off). The open items are listed in `signoff/pending`. The datasheet, doc/datasheet.rst, gives every row with its least, typical and greatest value over the corners and mismatch samples, and the main curves. The design is described in doc/design.rst.
 
 ## Layout
 
