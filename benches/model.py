@@ -1,9 +1,13 @@
+import fcntl
 import math
 import os
 import re
 import subprocess
 import sys
+import tempfile
+import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -24,9 +28,11 @@ STEADY_DRIFT = 1e-4
 WINDOW_ENDS_NS = [70, 100, 130]
 SETTLING_RATIO = (0.0, 0.9)
 MODES = {"normal": 0, "lowpower": 1}
-# One worker for each amplitude of a sweep. signoff runs a fault on four cores, so one corner
-# of five runs alone at the end, and it still uses five cores then.
-WORKERS = 5
+# Every model bench on the machine takes a slot per ngspice run from one pool with a slot per
+# core, so the corners together never outnumber the cores and a corner left alone at the end
+# still gets all of them.
+CORES = os.cpu_count() or 1
+SLOTS = Path(tempfile.gettempdir()) / "annola_model_bench_slots"
 SOURCE_OHM = 50.0
 LEVELS = ["spice/coils.spice", "spice/annola.spice", "benches/fixtures.spice"]
 
@@ -102,13 +108,33 @@ def deck(title, text):
     return f"{title}\n" + "".join(f".include {path}\n" for path in includes) + text + "\n.end\n"
 
 
+@contextmanager
+def core_slot():
+    SLOTS.mkdir(exist_ok=True)
+    while True:
+        for index in range(CORES):
+            handle = open(SLOTS / f"core_{index}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield
+            finally:
+                handle.close()
+            return
+        time.sleep(0.5)
+
+
 def simulate(folder, text):
     """Runs one deck with one thread in a folder of its own and returns its printed figures."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     (folder / "run.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
+    with core_slot():
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                                env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
     if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Segmentation|failed", output, re.M):
@@ -239,7 +265,7 @@ def run_model(folder):
 
 
 def run_all(jobs):
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(CORES) as pool:
         futures = {key: pool.submit(*job) for key, job in jobs.items()}
         return {key: future.result() for key, future in futures.items()}
 
