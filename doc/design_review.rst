@@ -73,9 +73,11 @@ The plan was reviewed before design work by reading and hand calculation against
 | DR13 | medium   | Normal power at 3 sigma about 12.3 mW,    | Reference at about four times its gate    | power_normal_3sigma 11.55 mW. Core        |
 |      |          | with a core current sigma of 4.96 %.      | area, RS set again for the same core      | current sigma 3.56 % on the 20 fixed      |
 |      |          |                                           | current.                                  | samples, about 3.3 % over four seeds,     |
-|      |          |                                           |                                           | above the 3 % aim; make mismatch-         |
-|      |          |                                           |                                           | sensitivity names the replica as the      |
-|      |          |                                           |                                           | largest term. Listed in signoff/pending.  |
+|      |          |                                           |                                           | above the 3 % aim; make                   |
+|      |          |                                           |                                           | mismatch-sensitivity names the replica as |
+|      |          |                                           |                                           | the largest term. Three attempts in       |
+|      |          |                                           |                                           | doc/attempts/core_current_sigma.rst;      |
+|      |          |                                           |                                           | listed in signoff/pending.                |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | DR14 | medium   | mu_min equals 1/max abs(S22) of the mixer | Locked row kept. 51 ohm in series with    | stability_out 2.57 at least; drain_real   |
 |      |          | model's series capacitor, so the figure   | the follower's gate and between the       | 2.13 ohm and cascode_real 11.1 ohm at     |
