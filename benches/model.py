@@ -26,7 +26,7 @@ LEAST_WINDOW = 4
 SLOPE_LIMITS = (2.7, 3.3)
 STEADY_DRIFT = 1e-4
 WINDOW_ENDS_NS = [70, 100, 130]
-SETTLING_RATIO = (0.0, 0.9)
+SETTLING_RATIO = (0.3, 0.9)
 MODES = {"normal": 0, "lowpower": 1}
 # Every model bench on the machine takes a slot per ngspice run from one pool with a slot per
 # core, so the corners together never outnumber the cores and a corner left alone at the end
@@ -181,13 +181,15 @@ def tone(folder, lowpower, amplitude_mv):
 def settled(mode, sweeps):
     """Fundamentals at the end of the bias settling, with its ratio from the largest amplitude."""
     # Equal spacing of the windows makes the first-order settling a geometric series. Where the
-    # largest amplitude has drifted less than STEADY_DRIFT, its ratio is noise and the last window stands.
-    # A ratio at or below zero is no decay, and one above 0.9 leaves too much of the step past the
-    # windows; a small ratio only means that the step had nearly ended, and its correction is small.
+    # largest amplitude has drifted less than STEADY_DRIFT, its ratio is noise and the last window
+    # stands. A fast step that has stopped drifting by the last window stands as well.
     first, second, third = sweeps[max(sweeps)]
+    steady = {amplitude: fundamentals[-1] for amplitude, fundamentals in sweeps.items()}
     if abs(third - first) < STEADY_DRIFT * abs(third):
-        return 0.0, {amplitude: fundamentals[-1] for amplitude, fundamentals in sweeps.items()}
+        return 0.0, steady
     ratio = ((third - second) / (second - first)).real
+    if ratio <= SETTLING_RATIO[0] and abs(third - second) < STEADY_DRIFT * abs(third):
+        return 0.0, steady
     if not SETTLING_RATIO[0] < ratio < SETTLING_RATIO[1]:
         raise BenchError(f"{mode}: the fundamental does not settle as a first-order step "
                          f"(ratio {ratio:.3f} between windows)")
