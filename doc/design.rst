@@ -305,4 +305,4 @@ Sign-off
 
 signoff/annola.toml (kind models) includes the locked limits, lists the four leaf blocks and gives the three drawn blocks their layout keys, so every row there runs on the extractions. signoff/annola_core.toml, signoff/annola_mirror.toml and signoff/annola_buffer.toml (kind analog) each judge one block's own row with that block alone extracted, with DRC and LVS. Unmet rows, parts not built yet and the review's open aims stand in signoff/pending, which CI prints. There is no logic, since the mode pin drives the mirror's switches through a transistor inverter, so no logic bench, reset test or OpenROAD flow applies. Three faults are planted. A swapped mode polarity in the mirror's netlist and layout fails gain_normal, and an open follower drain in the buffer's layout fails LVS. The third draws the buffer's bias diode at the kit's minimum length of 0.15 um in the mirror's netlist and layout alike, so the sink no longer mirrors it 10:1 and the follower loses part of its bias. DRC and LVS stay clean, the normal-mode sweep compresses past the first set of amplitudes at ss_cold and ff_cold, and the second sweep gives the model an IIP3 of -12.58 dBm at ss_cold, -12.40 dBm at ss_hot and -13.78 dBm at ff_cold, so iip3_normal fails (the fault buffer_diode_short of ``signoff run signoff/annola.toml``, on the extracted blocks).
 
-CI runs on 8 cores and aims at 30 minutes. On a clean clone it took 26.2 minutes and 189 core-minutes, of which the sign-off run's rows took 12.3 minutes, mostly in the model bench, and the buffer diode fault 13.2 minutes, since that fault runs the model bench again and two of its corners sweep twice (doc/failures.rst, Model fault beyond the sweep). Each ngspice run has one thread, fixed seeds and counted limits, and the model bench holds its runs to one per core over all corners.
+CI runs on 8 cores and aims at 30 minutes. On a clean clone it took 25.8 minutes and 186 core-minutes, of which the sign-off run's rows took 11.6 minutes, mostly in the model bench, and the buffer diode fault 13.5 minutes, since that fault runs the model bench again and two of its corners sweep twice (doc/failures.rst, Model fault beyond the sweep). Each ngspice run has one thread, fixed seeds and counted limits, and the model bench holds its runs to one per core over all corners.
