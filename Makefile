@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: typical
 
-typical:
+typical: layout
 	@mkdir -p build/typical
 	@for bench in $(BENCHES); do \
 		signoff sim signoff/annola.toml $$bench --corner tt --samples 0 > build/typical/$$bench.log 2>&1 \
