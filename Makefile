@@ -5,7 +5,7 @@ LAYOUTS := annola_core annola_mirror annola_buffer
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typical layout extracted test model model-record two-tone datasheet-sweeps datasheet qs-sweep vdd-sweep crossings single-tone noise-summary operating-point mismatch-sensitivity clean
+.PHONY: all typical layout extracted test model model-record two-tone datasheet-sweeps datasheet qs-sweep vdd-sweep crossings single-tone gate-resistance noise-summary operating-point mismatch-sensitivity clean
 
 all: typical
 
@@ -73,6 +73,9 @@ vdd-sweep:
 
 crossings: extracted
 	$(PYTHON) scripts/crossings.py
+
+gate-resistance: extracted
+	$(PYTHON) scripts/gate_resistance.py
 
 single-tone: extracted
 	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/single_tone.py

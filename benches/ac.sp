@@ -39,6 +39,13 @@ foreach lowpower 0 1
   let core_ma = 1000*i(l.xdut.xls.l1)
   echo "core_current_{$mode}_ma = $&core_ma"
 
+  * the highest gain over a wide sweep, for the tank's tuning
+  ac lin 241 1.8g 3.0g
+  let gain_wide = db(v(mixer)/0.5)
+  let at_peak = gain_wide ge vecmax(gain_wide)
+  let peak_ghz = vecmax(real(frequency)*at_peak)/1e9
+  echo "gain_peak_{$mode}_ghz = $&peak_ghz"
+
   ac lin 9 2.40g 2.48g
   let gain = db(v(mixer)/0.5)
   let s11 = db(2*v(rf_in) - 1)

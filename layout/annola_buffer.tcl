@@ -1,7 +1,7 @@
 # device sizes
-set follow_w 5
+set follow_w 2.5
 set follow_l 0.15
-set follow_nf 12
+set follow_nf 24
 set sink_w 5
 set sink_l 0.5
 set sink_nf 10
@@ -63,9 +63,9 @@ magic::gencell sky130::sky130_fd_pr__nfet_01v8 xfollow w $follow_w l $follow_l \
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 xsink w $sink_w l $sink_l \
     nf $sink_nf guard 1 viagt 100 viagb 100
-# Magic will not place a cell on an exact copy of itself, so the two gate
+# Magic will not place a cell on an exact copy of itself, so the gate
 # units are generated apart and only brought side by side by place.
-foreach unit {xgate1 xgate2} x {0 20} {
+foreach unit {xgate1 xgate2 xgate3} x {0 20 40} {
     box ${x}um 0 ${x}um 0
     magic::gencell sky130::sky130_fd_pr__res_high_po_5p73 $unit w $gate_w l $gate_l guard 1 viagb 100
 }
@@ -86,13 +86,15 @@ set plate_center [expr {$ry - 0.71 - 1.0225}]
 set ys [on_grid [expr {-($fy + $row_gap + $sy)}]]
 set xr [on_grid [expr {-(max($fx, $sx) + $column_gap + $rx)}]]
 set xr_outer [expr {$xr - 2 * $rx - $column_gap}]
+set xr_far [expr {$xr_outer - 2 * $rx - $column_gap}]
 set yr [on_grid [expr {($gate_strip_y0 + $gate_strip_y1) / 2.0 - $plate_center}]]
 place xfollow 0 0
 place xsink 0 $ys
 place xgate1 $xr $yr
 place xgate2 $xr_outer $yr
+place xgate3 $xr_far $yr
 
-set left [expr {$xr_outer - $rx - $margin}]
+set left [expr {$xr_far - $rx - $margin}]
 set right [expr {$sx + $margin}]
 set vdd_y0 [expr {$fy + 0.3}]
 set vdd_y1 [expr {$vdd_y0 + $strap_h}]
@@ -117,7 +119,7 @@ rect m2 -$follow_x1 0.2 $follow_x1 $vdd_y1
 rect m1 -$fx $gate_strip_y0 [expr {$follow_x1 - 0.045}] $gate_strip_y1
 rect m1 -$fx -$gate_strip_y1 [expr {$follow_x1 - 0.045}] -$gate_strip_y0
 rect m1 -$fx -$gate_strip_y1 [expr {0.3 - $fx}] $gate_strip_y1
-rect m1 [expr {$xr_outer - $plate_half}] $gate_strip_y0 -$fx $gate_strip_y1
+rect m1 [expr {$xr_far - $plate_half}] $gate_strip_y0 -$fx $gate_strip_y1
 
 # sink drains to out at the top half, sources to vss at the bottom half
 set pitch [finger_pitch $sink_l]
@@ -142,7 +144,7 @@ rect m1 [expr {$sx - 0.3}] [expr {$ys - $y1}] $sx [expr {$ys + $y1}]
 rect m1 $sx [expr {$ys - 0.5}] $right [expr {$ys + 0.5}]
 
 # out: one plate over the follower's sources and the sink's drains, out to the right edge
-rect m2 -$sink_x1 [expr {$ys + 0.2}] $right -0.2
+rect m2 [expr {-max($sink_x1, $follow_x1)}] [expr {$ys + 0.2}] $right -0.2
 
 # vdd strap above the follower
 rect m2 -$fx $vdd_y0 $right $vdd_y1
@@ -151,13 +153,14 @@ rect m2 -$fx $vdd_y0 $right $vdd_y1
 rect m1 $left $vss_y0 $right $vss_y1
 rect m2 $left $vss_y0 $right $vss_y1
 rect via1 [expr {$left + 0.2}] [expr {$vss_y0 + 0.2}] [expr {$right - 0.2}] [expr {$vss_y1 - 0.4}]
-rect m1 [expr {$fx - 0.17}] [expr {$ys + $sy - 0.2}] $fx [expr {0.2 - $fy}]
-foreach x [list $xr_outer $xr] {
+set tie_x [expr {min($fx, $sx)}]
+rect m1 [expr {$tie_x - 0.17}] [expr {$ys + $sy - 0.2}] $tie_x [expr {0.2 - $fy}]
+foreach x [list $xr_far $xr_outer $xr] {
     set x0 [expr {$x - $rx + 0.2}]
     rect m1 $x0 $vss_y1 [expr {$x0 + 0.4}] [expr {$yr - $ry + 0.2}]
 }
 
-# in: along both lower plates and out over the outer unit's left ring
+# in: along the lower plates and out over the far unit's left ring
 set y0 [expr {$yr - $plate_center - 0.5}]
 set y1 [expr {$yr - $plate_center + 0.5}]
 rect m1 $left $y0 $xr $y1

@@ -6,7 +6,7 @@ xpad pad vss bond_pad
 xls source source_return vss coil_ls l=1.2n
 
 * core and its load
-xcore pad source drain core_bias cascode_bias low_power vdd vss annola_core
+xcore core_input source drain core_bias cascode_bias low_power vdd vss annola_core
 xld vdd drain vss coil_ld l=6.5n
 
 * bias chain
@@ -14,7 +14,13 @@ xbias pbias vdd vss annola_bias
 xmirror pbias low_power core_bias cascode_bias buffer_bias source_return vdd vss annola_mirror
 
 * output
-xbuffer drain rf_out buffer_bias vdd vss annola_buffer
+xbuffer follower_input rf_out buffer_bias vdd vss annola_buffer
+
+* gate resistance, estimated from the layout
+* Neither the capacitance-only extraction nor the kit's MOS models carry it,
+* so each RF-path gate gets its estimate here, in series with the block's input.
+rgate_core pad core_input 3.5 $ M1, 120 fingers of 2.25 um fed from one end
+rgate_follower drain follower_input 19.5 $ follower, 24 fingers of 2.5 um fed from one end
 
 * estimated wire loads between blocks
 cwire_pbias pbias vss 10f
