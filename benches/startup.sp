@@ -25,9 +25,11 @@ set num_threads=1
 * no transient fallback, so a failed operating point stops the run
 optran 1 1 1 0 0 0
 
-* operating point with the start-up leg disabled, so a leg stuck on cannot cancel out
-let start_delvto = @m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[delvto]
-alter @m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[delvto] = 5
+* Operating point with the start-up leg disabled, so a leg stuck on cannot
+* cancel out. The leg is opened at its source return, which stays reachable
+* by name when the reference is a flat extraction.
+let start_ohm = @r.xdut.rwire_start_return[resistance]
+alter @r.xdut.rwire_start_return[resistance] = 1e12
 op
 let reference = i(l.xdut.xls.l1)
 let reference_ma = 1000*reference
@@ -35,11 +37,11 @@ echo "core_current_reference_ma = $&reference_ma"
 set reference_value = $&reference
 
 * ramp with the start-up leg restored
-alter @m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[delvto] = $&start_delvto
-save l.xdut.xls.l1#branch @m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[id]
+alter @r.xdut.rwire_start_return[resistance] = $&start_ohm
+save l.xdut.xls.l1#branch @r.xdut.rwire_start_return[i]
 tran 10n 20u 0 50n
 meas tran core_end avg l.xdut.xls.l1#branch from=19u to=20u
-meas tran leg_end avg @m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[id] from=19u to=20u
+meas tran leg_end avg @r.xdut.rwire_start_return[i] from=19u to=20u
 let core_end_ma = 1000*core_end
 let start_error_pct = 100*abs(core_end - $reference_value)/$reference_value
 let start_leg_na = 1e9*abs(leg_end)
@@ -49,9 +51,9 @@ echo "start_leg_na = $&start_leg_na"
 
 * The same ramp with the leg disabled shows where the leg is needed. Without
 * it the reference ends the run more than 5 % from its operating point at -40 C
-* at every corner, and at 85 C at every corner but ff at 1.98 V, where leakage
-* starts it.
-alter @m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[delvto] = 5
+* at every corner and at 85 C at ss. At 85 C leakage starts it at ff at 1.98 V,
+* and in the drawn reference also at tt from 1.8 V up.
+alter @r.xdut.rwire_start_return[resistance] = 1e12
 tran 10n 20u 0 50n
 meas tran core_unaided avg l.xdut.xls.l1#branch from=19u to=20u
 let unaided_error_pct = 100*abs(core_unaided - $reference_value)/$reference_value

@@ -1,22 +1,24 @@
-# M1/M2 is painted as 60 dual-gate stacks (source, M1 gate, shared island, M2 gate, drain), each finger 4.5 um
-# wide, neighbours mirrored so that they share source and drain strips. Each stack keeps its shared island to
-# itself, uncontacted, as in xstack1..xstack60: Magic apportions a joined node's junction area to every finger
-# that borders it, so islands joined across stacks would be extracted with some 40 times their real area.
+# M1/M2 is painted as 120 dual-gate stacks (source, M1 gate, shared island, M2 gate, drain), each finger 2.25 um
+# wide, in two rows of 60 with neighbours mirrored so that they share source and drain strips. Row B is row A
+# mirrored about the M1 gate bus that both rows share, so every M1 finger runs 0.34 um from its diffusion to that
+# bus and every M2 finger the same distance to its own row's bus. Each stack keeps its shared island to itself,
+# uncontacted, as in xstack1..xstack120: Magic apportions a joined node's junction area to every finger that
+# borders it, so islands joined across stacks would be extracted with many times their real area.
 #
-# Coordinates are in um; the origin is the lower left corner of the device's first source strip.
+# Coordinates are in um; the origin is the corner of row B's first source strip on the shared bus side.
 
 drc off
 load annola_core
 
 # sizes from the schematic
-set nstacks 60 ;  set finger_w 4.5 ;  set gate_l 0.15   ;# xstack1..: one M1 and one M2 finger each
+set nstacks 120 ;  set finger_w 2.25 ;  set gate_l 0.15 ;# xstack1..: one M1 and one M2 finger each
 set rb_w 0.35  ;  set rb_l 15.2                        ;# xrb
 set rcascode_n 2                                       ;# xrcascode1.., in parallel
 set rcascode_w 5.73 ;  set rcascode_l 0.51
 set rfix_w 5.73 ;  set rfix_l 2.25                     ;# xrfix, vdd to drain
 set rsw_w 5.73  ;  set rsw_l 3.3                       ;# xrsw, switched to drain
 set sw_nf 20    ;  set sw_finger_w 5.0                 ;# xsw: w 100 in 20 fingers
-set cin_side 23.0 ;  set ccas_side 22.0 ;  set ctune_side 8.0
+set cin_side 23.0 ;  set ccas_side 22.0 ;  set ctune_side 4.0
 set ndecouple 4 ;  set decouple_side 30.0              ;# xdecouple units, two to a row
 
 # drawing helpers
@@ -90,96 +92,144 @@ proc ptap {x1 y1 x2 y2} {
     rect metal1 $x1 $y1 $x2 $y2
 }
 
-# M1/M2 stacks
+# M1/M2 stacks, in two rows of 60 about the shared M1 gate bus
 set L $gate_l ;  set W $finger_w
 set wsd 0.29        ;# contacted source or drain strip (0.145 from gate to contact centre)
 set wx 0.25         ;# shared island: the diffusion beyond a gate that Magic's poly.7 asks for
 set pitch [expr {$wsd + 2*$L + $wx}]   ;# strip to strip
-set nstrips [expr {$nstacks + 1}]      ;# strip k: source when k is even, drain when odd
-set xend [expr {$nstacks*$pitch + $wsd}]
+set row_stacks [expr {$nstacks/2}]
+set nstrips [expr {$row_stacks + 1}]   ;# strip k: source when k is even, drain when odd
+set xend [expr {$row_stacks*$pitch + $wsd}]
 proc strip_x {k} { global pitch; return [expr {$k*$pitch}] }
 
+# Each row is drawn in offsets from its edge on the shared bus: row A above the gap, row B mirrored below it.
+set gap 2.25
+set row_a [list $gap 1] ;  set row_b [list 0 -1]
+proc ry {row d} { return [expr {[lindex $row 0] + [lindex $row 1]*$d}] }
+
 # Each gate bus sits 0.21 beyond the other gate's end caps, which reach 0.13 past the diffusion.
-set g1bus_top -0.34 ;  set g1bus_bot [expr {$g1bus_top - 0.365}]
-set g2bus_bot [expr {$W + 0.34}] ;  set g2bus_top [expr {$g2bus_bot + 0.365}]
 set bx1 -0.3 ;  set bx2 [expr {$xend + 0.3}]
+set casc_x1 -2.5     ;# left end of the cascode_gate metal1, where the two M2 buses join
+set band_w [expr {($W - 0.4)/2}]        ;# source band beside the shared bus, drain band on the far side
 
-rect ndiff 0 0 $xend $W
-for {set k 0} {$k < $nstacks} {incr k} {
-    set xa [expr {[strip_x $k] + $wsd}]
-    set ga [list $xa [expr {$xa + $L}]]
-    set gb [list [expr {$xa + $L + $wx}] [expr {$xa + 2*$L + $wx}]]
-    if {$k % 2 == 0} { set g1 $ga ; set g2 $gb } else { set g2 $ga ; set g1 $gb }
-    rect poly [lindex $g1 0] $g1bus_top [lindex $g1 1] [expr {$W + 0.13}]    ;# M1 finger, fed from below
-    rect poly [lindex $g2 0] -0.13 [lindex $g2 1] $g2bus_bot                    ;# M2 finger, fed from above
+# Cin's top-plate links cross row B to the shared bus. Row B's drain band keeps only metal2 under them, so that
+# the gate couples as little as it can to the drain past the cascode.
+set cin_x {13.0 39.5} ;  set link_w 3.0
+lassign [mim_m4 $cin_side] tx1 - tx2 -
+set link_x {}
+set link_holes {}
+foreach cx $cin_x {
+    set lc [expr {$cx + ($tx1 + $tx2)/2}]
+    lappend link_x $lc
+    lappend link_holes [expr {$lc - $link_w/2 - 0.5}] [expr {$lc + $link_w/2 + 0.5}]
 }
 
-# gate buses: poly, a row of poly contacts, li and metal1
-rect poly $bx1 $g1bus_bot $bx2 $g1bus_top
-rect poly $bx1 $g2bus_bot $bx2 $g2bus_top
-set pc1 [expr {$g1bus_bot + 0.08}] ;  set pc2 [expr {$pc1 + 0.17}]
-set qc2 [expr {$g2bus_top - 0.08}] ;  set qc1 [expr {$qc2 - 0.17}]
-foreach {c1 c2} [list $pc1 $pc2 $qc1 $qc2] {
-    rect pc [expr {$bx1 + 0.08}] $c1 [expr {$bx2 - 0.08}] $c2
-    rect li $bx1 $c1 $bx2 $c2
-    rect mcon [expr {$bx1 + 0.08}] $c1 [expr {$bx2 - 0.08}] $c2
-}
-set gate_m1 [list $bx1 -1.2 $bx2 [expr {$pc2 + 0.03}]]
-set casc_m1 [list $bx1 [expr {$qc1 - 0.06}] $bx2 6.0]
-rect metal1 {*}$gate_m1
-rect metal1 {*}$casc_m1
-lab gate metal1 {*}$gate_m1
-lab cascode_gate metal1 {*}$casc_m1
-
-# strips: contacts, li, metal1, and via1 to the source strap (lower half) or the drain strap (upper half)
-set ysplit1 2.05 ;  set ysplit2 2.45
-for {set k 0} {$k < $nstrips} {incr k} {
-    set s1 [strip_x $k] ;  set c1 [expr {$s1 + 0.06}] ;  set c2 [expr {$c1 + 0.17}]
-    rect ndc $c1 0.06 $c2 [expr {$W - 0.06}]
-    rect li $c1 -0.02 $c2 [expr {$W + 0.02}]
-    rect mcon $c1 0.06 $c2 [expr {$W - 0.06}]
-    rect metal1 [expr {$s1 + 0.015}] 0 [expr {$s1 + $wsd - 0.015}] $W
-    if {$k % 2 == 0} {
-        rect via1 [expr {$s1 + 0.015}] 0.1 [expr {$s1 + $wsd - 0.015}] [expr {$ysplit1 - 0.1}]
-    } else {
-        rect via1 [expr {$s1 + 0.015}] [expr {$ysplit2 + 0.1}] [expr {$s1 + $wsd - 0.015}] [expr {$W - 0.1}]
+# A metal2 and metal3 strap with via2 along it; metal3 and via2 skip the x ranges listed in holes.
+proc strap {x1 y1 x2 y2 {holes {}}} {
+    rect metal2 $x1 $y1 $x2 $y2
+    set ya [expr {min($y1, $y2) + 0.1}] ;  set yb [expr {max($y1, $y2) - 0.1}]
+    set a $x1
+    foreach {h1 h2} [concat $holes [list $x2 $x2]] {
+        rect metal3 $a $y1 $h1 $y2
+        rect via2 [expr {$a + 0.1}] $ya [expr {$h1 - 0.1}] $yb
+        set a $h2
     }
 }
 
-# source and drain straps over the device, metal2 and metal3 together
-set dexit [expr {$xend - 3.0}]                  ;# left edge of the drain's way up to the drain bus
-set src_strap [list -6.0 0 $xend $ysplit1]
-set drn_strap [list 0 $ysplit2 $xend $W]
-set src_exit [list -6.0 -3.5 -0.6 $W]           ;# 5.4 um wide out to the source port
-foreach m {metal2 metal3} { rect $m {*}$src_strap ; rect $m {*}$drn_strap ; rect $m {*}$src_exit }
-rect via2 -5.9 -3.4 -0.7 [expr {$W - 0.1}]
-rect via2 0.1 0.1 [expr {$xend - 0.1}] [expr {$ysplit1 - 0.1}]
-rect via2 0.1 [expr {$ysplit2 + 0.1}] [expr {$xend - 0.1}] [expr {$W - 0.1}]
-lab source metal3 -6.0 -3.5 -5.0 $W
+foreach row [list $row_a $row_b] {
+    rect ndiff 0 [ry $row 0] $xend [ry $row $W]
+    for {set k 0} {$k < $row_stacks} {incr k} {
+        set xa [expr {[strip_x $k] + $wsd}]
+        set ga [list $xa [expr {$xa + $L}]]
+        set gb [list [expr {$xa + $L + $wx}] [expr {$xa + 2*$L + $wx}]]
+        if {$k % 2 == 0} { set g1 $ga ; set g2 $gb } else { set g2 $ga ; set g1 $gb }
+        rect poly [lindex $g1 0] [ry $row -0.34] [lindex $g1 1] [ry $row [expr {$W + 0.13}]]   ;# M1, to the shared bus
+        rect poly [lindex $g2 0] [ry $row -0.13] [lindex $g2 1] [ry $row [expr {$W + 0.34}]]   ;# M2, to the row's own bus
+    }
 
-# substrate taps along both sides of the device
-ptap -5.0 -3.2 [expr {$xend + 0.6}] -2.7
-ptap -5.0 6.5 [expr {$xend + 0.6}] 7.0
+    # M2 gate bus: poly, a row of poly contacts, li and metal1
+    rect poly $bx1 [ry $row [expr {$W + 0.34}]] $bx2 [ry $row [expr {$W + 0.705}]]
+    set c1 [ry $row [expr {$W + 0.455}]] ;  set c2 [ry $row [expr {$W + 0.625}]]
+    rect pc [expr {$bx1 + 0.08}] $c1 [expr {$bx2 - 0.08}] $c2
+    rect li $bx1 $c1 $bx2 $c2
+    rect mcon [expr {$bx1 + 0.08}] $c1 [expr {$bx2 - 0.08}] $c2
+    rect metal1 $casc_x1 [ry $row [expr {$W + 0.395}]] $bx2 [ry $row [expr {$W + 1.5}]]
+
+    # strips: contacts, li, metal1, and via1 to the source band or the drain band
+    for {set k 0} {$k < $nstrips} {incr k} {
+        set s1 [strip_x $k] ;  set c1 [expr {$s1 + 0.06}] ;  set c2 [expr {$c1 + 0.17}]
+        rect ndc $c1 [ry $row 0.06] $c2 [ry $row [expr {$W - 0.06}]]
+        rect li $c1 [ry $row -0.02] $c2 [ry $row [expr {$W + 0.02}]]
+        rect mcon $c1 [ry $row 0.06] $c2 [ry $row [expr {$W - 0.06}]]
+        rect metal1 [expr {$s1 + 0.015}] [ry $row 0] [expr {$s1 + $wsd - 0.015}] [ry $row $W]
+        if {$k % 2 == 0} {
+            rect via1 [expr {$s1 + 0.015}] [ry $row 0.1] [expr {$s1 + $wsd - 0.015}] [ry $row [expr {$band_w - 0.1}]]
+        } else {
+            rect via1 [expr {$s1 + 0.015}] [ry $row [expr {$W - $band_w + 0.1}]] [expr {$s1 + $wsd - 0.015}] [ry $row [expr {$W - 0.1}]]
+        }
+    }
+
+    # substrate tap beyond the M2 bus
+    ptap -5.0 [ry $row [expr {$W + 2.0}]] [expr {$xend + 0.6}] [ry $row [expr {$W + 2.5}]]
+}
+lab cascode_gate metal1 $bx1 [ry $row_a [expr {$W + 0.395}]] $bx2 [ry $row_a [expr {$W + 1.5}]]
+
+# The two M2 buses join in metal1 round the left end of the shared bus.
+rect metal1 $casc_x1 [ry $row_b [expr {$W + 1.5}]] [expr {$casc_x1 + 1.6}] [ry $row_a [expr {$W + 1.5}]]
+
+# Shared M1 gate bus: poly across the gap, four rows of poly contacts, li over them and metal1 over the gap.
+# The bus has no metal2: it would run alongside the source bands on either side. The mcon rows stop short
+# of the via stacks that come down from Cin, so that no via1 sits on an mcon.
+set gbus1 0.34 ;  set gbus2 [expr {$gap - 0.34}]
+rect poly $bx1 $gbus1 $bx2 $gbus2
+set pc_rows 4
+set pc_y0 [expr {($gbus1 + $gbus2)/2 - ($pc_rows*0.17 + ($pc_rows - 1)*0.19)/2}]
+set mcon_x [list [expr {$bx1 + 0.08}]]
+foreach lc $link_x { lappend mcon_x [expr {$lc - $link_w/2 - 0.1}] [expr {$lc + $link_w/2 + 0.1}] }
+lappend mcon_x [expr {$bx2 - 0.08}]
+for {set r 0} {$r < $pc_rows} {incr r} {
+    set c1 [expr {$pc_y0 + $r*0.36}] ;  set c2 [expr {$c1 + 0.17}]
+    rect pc [expr {$bx1 + 0.08}] $c1 [expr {$bx2 - 0.08}] $c2
+    foreach {m1 m2} $mcon_x { rect mcon $m1 $c1 $m2 $c2 }
+}
+rect li $bx1 $pc_y0 $bx2 [expr {$pc_y0 + $pc_rows*0.36 - 0.19}]
+set gate_m1 [list $bx1 0.2 $bx2 [expr {$gap - 0.2}]]
+rect metal1 {*}$gate_m1
+lab gate metal1 {*}$gate_m1
+
+# Source bands beside the shared bus and drain bands on the far side of each row, metal2 and metal3 together.
+# Both source bands join the source exit at the left. Both drain bands run on past the right end of the
+# device to a riser beside it, which climbs to the drain bus; row A's band also joins the drain exit above.
+set dexit [expr {$xend - 3.0}]                  ;# left edge of the drain's way up to the drain bus
+set driser [list [expr {$xend + 1.0}] [expr {$xend + 4.0}]]
+set src_exit [list -6.0 -5.1 -0.6 [ry $row_a $W]]   ;# 5.4 um wide out to the source port
+foreach m {metal2 metal3} { rect $m {*}$src_exit }
+rect via2 -5.9 [expr {[lindex $src_exit 1] + 0.1}] -0.7 [expr {[lindex $src_exit 3] - 0.1}]
+lab source metal3 -6.0 [lindex $src_exit 1] -5.0 [lindex $src_exit 3]
+foreach row [list $row_a $row_b] {
+    strap -0.6 [ry $row 0] $xend [ry $row $band_w]
+}
+strap 0 [ry $row_a [expr {$W - $band_w}]] [lindex $driser 1] [ry $row_a $W]
+strap 0 [ry $row_b [expr {$W - $band_w}]] [lindex $driser 1] [ry $row_b $W] $link_holes
 
 # Cin (4 x 23 x 23) and RB
 set cin [mim $cin_side]
-set cin_x {13.0 39.5} ;  set cin_y {-16.0 -41.0}
+set cin_y {-17.6 -42.6}
 foreach cx $cin_x { foreach cy $cin_y { place $cin $cx $cy } }
 lassign [mim_m3 $cin_side] mx1 my1 mx2 my2
 lassign [mim_m4 $cin_side] tx1 ty1 tx2 ty2
 set cy_top [lindex $cin_y 0] ;  set cy_bot [lindex $cin_y 1]
+set cin_bottom [expr {$cy_bot + $my1}]
 
 # The top plates (gate) join in narrow metal4 links, each over a slightly wider metal3 link of the bottom
 # plates (in), so that gate wiring outside the plates faces in rather than the substrate.
-set link_w 3.0
-foreach cx $cin_x {
-    set lc [expr {$cx + ($tx1 + $tx2)/2}]
+foreach lc $link_x {
     rect metal4 [expr {$lc - $link_w/2}] [expr {$cy_bot + $ty2 - 1.0}] [expr {$lc + $link_w/2}] [expr {$cy_top + $ty1 + 1.0}]
     rect metal3 [expr {$lc - $link_w/2 - 0.5}] [expr {$cy_bot + $my2 - 1.0}] [expr {$lc + $link_w/2 + 0.5}] [expr {$cy_top + $my1 + 1.0}]
-    # Upper plate down to the gate bus. The via stack stays under the link: metal2 and metal3 along the
-    # whole bus would couple the gate to the source strap beside it.
-    vias 1 4 [expr {$lc - $link_w/2 + 0.06}] -1.1 [expr {$lc + $link_w/2 - 0.06}] -0.6
-    rect metal4 [expr {$lc - $link_w/2}] [expr {$cy_top + $ty2 - 1.0}] [expr {$lc + $link_w/2}] -0.54
+    # Upper plate across row B to the shared bus. The via stack stays in the gap between the source bands,
+    # with its metal3 0.34 clear of them.
+    vias 1 4 [expr {$lc - $link_w/2 + 0.06}] [expr {$gbus1 + 0.06}] [expr {$lc + $link_w/2 - 0.06}] [expr {$gbus2 - 0.06}]
+    rect metal4 [expr {$lc - $link_w/2}] [expr {$cy_top + $ty2 - 1.0}] [expr {$lc + $link_w/2}] $gbus2
 }
 
 # bottom plates across to the second column and out to the in port
@@ -189,7 +239,7 @@ lab in metal3 -6.0 [lindex $in_m3 1] -5.0 [lindex $in_m3 3]
 
 # RB, upright to the left of Cin: top head up to the first top plate, bottom head to core_bias
 set rb [resistor $rb_w $rb_l]
-set rbx -3.0 ;  set rby -14.0
+set rbx -3.0 ;  set rby -15.6
 place $rb $rbx $rby
 set rb_top [expr {$rby + $rb_l/2 + 2.05}] ;  set rb_bot [expr {$rby - $rb_l/2 - 2.05}]
 rect metal1 [expr {$rbx - 0.4}] [expr {$rb_top - 1.8}] [expr {$rbx + 0.4}] $rb_top
@@ -238,9 +288,9 @@ rect metal3 [expr {13.5 + $mx1}] [expr {$ccy + $my2 - 1.0}] [expr {39.5 + $mx2}]
 # The bus passes 1.4 under Ccas2's plate, a little over the 1.34 that Magic's capm.11 asks from unrelated metal3.
 set dbus [list $dexit 11.4 126.5 14.9]
 lassign $dbus - dy1 - dy2
-foreach m {metal2 metal3} { rect $m $dexit $ysplit2 $xend $dy2 ; rect $m {*}$dbus }
-rect via2 [expr {$dexit + 0.1}] [expr {$ysplit2 + 0.1}] [expr {$xend - 0.1}] [expr {$dy2 - 0.1}]
-rect via2 [expr {$dexit + 0.1}] [expr {$dy1 + 0.1}] 126.4 [expr {$dy2 - 0.1}]
+strap $dexit [ry $row_a [expr {$W - $band_w}]] $xend $dy2
+strap [lindex $driser 0] [ry $row_b $W] [lindex $driser 1] $dy2
+strap {*}$dbus
 lab drain metal3 125.5 $dy1 126.5 $dy2
 
 # xctune: top plate (drain) down to the bus through via3, bottom plate (vss) up to the ring
@@ -332,7 +382,7 @@ for {set n 0} {$n < $ndecouple} {incr n} {
     lappend dec_at [list [expr {$dx0 + ($n % 2)*$dpx}] [expr {$dtop - ($n / 2)*$dpy}]]
 }
 foreach at $dec_at { place $dec {*}$at }
-set ring_bottom [expr {min(-55.0, $dy0 + $my1 - 2.3)}]
+set ring_bottom [expr {min($cin_bottom, $dy0 + $my1) - 2.3}]
 rect metal3 [expr {$dx0 + $mx1}] $ring_bottom [expr {$dx0 + $dpx + $mx2}] [expr {$dtop + $my2}]
 
 # top plates (vdd): down each column, then a metal4 bar above the top row's bottom-plate strips out to the right edge

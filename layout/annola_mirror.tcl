@@ -21,8 +21,8 @@ set inverter_p_width 1.68
 set inverter_length 0.15
 
 # replica of the core, and the buffer diode
-set replica_fingers 6
-set replica_width 4.5
+set replica_fingers 12
+set replica_width 2.25
 set replica_length 0.15
 set replica_shared 0.30
 set replica_strip 0.29
@@ -248,11 +248,12 @@ foreach y [list 9.55 [expr {$top_y + 3.65}]] {
 # columns joins them: over each source strip and under each drain strip. All
 # shared columns are then one uncontacted net, which LVS needs, and so M1r is
 # fed from below only and M2r from above only.
+# The top edge stays 4.5 um above replica_y, where the cascode diodes' bar meets the M2r bus.
 set x0 1.5
-set y0 $replica_y
+set y1 [expr {$replica_y + 4.5}]
+set y0 [expr {$y1 - $replica_width}]
 set pitch [expr {$replica_strip + 2 * $replica_length + $replica_shared}]
 set x1 [expr {$x0 + $replica_fingers * $pitch + $replica_strip}]
-set y1 [expr {$y0 + $replica_width}]
 set clear 0.075
 set notch 0.27
 set bridge 0.15
@@ -305,8 +306,8 @@ foreach {a b y out} [list $gate_left [expr {$x1 + 0.3}] $bus_low -1 [expr {$x0 -
     rect m1 [expr {$a + 0.02}] [expr {$y - 0.16}] [expr {$b - 0.02}] [expr {$y + 0.16}]
 }
 
-set core_track [expr {$y0 + 0.6}]
-set return_track [expr {$y0 + 3.0}]
+set core_track [expr {$y0 + 0.3}]
+set return_track [expr {$y0 + 1.65}]
 foreach x $drains {via1 $x $core_track}
 foreach x $sources {via1 $x $return_track}
 set stub [expr {$gate_left + 0.3}]

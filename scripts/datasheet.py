@@ -59,7 +59,7 @@ CONDITIONS = {
 FUNCTION = (
     "ANNOLA is a 2.4 GHz low-noise amplifier for a Bluetooth Low Energy receiver on SKY130. It amplifies the "
     "2.40 to 2.48 GHz band from a 50 ohm source to the input of a mixer. The input stage is an inductively "
-    "degenerated cascode, with M1 and M2 drawn as one dual-gate nfet_01v8 device of 60 stacks, Lg off chip, Ls in "
+    "degenerated cascode, with M1 and M2 drawn as one dual-gate nfet_01v8 device of 120 stacks, Lg off chip, Ls in "
     "the source and Ld with poly shunts as the drain load. A constant-gm reference sets a unit current, and a "
     "switched mirror copies it into the core and into the source follower that drives the mixer input. The static "
     "pin low_power selects one of two bias ranges and opens one of the drain shunts, so the receiver can trade "

@@ -16,7 +16,7 @@ VALUES = "build/signoff/annola/spec/values.csv"
 SWEEP = "lin 201 1.5g 3.5g"
 BAND_MHZ = (2400, 2480)
 MODES = ["normal", "lowpower"]
-START_DEVICE = "@m.xdut.xbias.xstart.msky130_fd_pr__nfet_01v8[delvto]"
+START_RETURN = "@r.xdut.rwire_start_return[resistance]"
 
 AC_CONTROL = f"""
 .control
@@ -75,14 +75,14 @@ set wr_singlescale
 set wr_vecnames
 
 * operating point with the start-up leg disabled, as the startup bench takes it
-let start_delvto = {START_DEVICE}
-alter {START_DEVICE} = 5
+let start_ohm = {START_RETURN}
+alter {START_RETURN} = 1e12
 op
 let reference_ma = 1000*i(l.xdut.xls.l1)
 echo "reference_ma = $&reference_ma"
 
 save l.xdut.xls.l1#branch xdut.pbias vdd
-alter {START_DEVICE} = $&start_delvto
+alter {START_RETURN} = $&start_ohm
 tran 100n 20u 0 50n
 let core_ma = 1000*i(l.xdut.xls.l1)
 let supply_v = v(vdd)
@@ -90,7 +90,7 @@ let pbias_v = v(xdut.pbias)
 linearize core_ma supply_v pbias_v
 wrdata startup_on.txt core_ma supply_v pbias_v
 
-alter {START_DEVICE} = 5
+alter {START_RETURN} = 1e12
 tran 100n 20u 0 50n
 let core_ma = 1000*i(l.xdut.xls.l1)
 let supply_v = v(vdd)

@@ -3,7 +3,7 @@ from pathlib import Path
 import simulate
 
 POINTS = [("tt", 0), ("tt", 1), ("ss_cold", 0), ("ss_cold", 1), ("ff_hot", 0), ("ff_hot", 1)]
-STACKS = 60
+STACKS = 120
 CONTROL = """.control
 set num_threads=1
 optran 1 1 1 0 0 0

@@ -10,7 +10,8 @@ from pathlib import Path
 import simulate
 
 FREQUENCY = 2.44e9
-FINGER = 4.5
+FINGER = 2.25
+REPLICA_FINGER = 4.5
 CORE_WIDTH = 270
 WIDTHS = [135, 180, 225, 270, 360, 450]
 SWEEP_CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -29,7 +30,7 @@ def junctions(width, fingers, upper):
 
 def resize(text, old_width, new_width):
     """Rewrites both halves of the dual-gate pair of the given width; the half gated by cascode_bias is M2."""
-    fingers = round(new_width / FINGER)
+    fingers = round(new_width / REPLICA_FINGER)
 
     def rewrite(match):
         line = match[0]
@@ -46,7 +47,7 @@ def resize(text, old_width, new_width):
 
 
 def stacks(text, width):
-    """Rewrites the core's M1/M2 array as one dual-gate stack per 4.5 um finger."""
+    """Rewrites the core's M1/M2 array as one dual-gate stack per finger of width FINGER."""
     lines = "".join(f"xstack{index} drain cascode_gate gate source vss annola_core_stack\n"
                     for index in range(1, round(width / FINGER) + 1))
     text, count = re.subn(r"^(xstack\d+ .*\n)+", lines, text, flags=re.M)

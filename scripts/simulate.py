@@ -86,7 +86,7 @@ def substitute(text, pattern, replacement):
     return text
 
 
-def extracted(cells=("annola_core", "annola_mirror", "annola_buffer")):
+def extracted(cells=("annola_core", "annola_bias", "annola_mirror", "annola_buffer")):
     """The drawn cells' extracted netlists in place of their schematics; a missing extraction raises."""
     sources = {}
     for cell in cells:

@@ -1,4 +1,4 @@
-.subckt annola_bias pbias vdd vss
+.subckt annola_bias pbias start_return vdd vss
 
 * pfet mirror
 xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8 ad=11.6 as=11.6 pd=4.64 ps=14.64 $ eight of the mirror's units, 105 uA at tt
@@ -12,11 +12,10 @@ xrs degeneration vss vss sky130_fd_pr__res_high_po w=4 l=5 $ 510 ohm, sets the c
 * start-up
 xpullup kick nbias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.0 ps=1.0 $ weak, 0.2 uA at most once running
 xsense kick nbias vss vss sky130_fd_pr__nfet_01v8 w=14.4 l=0.6 nf=2 ad=4.176 as=4.176 pd=1.16 ps=15.56 $ two fingers of the pair, so it tracks nbias at every corner
-xstart pbias kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.0 ps=1.0 $ long to limit the kick current
+xstart pbias kick start_return vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.0 ps=1.0 $ long to limit the kick current
 
 * The filter holds pbias to vdd during a supply ramp, so the loop cannot
 * start on coupled charge and the start-up leg stays in control.
 xfilter pbias vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, vdd-referenced like the pfet gates
-cwire_pbias pbias vss 12f $ about 100 um of route to the mirror
 
 .ends annola_bias

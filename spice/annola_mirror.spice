@@ -18,8 +18,8 @@ xreplica_switch core_bias switch_gate replica_leg vdd sky130_fd_pr__pfet_01v8 w=
 * replica of the core
 * The M1r drain and M2r source share one uncontacted 0.21 um strip per
 * finger, entered on both devices as in the core.
-xm1r replica_mid core_bias replica_return vss sky130_fd_pr__nfet_01v8 w=27 l=0.15 nf=6 ad=5.67 as=7.83 pd=2.52 ps=12.48 $ 1:10 of M1
-xm2r core_bias cascode_bias replica_mid vss sky130_fd_pr__nfet_01v8 w=27 l=0.15 nf=6 ad=7.83 as=5.67 pd=3.48 ps=2.52 $ 1:10 of M2
+xm1r replica_mid core_bias replica_return vss sky130_fd_pr__nfet_01v8 w=27 l=0.15 nf=12 ad=5.67 as=7.83 pd=5.04 ps=11.46 $ 1:10 of M1 in its 2.25 um fingers, since narrower fingers carry less current per um
+xm2r core_bias cascode_bias replica_mid vss sky130_fd_pr__nfet_01v8 w=27 l=0.15 nf=12 ad=7.83 as=5.67 pd=6.96 ps=5.04 $ 1:10 of M2
 
 * cascode bias
 * Two short diodes in weak inversion stack like M2 on M1, so the level
