@@ -11,7 +11,7 @@ from pathlib import Path
 
 import simulate
 
-CASCODE_GATE_OHM = 3.3
+CASCODE_GATE_OHM = 4.4
 BENCHES = {
     "noise": ["nf_normal_db"],
     "stability": ["mu_min"],
