@@ -84,11 +84,13 @@ echo "tau_to_normal = $&tau_up"
 """
 
 
-# A fixed step of 1/320 of the period, since coarser steps moved the compression at 24 mV by up to
+# A fixed step of 1/80 of the period, since coarser steps moved the compression at 24 mV by up to
 # a factor of three in low-power mode and did not converge steadily. The bias is still settling
 # through RB and Cin (about 85 ns) when the run ends, so three windows are taken along the way and
-# the first-order settling is extrapolated to its end.
+# the first-order settling is extrapolated to its end. KLU gives the same tone to the printed digit
+# in less time than the default solver. It stays out of the .noise runs, which it breaks.
 TONE = """
+.options klu
 .control
 optran 1 1 1 0 0 0
 option reltol=1e-6 abstol=1e-15 vntol=1e-9
