@@ -15,7 +15,7 @@ typical: layout
 		signoff sim signoff/annola.toml $$bench --corner tt --samples 0 > build/typical/$$bench.log 2>&1 \
 			|| { cat build/typical/$$bench.log; exit 1; }; \
 	done
-	@grep -h "^[a-z]* tt:" build/typical/*.log | tr ',' '\n' | sed 's/^ *//'
+	@grep -h "^[a-z_]* tt[: ]" build/typical/*.log | tr ',' '\n' | sed 's/^ *//'
 	@grep -h "^row " build/typical/*.log
 
 layout: $(LAYOUTS:%=build/layout/%.gds)

@@ -1,9 +1,9 @@
 Design of ANNOLA
 ================
 
-ANNOLA is a single-ended inductively degenerated cascode LNA for 2.40 to 2.48 GHz. M1 and M2 are nfet_01v8 devices of equal width at L = 0.15 um, drawn as one dual-gate device of 60 stacks. In each stack a 4.5 um finger of M1 and one of M2 share a diffusion that carries no contact, so the node between them has little junction capacitance. The drain load is Ld (6.5 nH, Q 8) in parallel with two res_high_po shunts and a tuning MIM capacitor, and a pfet switch opens one shunt in low-power mode. A constant-gm reference sets a unit current, and a switched mirror copies it into a cascoded 1:10 replica of M1/M2, a cascode bias leg and the follower's sink diode. A source follower drives the mixer input model.
+ANNOLA is a single-ended inductively degenerated cascode LNA for 2.40 to 2.48 GHz. M1 and M2 are nfet_01v8 devices of equal width at L = 0.15 um, drawn as one dual-gate device of 120 stacks. In each stack a 2.25 um finger of M1 and one of M2 share a diffusion that carries no contact, so the node between them has little junction capacitance. The drain load is Ld (5.5 nH, Q 8) in parallel with two res_high_po shunts and a tuning MIM capacitor, and a pfet switch opens one shunt in low-power mode. A constant-gm reference sets a unit current, and a switched mirror copies it into a cascoded 1:10 replica of M1/M2, a cascode bias leg and the follower's sink diode. A source follower drives the mixer input model.
 
-The core, the mirror and the follower are drawn in Magic and signed off on their extractions. The reference stays a schematic. Each figure below names the run that made it and says whether it comes from the schematic or from the extracted blocks.
+Every block is drawn in Magic and signed off on its extraction. The extraction holds capacitance only, so the top netlist carries an estimate of the gate resistance of M1 and of the follower, computed from the drawing (Gate resistance below). Each figure below names the run that made it and says whether it comes from the schematic or from the extracted blocks.
 
 Blocks
 ------
@@ -11,15 +11,17 @@ Blocks
 +----------------+----------------------------------------------------------+------------------------------------------+
 | Block          | Contents                                                 | Ports                                    |
 +================+==========================================================+==========================================+
-| annola         | blocks, Lg 8.0 nH, Ls 1.2 nH, Ld 6.5 nH, pad, wire loads | rf_in rf_out low_power vdd vss           |
-|                | between blocks, 0.5 ohm shared source return             |                                          |
+| annola         | blocks, Lg 7.1 nH, Ls 1.1 nH, Ld 5.5 nH, pad, wire loads | rf_in rf_out low_power vdd vss           |
+|                | between blocks, gate-resistance estimates of M1 (3.6     |                                          |
+|                | ohm) and the follower (19.5 ohm), 0.5 ohm shared source  |                                          |
+|                | return                                                   |                                          |
 +----------------+----------------------------------------------------------+------------------------------------------+
-| annola_core    | M1/M2 as 60 dual-gate stacks, RB 15 kohm, Cin 4.3 pF,    | in source drain core_bias cascode_bias   |
+| annola_core    | M1/M2 as 120 dual-gate stacks, RB 15 kohm, Cin 4.3 pF,   | in source drain core_bias cascode_bias   |
 |                | cascode decoupling 2 pF behind 51 ohm, shunt 200 ohm     | low_power vdd vss                        |
-|                | fixed and 260 ohm switched, tuning 0.15 pF, supply       |                                          |
+|                | fixed and 260 ohm switched, tuning 40 fF, supply         |                                          |
 |                | decoupling 7 pF                                          |                                          |
 +----------------+----------------------------------------------------------+------------------------------------------+
-| annola_bias    | beta multiplier (K = 4, nfets at L 0.6 um, 510 ohm RS),  | pbias vdd vss                            |
+| annola_bias    | beta multiplier (K = 4, nfets at L 0.6 um, 510 ohm RS),  | pbias start_return vdd vss               |
 |                | start-up leg with a sense device that tracks the pair, 1 |                                          |
 |                | pF filter from pbias to vdd                              |                                          |
 +----------------+----------------------------------------------------------+------------------------------------------+
@@ -27,11 +29,13 @@ Blocks
 |                | charge balance, 1:10 replica, stacked cascode bias       | buffer_bias replica_return vdd vss       |
 |                | diodes, buffer diode, 4 pF filter on core_bias           |                                          |
 +----------------+----------------------------------------------------------+------------------------------------------+
-| annola_buffer  | 51 ohm gate damping, follower 60 um, sink 50 um at L 0.5 | in out buffer_bias vdd vss               |
-|                | um                                                       |                                          |
+| annola_buffer  | 34 ohm gate damping, follower 60 um in 24 fingers, sink  | in out buffer_bias vdd vss               |
+|                | 50 um at L 0.5 um                                        |                                          |
 +----------------+----------------------------------------------------------+------------------------------------------+
 
 The mirror's legs are whole units of the reference's output device (pfet_01v8, 5 um fingers, L = 1 um). The replica has 7 units on in both modes and 23 more switched on in normal mode. The follower's diode has 6 units always and 6 switched, and the cascode bias leg 2 and 1. The switches sit on the drain side of each leg, so that their drop does not change the ratio to the reference. The replica's source leaves the mirror on its own port, replica_return, and joins the core's source at the ground end of Ls, so a drop in that return moves M1 and its replica alike.
+
+The start-up switch's source leaves the reference on its own port, start_return, which the top joins to vss through the 2 ohm estimated for its wire. The startup bench disables the leg by opening that resistor, since an alter cannot reach a device inside the extraction.
 
 Operating point
 ---------------
@@ -96,12 +100,44 @@ NF is lowest and flat from Qs 5.9 to 7.5, and IIP3 rises as Qs falls, with ss_co
 
 W = 270 um (Qs 4.28) is the chosen point. Its NF is 2.48 dB at tt and 2.20 dB at ss_cold, within 0.26 dB of the flat optimum, and its ss_cold intercept of -8.86 dBm is 1.2 dB better than at 180 um. At 225 um the intercept is about the same and NF is higher at both corners. From 360 um NF rises quickly and the ss_cold fit is refused. The sweep's Lg and Ls are the schematic's match; the drawn core needs other values (next section). The fit refuses ff_hot at four of the six widths, because terms above the fifth order are not small near the fast corner's high intercept.
 
+Gate resistance
+---------------
+
+Magic extracts capacitance only, and the kit's MOS models have no gate resistance, so the resistance of each RF gate is computed from the drawing with the kit's poly sheet resistance of 48.2 ohm per square and 152 ohm a poly contact. A finger fed from one end counts a third of its own resistance, and the poly between the diffusion and the contact counts in full.
+
++---------------------------------+------------------------------+------------------------------+------------------------------+
+| Part                            | M1                           | M2                           | Follower                     |
++=================================+==============================+==============================+==============================+
+| fingers                         | 120 of 2.25 um               | 120 of 2.25 um               | 24 of 2.5 um                 |
++---------------------------------+------------------------------+------------------------------+------------------------------+
+| one finger, a third of its      | 241 ohm (15 squares)         | 241 ohm                      | 268 ohm (16.7 squares)       |
+| resistance                      |                              |                              |                              |
++---------------------------------+------------------------------+------------------------------+------------------------------+
+| poly from diffusion to contact  | 109 ohm (0.34 um)            | 109 ohm (0.34 um)            | 28 ohm                       |
++---------------------------------+------------------------------+------------------------------+------------------------------+
+| contacts                        | about 600 along the bus,     | about 300, 0.51 ohm          | one a finger, 152 ohm        |
+|                                 | 0.25 ohm                     |                              |                              |
++---------------------------------+------------------------------+------------------------------+------------------------------+
+| all fingers in parallel         | 2.92 ohm                     | 2.92 ohm                     | 18.7 ohm                     |
++---------------------------------+------------------------------+------------------------------+------------------------------+
+| metal1 bus and vias             | about 0.4 ohm                | about 1.0 ohm, fed from one  | about 0.8 ohm                |
+|                                 |                              | end                          |                              |
++---------------------------------+------------------------------+------------------------------+------------------------------+
+| estimate                        | 3.6 ohm                      | 4.4 ohm                      | 19.5 ohm                     |
++---------------------------------+------------------------------+------------------------------+------------------------------+
+
+M1's fingers hang from one poly bus that runs between the two rows of 60 stacks, with four rows of contacts along it, so each finger is fed from the end nearest the bus and the contacts add little. M2's fingers are fed from a bus on the far side of each row, and the two buses join at one end, which gives M2 the larger metal share. The follower's fingers each carry one contact, which is most of its figure. The first drawing, 60 stacks of 4.5 um fed from one end, came to about 11 ohm for M1.
+
+spice/annola.spice carries the M1 and follower estimates as rgate_core, in series with the core's input, and rgate_follower, in series with the follower's input, so every bench runs with them, the model bench and the block configurations included. The follower's damping resistor went from 51 to 34 ohm when its gate estimate went into the top, so that the two together, 53.5 ohm, stay near the 51 ohm that set its stability margin. M2's gate sits inside the extracted core, where no element of the top can reach it. ``make gate-resistance`` (scripts/gate_resistance.py) therefore runs the noise, stability and impedance benches on the extracted blocks at every corner three times, with the top's estimates removed, with the top as it is, and with M2's 4.4 ohm added inside a copy of the extracted core between cascode_gate and M2's gates. It writes doc/gate_resistance.csv.
+
+GATE_RESISTANCE_TABLE
+
 Input match and tank on the drawn core
 --------------------------------------
 
-The drawing adds 42 fF from the input to vss (Cin's bottom plates), 22 fF from the gate to vss, 9 fF from the gate to the source and about 100 fF at the drain. With the values chosen on the schematic, the extracted core gave S11 of -9 dB at ss_hot. Lg, Ls, Ld, the tuning capacitor and the switched shunt were therefore chosen again with the core extracted, from S11, gain, NF and the gain step at the five corners. The result is Lg 8.0 nH, Ls 1.2 nH, Ld 6.5 nH, an 8 by 8 um tuning capacitor and a 260 ohm switched shunt. The larger Ld needs less tuning capacitance, and it raises the tank's parallel resistance to about 800 ohm at Q 8, so the poly shunts set the load in both modes.
+The drawing adds capacitance that the schematic lacks, 42 fF from the input to vss (Cin's bottom plates), about 22 fF from the gate to vss and about 100 fF at the drain, and the two-row core adds more between its own terminals. Against the first drawing, one row of 60 stacks of 4.5 um, the extraction of the 120 stacks has 55 fF rather than 47 fF from drain to source, 6.7 fF rather than 4.1 fF from gate to drain and 19 fF rather than 9 fF from gate to source, since the source bands and the M1 bus run side by side along both rows. Lg, Ls, Ld and the tuning capacitor were therefore chosen on the extraction, with the gate-resistance estimates in the top, from S11, gain, NF and the gain step at the five corners. The result is Lg 7.1 nH, Ls 1.1 nH, Ld 5.5 nH and a 4 by 4 um tuning capacitor (40 fF). The shunts stay at 200 ohm fixed and 260 ohm switched.
 
-On the extracted blocks (``signoff run signoff/annola.toml``) S11 in normal mode is -13.9 dB at tt and -12.8 dB at its worst corner, ff_cold. The schematic lacks the input and drain capacitance, so its input is matched higher in frequency, and its S11 reads -8.6 dB at ff_cold. Sign-off is on the extraction.
+The first drawing's tank peaked at 2.27 to 2.30 GHz, below the band, so the gain fell across it and its worst value sat at 2.48 GHz at every corner. With Ld at 5.5 nH and most of the tuning capacitance taken off, the drain's own capacitance sets the peak. The project's row gain_peak_normal reads the frequency of the largest normal-mode gain from the ac bench's sweep, and holds it within 2.40 to 2.48 GHz at tt. TANK_TEXT
 
 Linearity and the model
 -----------------------
@@ -290,15 +326,17 @@ The replica's M1r is the largest term, since the core copies its Vgs at a gm/I n
 Layout
 ------
 
-Each drawn block is a Magic Tcl script under layout/, built by ``make layout`` into build/layout/. The scripts place the kit's generated devices and draw the wires between them with box and paint commands. Every port is labelled on metal in the block's top cell, and each block passes Magic DRC and netgen LVS in its own configuration, signoff/<block>.toml.
+Each block is a Magic Tcl script under layout/, built by ``make layout`` into build/layout/. The scripts place the kit's generated devices and draw the wires between them with box and paint commands. Every port is labelled on metal in the block's top cell, and each block passes Magic DRC and netgen LVS in its own configuration, signoff/<block>.toml. The areas are the bounding boxes that ``signoff run`` reports for each block's configuration.
 
-The areas are the bounding boxes that ``signoff run`` reports for each block's configuration. annola_core (12711 um2) paints the 60 stacks as one row, each stack a source strip, M1's gate, the shared island, M2's gate and a drain strip, with neighbours mirrored so that they share source and drain strips. Each stack keeps its shared island to itself, because Magic gives every finger that borders a joined node the whole node's junction area. Source and drain straps run over the device on metal 2 and metal 3. Cin's four units have their top plates joined on metal 4 over metal 3 links of the bottom plates, so that the gate wiring faces the input rather than the substrate. RB, the cascode decoupling with its damping resistors, the tuning capacitor, both shunts, the 20-finger switch, four 30 by 30 um supply decoupling capacitors and a vss guard ring complete the block.
+annola_core (AREA_CORE um2) paints the 120 stacks in two rows of 60 on either side of a poly bus that carries M1's gate. Each stack is a source strip, M1's gate, the shared island, M2's gate and a drain strip, with neighbours mirrored so that they share source and drain strips. Row B is row A mirrored about the bus, so every M1 finger meets the bus 0.34 um from its diffusion and every M2 finger meets its own row's bus, on the far side, at the same distance. Each stack keeps its shared island to itself, because Magic gives every finger that borders a joined node the whole node's junction area. The source bands run beside the bus and the drain bands on the outer side of each row, on metal 2 and metal 3. Cin's four units have their top plates joined on metal 4, with links that cross row B to the bus. RB, the cascode decoupling with its damping resistors, the tuning capacitor, both shunts, the 20-finger switch, four 30 by 30 um supply decoupling capacitors and a vss guard ring complete the block.
 
-annola_mirror (5190 um2) puts the pfet units of the replica, buffer and cascode legs and the charge-balance devices in three interleaved rows with dummies at both ends and pbias bars between the rows. The series switches, the mode inverters, the replica, the stacked cascode-bias diodes, the buffer diode and the core_bias filter sit below. The replica's shared columns are joined round the strip ends by diffusion bridges, since LVS needs one net for the six fingers' shared node. Magic then gives that node more junction area than it has, which only adds a little capacitance at a node that carries no signal.
+annola_bias (AREA_BIAS um2) draws the nfet pair as two rows of 7.2 by 0.6 um fingers. Each row repeats wide, wide, unit, wide, wide four times, so the unit's 16 fingers and the wide device's 64 share one centroid, and each row ends in a two-finger dummy on vss. The pfet diode and mirror interdigitate in one row of 5 by 1 um fingers, diode, mirror, mirror, diode four times over, with a dummy at each end. RS, the start-up pull-up, sense device and switch, and the 1 pF filter MIM sit beside them inside a vss guard ring. The start-up switch's source leaves on the port start_return.
 
-annola_buffer (478 um2) holds the follower, its sink and the two gate damping units side by side.
+annola_mirror (AREA_MIRROR um2) puts the pfet units of the replica, buffer and cascode legs and the charge-balance devices in three interleaved rows with dummies at both ends and pbias bars between the rows. The series switches, the mode inverters, the replica, the stacked cascode-bias diodes, the buffer diode and the core_bias filter sit below. The replica is drawn in 12 fingers of 2.25 um, the width of M1's, so that both carry the same current per um. Its shared columns are joined round the strip ends by diffusion bridges, since LVS needs one net for the fingers' shared node. Magic then gives that node more junction area than it has, which only adds a little capacitance at a node that carries no signal.
 
-The extraction is of capacitance only. It leaves out the gate resistance of M1's fingers, about 8 ohm for the 60 stacks fed from one end of each gate, which adds a little noise that the extracted NF does not show. doc/figures/ holds a picture of each layout, drawn from the GDS by scripts/layout_picture.py through KLayout.
+annola_buffer (AREA_BUFFER um2) holds the follower in 24 fingers of 2.5 um, its sink and the three gate damping units side by side.
+
+doc/figures/ holds a picture of each layout, drawn from the GDS by scripts/layout_picture.py through KLayout.
 
 Sign-off
 --------

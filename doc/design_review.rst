@@ -108,5 +108,20 @@ The plan was reviewed before design work by reading and hand calculation against
 |      |          | the Ls return and in the supply feeds.    | source return, and 7 pF of MIM decouples  | 0.5 ohm in the shared return.             |
 |      |          |                                           | vdd from vss in the core.                 |                                           |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
+| DR20 | medium   | Every NF figure left out M1's gate        | M1/M2 redrawn as 120 stacks of 2.25 um    | nf_normal NF_WORST with the estimates in  |
+|      |          | resistance, which neither the extraction  | about a shared M1 bus, about 3.6 ohm. The | the top. make gate-resistance: NF with    |
+|      |          | nor the kit's models carry, about 11 ohm  | estimates of M1 (3.6 ohm) and the         | and without them at every corner, and     |
+|      |          | for the first drawing's 60 stacks of 4.5  | follower (19.5 ohm) sit in series with    | M2's 4.4 ohm on a copy of the extracted   |
+|      |          | um fed from one end.                      | their inputs in spice/annola.spice, and   | core (doc/gate_resistance.csv). The       |
+|      |          |                                           | the match was chosen again with them in   | calculation is in doc/design.rst, Gate    |
+|      |          |                                           | place.                                    | resistance.                               |
++------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
+| DR21 | low      | The typical gain peaked at 2.27 to 2.30   | Ld 5.5 nH with a 40 fF tuning capacitor.  | gain_peak_normal 2.41 GHz at tt (ac); the |
+|      |          | GHz, below the band.                      |                                           | datasheet's gain curve marks the peak.    |
++------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
+| DR22 | medium   | make, the README's first command, failed  | The typical target builds the layouts     | .ci/run, which runs make and then make    |
+|      |          | on a fresh clone, since the typical       | first.                                    | test on its clean checkout.               |
+|      |          | target did not build the layouts.         |                                           |                                           |
++------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 
 The second review also found that the start-up leg is needed only at -40 C. With the reference grown for DR13, the startup bench's second ramp shows it needed at 85 C too, at every corner but ff at 1.98 V. None of the 18 crossings of ``make crossings`` misses a limit on the extracted blocks. The smallest margins are 1.54 dB on normal gain, 0.79 dB on NF and 0.40 dB on the gain step.

@@ -38,6 +38,7 @@ CONDITIONS = {
     "ac.s11_normal_db": "normal mode, greatest in band",
     "ac.s11_lowpower_db": "low-power mode, greatest in band",
     "ac.gain_step_db": "normal less low-power gain at 2.44 GHz",
+    "ac.gain_peak_normal_ghz": "frequency of the greatest normal-mode gain",
     "noise.nf_normal_db": "normal mode, greatest in band, 290 K source",
     "model.iip3_normal_dbm": "normal mode, on the model",
     "model.gain_error_db": "model against transistors at 2.44 GHz",
@@ -69,11 +70,11 @@ FUNCTION = (
 DIAGRAM = r"""
                                                     vdd
                                                      |
-                                                 Ld 6.5 nH
+                                                 Ld 5.5 nH
                                                      |
- rf_in -- Lg 8.0 nH -- pad -- annola_core -- drain --+-- annola_buffer -- rf_out -- mixer input
+ rf_in -- Lg 7.1 nH -- pad -- annola_core -- drain --+-- annola_buffer -- rf_out -- mixer input
           (off chip)           |      ^                        ^
-                           Ls 1.2 nH  |  core_bias,            |  buffer_bias
+                           Ls 1.1 nH  |  core_bias,            |  buffer_bias
                                |      |  cascode_bias          |
                               vss     |                        |
  annola_bias -- pbias --------> annola_mirror -----------------+
@@ -348,6 +349,11 @@ def plot_ac(rows, corners, configs, path):
             label = f"{corner}, {MODE_NAMES[mode]}"
             gain_axis.plot(frequency, [row["gain_db"] for row in curve], style, color=COLORS[corner], label=label)
             s11_axis.plot(frequency, [row["s11_db"] for row in curve], style, color=COLORS[corner], label=label)
+    peak_rows = [row for row in rows if row["corner"] == "tt" and row["mode"] == "normal"]
+    peak = max(peak_rows, key=lambda row: row["gain_db"])
+    gain_axis.plot(peak["frequency_ghz"], peak["gain_db"], "v", color=COLORS["tt"])
+    gain_axis.annotate(f"tt normal peak {peak['frequency_ghz']:.2f} GHz", (peak["frequency_ghz"], peak["gain_db"]),
+                       xytext=(6, 4), textcoords="offset points", fontsize=7, color=COLORS["tt"])
     limit_line(gain_axis, spec_of(configs, "gain_normal")["min"], "gain_normal min")
     limit_line(gain_axis, spec_of(configs, "gain_lowpower")["min"], "gain_lowpower min")
     limit_line(s11_axis, spec_of(configs, "s11_normal")["max"], "s11_normal max")
@@ -508,9 +514,8 @@ def document(inputs, output, table, notes, definition_rows, area_rows, configs, 
     sections.append(heading("Function", "-") + "\n" + textwrap.fill(FUNCTION, 110) + "\n")
     sections.append(heading("Block diagram", "-") + "\n::\n\n" + textwrap.indent(DIAGRAM.strip("\n"), "   ")
                     + "\n\n" + textwrap.fill(
-                        "annola_core, annola_mirror and annola_buffer are drawn in Magic. annola_bias, the "
-                        "constant-gm reference, is a schematic. Lg is off chip, and Ls and Ld are lumped coil "
-                        "models.", 110) + "\n")
+                        "annola_core, annola_bias, annola_mirror and annola_buffer are drawn in Magic. Lg is off "
+                        "chip, and Ls and Ld are lumped coil models.", 110) + "\n")
     sections.append(heading("Ports", "-") + "\n" + grid(["Port", "Direction", "Function"], PORTS, [10, 10, 70])
                     + "\n")
 
@@ -531,9 +536,10 @@ def document(inputs, output, table, notes, definition_rows, area_rows, configs, 
         "are taken over the corners, the supply and temperature points and the mismatch samples of the row's last "
         "run, and Typ is the value at tt, "
         "or the mean of the samples for a mismatch row. A row taken only at the supply and temperature ends has "
-        f"no Typ. The values come from {runs}. In the run of signoff/annola.toml the three drawn blocks are "
-        "extracted (capacitance only) and annola_bias is a schematic, and in each block's own run that block "
-        "alone is extracted. A row marked model is judged on the real-number model.", 110) + "\n\n"
+        f"no Typ. The values come from {runs}. In the run of signoff/annola.toml the four blocks are extracted "
+        "(capacitance only), with the gate resistance of M1 and of the follower estimated from the layout in the "
+        "top netlist, and in each block's own run that block alone is extracted. A row marked model is judged on "
+        "the real-number model.", 110) + "\n\n"
         + grid(["Row", "Condition", "Min", "Typ", "Max", "Limit", "Unit", "Source"], table,
                [26, 36, 8, 8, 8, 10, 4, 26]) + "\n")
     if notes:
@@ -551,7 +557,7 @@ def document(inputs, output, table, notes, definition_rows, area_rows, configs, 
     figures = output / "figures"
     sweeps = "``make datasheet-sweeps``"
     sections.append(heading("Characteristic curves", "-") + "\n" + textwrap.fill(
-        f"The curves come from the extracted blocks with annola_bias as a schematic, made by {sweeps} through "
+        f"The curves come from the extracted blocks, made by {sweeps} through "
         "the testbenches' own circuits, except where a caption names the model. In the last run of "
         f"signoff/annola.toml, {gain_worst} has the least in-band normal-mode gain and {s11_worst} the highest "
         "in-band normal-mode S11, so the RF curves are drawn there besides tt. The shaded band is 2.40 to "
@@ -560,7 +566,8 @@ def document(inputs, output, table, notes, definition_rows, area_rows, configs, 
         figures / "datasheet_gain_s11.png", output,
         f"Gain from half the source's open-circuit voltage to the mixer input (top) and S11 (bottom) against "
         f"frequency in normal mode (solid) and low-power mode (dashed), at tt, {gain_worst} and {s11_worst}, on the "
-        f"extracted blocks ({sweeps}, doc/ac_sweep.csv)."))
+        f"extracted blocks ({sweeps}, doc/ac_sweep.csv). The triangle marks the peak of the normal-mode gain at tt, "
+        "which the row gain_peak_normal holds within the band."))
     sections.append(heading("Noise figure", "^") + "\n" + figure_block(
         figures / "datasheet_noise.png", output,
         f"Noise figure against frequency with a 290 K source, in normal mode at tt, {gain_worst} and {s11_worst} "
@@ -581,8 +588,7 @@ def document(inputs, output, table, notes, definition_rows, area_rows, configs, 
         f"Core current (top) and supply and pbias (bottom) through a 10 us supply ramp and 10 us of settling, at "
         f"tt and at {sentence_list(startups)}, the corners whose start-up ends farthest from the operating point "
         "in the startup testbench. Solid lines have the start-up leg working, dotted lines have it disabled, and "
-        "the dashed lines are the operating points. Extracted blocks with annola_bias as a schematic "
-        f"({sweeps}, doc/startup_ramp.csv)."))
+        f"the dashed lines are the operating points. Extracted blocks ({sweeps}, doc/startup_ramp.csv)."))
 
     layouts = heading("Layout", "-")
     for block in [row[0] for row in area_rows]:
