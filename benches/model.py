@@ -84,16 +84,18 @@ echo "tau_to_normal = $&tau_up"
 """
 
 
-# A fixed step of 1/80 of the period, since coarser steps moved the compression at 24 mV by up to
-# a factor of three in low-power mode and did not converge steadily. The bias is still settling
-# through RB and Cin (about 85 ns) when the run ends, so three windows are taken along the way and
-# the first-order settling is extrapolated to its end. KLU gives the same tone to the printed digit
-# in less time than the default solver. It stays out of the .noise runs, which it breaks.
+# Every run steps on one fixed grid of 1/80 of the period. The large trtol keeps the truncation
+# error control from cutting steps, which it did at different times for each amplitude and which
+# moved the low-power intercept by 0.6 dB, while reltol keeps each point tightly converged. Half
+# the step moved the intercept by less than 0.06 dB. The bias is still settling through RB and Cin
+# (about 85 ns) when the run ends, so three windows are taken along the way and the first-order
+# settling is extrapolated to its end. KLU gives the same tone to the printed digit in less time
+# than the default solver. It stays out of the .noise runs, which it breaks.
 TONE = """
 .options klu
 .control
 optran 1 1 1 0 0 0
-option reltol=1e-6 abstol=1e-15 vntol=1e-9
+option reltol=1e-6 abstol=1e-15 vntol=1e-9 trtol=1000
 tran 5.12295p 130n 50n 5.12295p
 linearize v(mixer)
 wrdata tone v(mixer)

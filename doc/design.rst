@@ -130,14 +130,31 @@ M1's fingers hang from one poly bus that runs between the two rows of 60 stacks,
 
 spice/annola.spice carries the M1 and follower estimates as rgate_core, in series with the core's input, and rgate_follower, in series with the follower's input, so every bench runs with them, the model bench and the block configurations included. The follower's damping resistor went from 51 to 34 ohm when its gate estimate went into the top, so that the two together, 53.5 ohm, stay near the 51 ohm that set its stability margin. M2's gate sits inside the extracted core, where no element of the top can reach it. ``make gate-resistance`` (scripts/gate_resistance.py) therefore runs the noise, stability and impedance benches on the extracted blocks at every corner three times, with the top's estimates removed, with the top as it is, and with M2's 4.4 ohm added inside a copy of the extracted core between cascode_gate and M2's gates. It writes doc/gate_resistance.csv.
 
-GATE_RESISTANCE_TABLE
+The table gives the results from ``make gate-resistance`` on the extracted blocks. NF is the worst normal-mode figure over the band, mu_out the least mu with the second port at rf_out, and the last column the least real part behind the cascode gate's damping resistor in either mode.
+
++----------+-------------+-------------+--------------+---------------+---------------+-----------------+
+| Corner   | NF without  | NF with     | NF with M2's | mu_out        | mu_out with   | cascode real    |
+|          | estimates   | estimates   | estimate too | without, with | M2's estimate | with, with M2   |
++==========+=============+=============+==============+===============+===============+=================+
+| tt       | 2.72 dB     | 2.98 dB     | 2.98 dB      | 3.27, 3.63    | 3.63          | 10.7, 11.7 ohm  |
++----------+-------------+-------------+--------------+---------------+---------------+-----------------+
+| ss_cold  | 2.42 dB     | 2.64 dB     | 2.65 dB      | 3.15, 3.41    | 3.41          | 9.9, 11.0 ohm   |
++----------+-------------+-------------+--------------+---------------+---------------+-----------------+
+| ss_hot   | 3.30 dB     | 3.58 dB     | 3.58 dB      | 3.09, 3.32    | 3.32          | 9.7, 10.8 ohm   |
++----------+-------------+-------------+--------------+---------------+---------------+-----------------+
+| ff_cold  | 2.13 dB     | 2.36 dB     | 2.36 dB      | 2.83, 2.84    | 2.84          | 11.7, 12.4 ohm  |
++----------+-------------+-------------+--------------+---------------+---------------+-----------------+
+| ff_hot   | 2.94 dB     | 3.22 dB     | 3.22 dB      | 3.34, 3.72    | 3.73          | 11.5, 12.3 ohm  |
++----------+-------------+-------------+--------------+---------------+---------------+-----------------+
+
+The two estimates in the top cost 0.23 to 0.29 dB of NF, almost all of it from M1's 3.6 ohm, which adds its thermal noise straight to the 50 ohm source. The worst NF with them is 3.58 dB at ss_hot, within the 4.0 dB limit but above the 3.3 dB aimed at, which stays open in signoff/pending. Without them ss_hot already reads 3.30 dB, so the aim needs a lower noise floor at the hot slow corner as well as less gate resistance. M2's 4.4 ohm adds at most 0.01 dB, since the noise of a cascode's gate barely reaches the output. It raises the least real part behind the cascode damping resistor by 0.7 to 1.1 ohm and leaves mu unchanged, so the estimate inside the core would only add damping. With both estimates in the top, mu_out rises by 0.01 to 0.36, since each adds damping at a gate.
 
 Input match and tank on the drawn core
 --------------------------------------
 
 The drawing adds capacitance that the schematic lacks, 42 fF from the input to vss (Cin's bottom plates), about 22 fF from the gate to vss and about 100 fF at the drain, and the two-row core adds more between its own terminals. Against the first drawing, one row of 60 stacks of 4.5 um, the extraction of the 120 stacks has 55 fF rather than 47 fF from drain to source, 6.7 fF rather than 4.1 fF from gate to drain and 19 fF rather than 9 fF from gate to source, since the source bands and the M1 bus run side by side along both rows. Lg, Ls, Ld and the tuning capacitor were therefore chosen on the extraction, with the gate-resistance estimates in the top, from S11, gain, NF and the gain step at the five corners. The result is Lg 7.1 nH, Ls 1.1 nH, Ld 5.5 nH and a 4 by 4 um tuning capacitor (40 fF). The shunts stay at 200 ohm fixed and 260 ohm switched.
 
-The first drawing's tank peaked at 2.27 to 2.30 GHz, below the band, so the gain fell across it and its worst value sat at 2.48 GHz at every corner. With Ld at 5.5 nH and most of the tuning capacitance taken off, the drain's own capacitance sets the peak. The project's row gain_peak_normal reads the frequency of the largest normal-mode gain from the ac bench's sweep, and holds it within 2.40 to 2.48 GHz at tt. TANK_TEXT
+The first drawing's tank peaked at 2.27 to 2.30 GHz, below the band, so the gain fell across it and its worst value sat at 2.48 GHz at every corner. With Ld at 5.5 nH and most of the tuning capacitance taken off, the drain's own capacitance sets the peak. The project's row gain_peak_normal reads the frequency of the largest normal-mode gain from the ac bench's sweep, and holds it within 2.40 to 2.48 GHz at tt. In ``signoff run signoff/annola.toml`` on the extracted blocks the peak sits at 2.41 GHz at tt and between 2.39 and 2.43 GHz at the other corners, and the datasheet's gain curve marks it.
 
 Linearity and the model
 -----------------------
@@ -328,13 +345,13 @@ Layout
 
 Each block is a Magic Tcl script under layout/, built by ``make layout`` into build/layout/. The scripts place the kit's generated devices and draw the wires between them with box and paint commands. Every port is labelled on metal in the block's top cell, and each block passes Magic DRC and netgen LVS in its own configuration, signoff/<block>.toml. The areas are the bounding boxes that ``signoff run`` reports for each block's configuration.
 
-annola_core (AREA_CORE um2) paints the 120 stacks in two rows of 60 on either side of a poly bus that carries M1's gate. Each stack is a source strip, M1's gate, the shared island, M2's gate and a drain strip, with neighbours mirrored so that they share source and drain strips. Row B is row A mirrored about the bus, so every M1 finger meets the bus 0.34 um from its diffusion and every M2 finger meets its own row's bus, on the far side, at the same distance. Each stack keeps its shared island to itself, because Magic gives every finger that borders a joined node the whole node's junction area. The source bands run beside the bus and the drain bands on the outer side of each row, on metal 2 and metal 3. Cin's four units have their top plates joined on metal 4, with links that cross row B to the bus. RB, the cascode decoupling with its damping resistors, the tuning capacitor, both shunts, the 20-finger switch, four 30 by 30 um supply decoupling capacitors and a vss guard ring complete the block.
+annola_core (12923 um2) paints the 120 stacks in two rows of 60 on either side of a poly bus that carries M1's gate. Each stack is a source strip, M1's gate, the shared island, M2's gate and a drain strip, with neighbours mirrored so that they share source and drain strips. Row B is row A mirrored about the bus, so every M1 finger meets the bus 0.34 um from its diffusion and every M2 finger meets its own row's bus, on the far side, at the same distance. Each stack keeps its shared island to itself, because Magic gives every finger that borders a joined node the whole node's junction area. The source bands run beside the bus and the drain bands on the outer side of each row, on metal 2 and metal 3. Cin's four units have their top plates joined on metal 4, with links that cross row B to the bus. RB, the cascode decoupling with its damping resistors, the tuning capacitor, both shunts, the 20-finger switch, four 30 by 30 um supply decoupling capacitors and a vss guard ring complete the block.
 
-annola_bias (AREA_BIAS um2) draws the nfet pair as two rows of 7.2 by 0.6 um fingers. Each row repeats wide, wide, unit, wide, wide four times, so the unit's 16 fingers and the wide device's 64 share one centroid, and each row ends in a two-finger dummy on vss. The pfet diode and mirror interdigitate in one row of 5 by 1 um fingers, diode, mirror, mirror, diode four times over, with a dummy at each end. RS, the start-up pull-up, sense device and switch, and the 1 pF filter MIM sit beside them inside a vss guard ring. The start-up switch's source leaves on the port start_return.
+annola_bias (2733 um2) draws the nfet pair as two rows of 7.2 by 0.6 um fingers. Each row repeats wide, wide, unit, wide, wide four times, so the unit's 16 fingers and the wide device's 64 share one centroid, and each row ends in a two-finger dummy on vss. The pfet diode and mirror interdigitate in one row of 5 by 1 um fingers, diode, mirror, mirror, diode four times over, with a dummy at each end. RS, the start-up pull-up, sense device and switch, and the 1 pF filter MIM sit beside them inside a vss guard ring. The start-up switch's source leaves on the port start_return.
 
-annola_mirror (AREA_MIRROR um2) puts the pfet units of the replica, buffer and cascode legs and the charge-balance devices in three interleaved rows with dummies at both ends and pbias bars between the rows. The series switches, the mode inverters, the replica, the stacked cascode-bias diodes, the buffer diode and the core_bias filter sit below. The replica is drawn in 12 fingers of 2.25 um, the width of M1's, so that both carry the same current per um. Its shared columns are joined round the strip ends by diffusion bridges, since LVS needs one net for the fingers' shared node. Magic then gives that node more junction area than it has, which only adds a little capacitance at a node that carries no signal.
+annola_mirror (5190 um2) puts the pfet units of the replica, buffer and cascode legs and the charge-balance devices in three interleaved rows with dummies at both ends and pbias bars between the rows. The series switches, the mode inverters, the replica, the stacked cascode-bias diodes, the buffer diode and the core_bias filter sit below. The replica is drawn in 12 fingers of 2.25 um, the width of M1's, so that both carry the same current per um. Its shared columns are joined round the strip ends by diffusion bridges, since LVS needs one net for the fingers' shared node. Magic then gives that node more junction area than it has, which only adds a little capacitance at a node that carries no signal.
 
-annola_buffer (AREA_BUFFER um2) holds the follower in 24 fingers of 2.5 um, its sink and the three gate damping units side by side.
+annola_buffer (573 um2) holds the follower in 24 fingers of 2.5 um, its sink and the three gate damping units side by side.
 
 doc/figures/ holds a picture of each layout, drawn from the GDS by scripts/layout_picture.py through KLayout.
 

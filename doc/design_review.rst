@@ -108,13 +108,13 @@ The plan was reviewed before design work by reading and hand calculation against
 |      |          | the Ls return and in the supply feeds.    | source return, and 7 pF of MIM decouples  | 0.5 ohm in the shared return.             |
 |      |          |                                           | vdd from vss in the core.                 |                                           |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
-| DR20 | medium   | Every NF figure left out M1's gate        | M1/M2 redrawn as 120 stacks of 2.25 um    | nf_normal NF_WORST with the estimates in  |
-|      |          | resistance, which neither the extraction  | about a shared M1 bus, about 3.6 ohm. The | the top. make gate-resistance: NF with    |
-|      |          | nor the kit's models carry, about 11 ohm  | estimates of M1 (3.6 ohm) and the         | and without them at every corner, and     |
-|      |          | for the first drawing's 60 stacks of 4.5  | follower (19.5 ohm) sit in series with    | M2's 4.4 ohm on a copy of the extracted   |
-|      |          | um fed from one end.                      | their inputs in spice/annola.spice, and   | core (doc/gate_resistance.csv). The       |
-|      |          |                                           | the match was chosen again with them in   | calculation is in doc/design.rst, Gate    |
-|      |          |                                           | place.                                    | resistance.                               |
+| DR20 | medium   | Every NF figure left out M1's gate        | M1/M2 redrawn as 120 stacks of 2.25 um    | nf_normal 3.58 dB at ss_hot with the      |
+|      |          | resistance, which neither the extraction  | about a shared M1 bus, about 3.6 ohm. The | estimates, 3.30 dB without, against the   |
+|      |          | nor the kit's models carry, about 11 ohm  | estimates of M1 (3.6 ohm) and the         | 3.3 dB aim (open in signoff/pending).     |
+|      |          | for the first drawing's 60 stacks of 4.5  | follower (19.5 ohm) sit in series with    | make gate-resistance records both at      |
+|      |          | um fed from one end.                      | their inputs in spice/annola.spice, and   | every corner with M2's 4.4 ohm on a copy  |
+|      |          |                                           | the match was chosen again with them in   | (doc/gate_resistance.csv). The            |
+|      |          |                                           | place.                                    | calculation is in doc/design.rst.         |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | DR21 | low      | The typical gain peaked at 2.27 to 2.30   | Ld 5.5 nH with a 40 fF tuning capacitor.  | gain_peak_normal 2.41 GHz at tt (ac); the |
 |      |          | GHz, below the band.                      |                                           | datasheet's gain curve marks the peak.    |

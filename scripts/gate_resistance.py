@@ -1,9 +1,4 @@
-"""Noise and stability of the drawn blocks with and without the gate-resistance estimates.
-
-Writes doc/gate_resistance.csv. Three cases run at every corner on the extractions: the top's estimates
-removed, the top as it is, and the top with M2's estimate placed inside a copy of the extracted core,
-where no element of the top can reach it.
-"""
+"""Noise and stability of the drawn blocks with and without the gate-resistance estimates."""
 
 import re
 from concurrent.futures import ProcessPoolExecutor
