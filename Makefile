@@ -11,12 +11,10 @@ all: typical
 
 typical: layout
 	@mkdir -p build/typical
-	@for bench in $(BENCHES); do \
-		signoff sim signoff/annola.toml $$bench --corner tt --samples 0 > build/typical/$$bench.log 2>&1 \
-			|| { cat build/typical/$$bench.log; exit 1; }; \
-	done
-	@grep -h "^[a-z_]* tt[: ]" build/typical/*.log | tr ',' '\n' | sed 's/^ *//'
-	@grep -h "^row " build/typical/*.log
+	@signoff sim signoff/annola.toml $(BENCHES) --corner tt --samples 0 --out build/typical/signoff \
+		> build/typical/typical.log 2>&1 || { cat build/typical/typical.log; exit 1; }
+	@grep -h "^[a-z_]* tt[: ]" build/typical/typical.log | tr ',' '\n' | sed 's/^ *//'
+	@grep -h "^row " build/typical/typical.log
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 

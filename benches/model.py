@@ -20,12 +20,12 @@ from measure import iip3  # noqa: E402
 
 FREQUENCY = 2.44e9
 PERIODS = 40
-AMPLITUDES_MV = {"normal": [8, 14, 20, 26, 32], "lowpower": [6, 10, 22, 26, 30]}
+AMPLITUDES_MV = {"normal": [8, 16, 24, 32], "lowpower": [6, 14, 22, 30]}
 HALF_AMPLITUDES_MV = {mode: [amplitude // 2 for amplitude in amplitudes] for mode, amplitudes in AMPLITUDES_MV.items()}
 LEAST_WINDOW = 4
 SLOPE_LIMITS = (2.7, 3.3)
 STEADY_DRIFT = 1e-4
-WINDOW_ENDS_NS = [70, 100, 130]
+WINDOW_ENDS_NS = [60, 85, 110]
 SETTLING_RATIO = (0.3, 0.9)
 MODES = {"normal": 0, "lowpower": 1}
 # Every model bench on the machine takes a slot per ngspice run from one pool with a slot per
@@ -96,7 +96,7 @@ TONE = """
 .control
 optran 1 1 1 0 0 0
 option reltol=1e-6 abstol=1e-15 vntol=1e-9 trtol=1000
-tran 5.12295p 130n 50n 5.12295p
+tran 5.12295p 110n 40n 5.12295p
 linearize v(mixer)
 wrdata tone v(mixer)
 .endc

@@ -104,6 +104,7 @@ Model fault beyond the sweep
 A planted slip that moves the model's IIP3 below -12 dBm was first sought with the model bench's single sweep of 8 to 32 mV in normal mode, at ss_cold on the extracted blocks. The switch gate tied to vdd, which leaves the switched shunt open in normal mode, and the switched shunt drawn ten times long each raised the normal gain by about 3 dB and gave -10.8 and -10.6 dBm. Slips that cost more, the fixed shunt at the kit's 0.69 um width and the buffer's bias diode at 0.15 um, compressed so early that no run of amplitudes passed the fit's 0.3 dB test, and the bench stopped with an error, which catches nothing. The output side sets the intercept, so a slip that takes 4 dB from IIP3 brings the onset of compression 4 dB lower as well, into the sweep's upper amplitudes. At 4 to 16 mV the same two slips fitted with slopes of 3.13 and 3.06 and read -12.1 and -12.6 dBm. The settling check also refused other follower slips whose drift decayed with a ratio below 0.3 between windows, although such a step has nearly ended by the last window and its correction is small. The bench now sweeps a mode again at half the amplitudes where no run of the first sweep passes. Where the ratio between windows falls below 0.3 and the last drift is under 1e-4 of the fundamental, it takes the last window as settled, as it already did for a total drift under 1e-4. The planted fault is the buffer's bias diode at the minimum length (Sign-off in doc/design.rst). The model's testbench, which measured its two-tone intercept at -30 dBm per tone, read that fault at tt 0.11 dB (normal mode) and 0.22 dB (low-power mode) from the closed form, because the fundamentals compress when the intercept is near -11 dBm. Its tones now sit 30 dB below the closed-form intercept.
 
 To hold CI near its 30 minutes with the fault's second run of the model bench, the low-power sweep went from seven amplitudes (6 to 30 mV in steps of 4 mV) to five (6, 10, 22, 26 and 30 mV). Fitted again from the seven-amplitude waveforms of ``signoff run signoff/annola.toml``, the five-amplitude set moved the low-power intercept by no more than 0.07 dB at any corner. CI on a clean clone then took 28.4 minutes and 178 core-minutes, 15.8 minutes of it in the fault's run, because signoff gives a fault four cores and the fifth corner ran alone at the end on the bench's two workers. Five workers for each corner took CI to 34.5 minutes and 255 core-minutes, since 25 runs at once on 8 cores needed 43 % more core time for the same work. Each ngspice run of the model bench now holds one of a set of lock files, one per core and shared by every model bench on the machine, so no more runs than cores go at once and a corner left alone gets all eight. The fault's model bench then took 14.4 minutes and 107 core-minutes (``signoff sim signoff/annola.toml model --samples 0 -j 4`` on a copy with the patch applied). CI on a clean clone then took 25.8 minutes.
+
 Core current with narrower fingers
 ----------------------------------
 
@@ -113,3 +114,8 @@ Gain and noise of the two-row core
 ----------------------------------
 
 On the match and tank chosen for the first drawing, one row of 60 stacks of 4.5 um, the extracted two-row core gave about 0.7 dB less gain and 0.14 dB more NF than the extracted first drawing, both with about 3.5 ohm of M1 gate resistance in the top. Its source bands and M1 bus run side by side along both rows, which raised the extracted capacitance from gate to source from 9 to 19 fF, from gate to drain from 4.1 to 6.7 fF and from drain to source from 47 to 55 fF. The higher drain capacitance also moved the tank further below the band. Lg, Ls and Ld were chosen again on the extraction (7.1, 1.1 and 5.5 nH), and the tuning capacitor went from 8 by 8 um to 4 by 4 um. The gain at tt then peaks at 2.41 GHz, and normal gain and S11 hold at every corner. The worst NF, at ss_hot, is above the 3.3 dB aimed at for the drawn core with its gate resistance, and stays open in signoff/pending.
+
+Model bench step control
+------------------------
+
+After the two-row redraw the model bench took 19 minutes of CI's sign-off run, and CI on a clean clone was heading for about 48 minutes with the fault's second run of the bench. Each tone run of 130 ns took about 200 s, and a profile of 20 ns at tt showed 70 % of the time in loading the devices at 5400 time points, with 470 more rejected. With reltol at 1e-6 the truncation-error control cut the step below 5.12 ps at its own times, which differ from one amplitude to the next, and the intercepts moved with any change to the step control. At tt the low-power intercept read 0.16 dBm as run, -0.43 dBm with the step limit at 10.2 ps and 0.73 dBm with reltol at 1e-5. With trtol at 1000 every run stays on the 5.12 ps grid, and the intercepts at tt read -2.98 and 0.83 dBm, against -2.98 and 0.77 dBm on a 2.56 ps grid, so the fixed grid has converged and the old figures carried the step control's scatter. A tone run now takes about two thirds of the time. Windows ending at 50, 75 and 100 ns agreed within 0.02 dB at tt, ss_cold and ff_hot and would have saved a further quarter, but under the planted buffer diode fault the low-power fundamental at ss_cold no longer settled as one first-order step in them, so the bench keeps 130 ns.

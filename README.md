@@ -1,6 +1,6 @@
 # ANNOLA
 
-ANNOLA is a 2.4 GHz low-noise amplifier for a Bluetooth Low Energy receiver on SKY130. It is an inductively degenerated cascode whose input device M1 and cascode M2 are one dual-gate device of 60 stacks, each stack a 4.5 um finger of M1 and one of M2 that share an uncontacted diffusion. A constant-gm reference feeds a switched current mirror that biases the core and the output follower in one of two ranges, chosen by the static pin `low_power`. A source follower drives the mixer input. The circuit uses only the PDK's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, with Lg (8.0 nH, off chip), Ls (1.2 nH) and Ld (6.5 nH) as lumped coil models. The core, the mirror and the follower are drawn in Magic, and the reference stays a schematic.
+ANNOLA is a 2.4 GHz low-noise amplifier for a Bluetooth Low Energy receiver on SKY130. It is an inductively degenerated cascode whose input device M1 and cascode M2 are one dual-gate device of 120 stacks, each stack a 2.25 um finger of M1 and one of M2 that share an uncontacted diffusion. A constant-gm reference feeds a switched current mirror that biases the core and the output follower in one of two ranges, chosen by the static pin `low_power`. A source follower drives the mixer input. The circuit uses only the PDK's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, with Lg (7.1 nH, off chip), Ls (1.1 nH) and Ld (5.5 nH) as lumped coil models. All four blocks, the core, the reference, the mirror and the follower, are drawn in Magic. The extraction holds capacitance only, so the top netlist carries the gate-resistance estimates of M1 (3.6 ohm) and the follower (19.5 ohm) computed from the drawing.
 
 ```
                                      vdd
@@ -72,15 +72,16 @@ iip3_normal and model_gain are judged on the real-number SystemVerilog model (do
 
 | Block | Area | Picture |
 |---|---|---|
-| annola_core | 12711 um2 | doc/figures/annola_core_layout.png |
+| annola_core | 12923 um2 | doc/figures/annola_core_layout.png |
+| annola_bias | 2733 um2 | doc/figures/annola_bias_layout.png |
 | annola_mirror | 5190 um2 | doc/figures/annola_mirror_layout.png |
-| annola_buffer | 478 um2 | doc/figures/annola_buffer_layout.png |
+| annola_buffer | 573 um2 | doc/figures/annola_buffer_layout.png |
 
 The areas are the bounding boxes that `signoff run` reports for each block. Each block passes Magic DRC and netgen LVS against its schematic. The coils are not drawn.
 
 ## Use
 
-`make` runs each testbench at the typical corner and prints its figures and rows. `make layout` builds the three GDS files into build/layout/, and `make extracted` extracts them through `signoff extract`. `make model` compiles the model and its testbench in Icarus on tests/cases/annola_parameters.svh and runs it. `make test` builds the layouts, runs the measurement's tests and `make model`, then `signoff run` on every configuration in signoff/, and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR.
+`make` builds the layouts, runs each testbench at the typical corner on the extracted blocks and prints its figures and rows. `make layout` builds the four GDS files into build/layout/, and `make extracted` extracts them through `signoff extract`. `make model` compiles the model and its testbench in Icarus on tests/cases/annola_parameters.svh and runs it. `make test` builds the layouts, runs the measurement's tests and `make model`, then `signoff run` on every configuration in signoff/, and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR.
 
 The design sweeps run outside CI and write their results under doc/. The plots need matplotlib.
 
