@@ -20,7 +20,7 @@ from measure import iip3  # noqa: E402
 
 FREQUENCY = 2.44e9
 PERIODS = 40
-AMPLITUDES_MV = {"normal": [8, 16, 24, 32], "lowpower": [6, 14, 22, 30]}
+AMPLITUDES_MV = {"normal": [8, 14, 20, 26, 32], "lowpower": [6, 10, 22, 26, 30]}
 HALF_AMPLITUDES_MV = {mode: [amplitude // 2 for amplitude in amplitudes] for mode, amplitudes in AMPLITUDES_MV.items()}
 LEAST_WINDOW = 4
 SLOPE_LIMITS = (2.7, 3.3)

@@ -159,7 +159,7 @@ The first drawing's tank peaked at 2.27 to 2.30 GHz, below the band, so the gain
 Linearity and the model
 -----------------------
 
-The IIP3 row is judged on the real-number model (doc/model.rst), whose parameters the command bench ``model`` (benches/model.py) takes from the transistors at each corner. The bench runs the single-tone circuit of benches/single_tone.sp once for each amplitude and mode, with the drawn blocks extracted. The amplitude is that of half the source's open-circuit voltage, 8, 14, 20, 26 and 32 mV in normal mode and 6, 10, 22, 26 and 30 mV in low-power mode. Each run steps on a fixed grid of 5.12 ps (an eightieth of the period) for 130 ns and takes the fundamental over 40 periods ending at 70, 100 and 130 ns. A trtol of 1000 keeps ngspice's truncation-error control from cutting the step, while reltol 1e-6 keeps each point converged. At tt on the extracted blocks, half the step moved the normal intercept by 0.003 dB and the low-power intercept by 0.06 dB, where the default step control had put the low-power intercept 0.6 dB away (doc/failures.rst, Model bench step control). The bias is still settling through RB and Cin then, so the bench extrapolates the first-order settling from the three windows, with the ratio between windows taken from the largest amplitude (0.62 to 0.73).
+The IIP3 row is judged on the real-number model (doc/model.rst), whose parameters the command bench ``model`` (benches/model.py) takes from the transistors at each corner. The bench runs the single-tone circuit of benches/single_tone.sp once for each amplitude and mode, with the drawn blocks extracted. The amplitude is that of half the source's open-circuit voltage, 8, 14, 20, 26 and 32 mV in normal mode and 6, 10, 22, 26 and 30 mV in low-power mode. Each run steps on a fixed grid of 5.12 ps (an eightieth of the period) for 110 ns and takes the fundamental over 40 periods ending at 60, 85 and 110 ns. A trtol of 1000 keeps ngspice's truncation-error control from cutting the step, while reltol 1e-6 keeps each point converged. At tt on the extracted blocks, half the step moved the normal intercept by 0.003 dB and the low-power intercept by 0.06 dB, where the default step control had put the low-power intercept 0.6 dB away (doc/failures.rst, Model bench step control). The bias is still settling through RB and Cin then, so the bench extrapolates the first-order settling from the three windows, with the ratio between windows taken from the largest amplitude.
 
 measure/iip3.py fits a1, a3 and a5 over the longest run of neighbouring amplitudes that passes its 0.3 dB test and whose departure from a1 A rises with a slope between 2.7 and 3.3. Where no run of the first sweep passes, the bench sweeps that mode again at half the amplitudes (4 to 16 mV in normal mode, 3 to 15 mV in low-power mode), which keeps the third-order region for an intercept about 6 dB lower. The nominal circuit never needs the second sweep, and the planted fault on the buffer's bias diode does (Sign-off below). In normal mode all five amplitudes pass at every corner. In low-power mode all five pass at four corners and 10 to 30 mV at ff_hot. The model's gain comes from the fitted a1 and its IIP3 from a two-tone run of the model at 2.43 and 2.45 GHz. The bench also runs .ac and .noise at 2.44 GHz in each mode and a transient of both mode edges, from which the model takes its noise figure and the time constant of each edge.
 

@@ -81,7 +81,7 @@ The areas are the bounding boxes that `signoff run` reports for each block. Each
 
 ## Use
 
-`make` builds the layouts, runs each testbench at the typical corner on the extracted blocks and prints its figures and rows. `make layout` builds the four GDS files into build/layout/, and `make extracted` extracts them through `signoff extract`. `make model` compiles the model and its testbench in Icarus on tests/cases/annola_parameters.svh and runs it. `make test` builds the layouts, runs the measurement's tests and `make model`, then `signoff run` on every configuration in signoff/, and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR.
+`make` builds the layouts, runs each testbench at the typical corner on the extracted blocks and prints its figures and rows. `make layout` builds the four GDS files into build/layout/, and `make extracted` extracts them through `signoff extract`. `make model` compiles the model and its testbench in Icarus on tests/cases/annola_parameters.svh and runs it. `make test` builds the layouts, runs `make model` and the measurement's tests, then `signoff run` on every configuration in signoff/, and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR.
 
 The design sweeps run outside CI and write their results under doc/. The plots need matplotlib.
 
@@ -94,9 +94,10 @@ The design sweeps run outside CI and write their results under doc/. The plots n
 | `make datasheet-sweeps` | doc/ac_sweep.csv, doc/noise_sweep.csv, doc/mode_edges.csv, doc/startup_ramp.csv | extracted |
 | `make datasheet` | doc/datasheet.rst, doc/figures/datasheet_*.png | from the files above and the last `signoff run` |
 | `make crossings` | doc/crossings.csv | extracted |
+| `make gate-resistance` | doc/gate_resistance.csv | extracted, with and without the gate-resistance estimates |
 | `make operating-point` | doc/operating_point.csv | schematic |
 | `make noise-summary` | doc/noise_contributions.csv | schematic |
 | `make mismatch-sensitivity` | doc/mismatch_sensitivity.csv | schematic |
 | `make vdd-sweep` | doc/core_current_vdd.csv | schematic |
 
-The project needs `signoff`, the project's sign-off tool, on the PATH, together with ngspice, Magic, netgen, Icarus Verilog (iverilog and vvp) and the sky130A PDK under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. CI runs `.ci/run`, which installs the packages it needs and calls `make test`.
+The project needs `signoff`, the project's sign-off tool, on the PATH, together with ngspice, Magic, netgen, Icarus Verilog (iverilog and vvp) and the sky130A PDK under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. CI runs `.ci/run`, which installs the packages it needs and then runs `make` and `make test` on its checkout, in that order.
