@@ -40,32 +40,32 @@ The start-up switch's source leaves the reference on its own port, start_return,
 Operating point
 ---------------
 
-The table gives the operating point on the schematic at tt (1.8 V, 27 C) and at the two current extremes, ss_cold and ff_hot, in both modes. It comes from ``make operating-point`` (doc/operating_point.csv). The M1 figures are those of one stack, except gm, which is that of all 60.
+The table gives the operating point on the schematic at tt (1.8 V, 27 C) and at the two current extremes, ss_cold and ff_hot, in both modes. It comes from ``make operating-point`` (doc/operating_point.csv) at commit 6854f8c. The M1 figures are those of one stack, except gm, which is that of all 120.
 
 +------------------------+------------------+------------------+------------------+------------------+------------------+------------------+
 | Quantity               | tt normal        | tt low power     | ss_cold normal   | ss_cold low      | ff_hot normal    | ff_hot low power |
 |                        |                  |                  |                  | power            |                  |                  |
 +========================+==================+==================+==================+==================+==================+==================+
-| core current           | 3.64 mA          | 0.93 mA          | 2.43 mA          | 0.61 mA          | 5.37 mA          | 1.41 mA          |
+| core current           | 3.68 mA          | 0.94 mA          | 2.37 mA          | 0.58 mA          | 5.38 mA          | 1.42 mA          |
 +------------------------+------------------+------------------+------------------+------------------+------------------+------------------+
-| follower current       | 1.54 mA          | 0.78 mA          | 1.07 mA          | 0.54 mA          | 2.14 mA          | 1.10 mA          |
+| follower current       | 1.53 mA          | 0.78 mA          | 1.07 mA          | 0.54 mA          | 2.14 mA          | 1.09 mA          |
 +------------------------+------------------+------------------+------------------+------------------+------------------+------------------+
-| supply current         | 5.97 mA          | 2.12 mA          | 4.05 mA          | 1.44 mA          | 8.61 mA          | 3.07 mA          |
+| supply current         | 6.01 mA          | 2.12 mA          | 3.99 mA          | 1.41 mA          | 8.61 mA          | 3.07 mA          |
 +------------------------+------------------+------------------+------------------+------------------+------------------+------------------+
-| M1 Vgs                 | 0.799 V          | 0.705 V          | 0.832 V          | 0.757 V          | 0.785 V          | 0.664 V          |
+| M1 Vgs                 | 0.810 V          | 0.712 V          | 0.843 V          | 0.761 V          | 0.800 V          | 0.684 V          |
 +------------------------+------------------+------------------+------------------+------------------+------------------+------------------+
-| M1 threshold           | 0.713 V          | 0.712 V          | 0.787 V          | 0.786 V          | 0.651 V          | 0.649 V          |
+| M1 threshold           | 0.738 V          | 0.737 V          | 0.819 V          | 0.818 V          | 0.665 V          | 0.664 V          |
 +------------------------+------------------+------------------+------------------+------------------+------------------+------------------+
-| M1 Vdsat               | 0.098 V          | 0.062 V          | 0.071 V          | 0.046 V          | 0.129 V          | 0.077 V          |
+| M1 Vdsat               | 0.096 V          | 0.061 V          | 0.067 V          | 0.043 V          | 0.128 V          | 0.079 V          |
 +------------------------+------------------+------------------+------------------+------------------+------------------+------------------+
-| M1 drain (shared node) | 0.520 V          | 0.561 V          | 0.586 V          | 0.626 V          | 0.454 V          | 0.502 V          |
+| M1 drain (shared node) | 0.511 V          | 0.555 V          | 0.579 V          | 0.624 V          | 0.431 V          | 0.484 V          |
 +------------------------+------------------+------------------+------------------+------------------+------------------+------------------+
 | cascode_bias           | 1.349 V          | 1.311 V          | 1.486 V          | 1.462 V          | 1.214 V          | 1.170 V          |
 +------------------------+------------------+------------------+------------------+------------------+------------------+------------------+
-| M1 gm                  | 47.1 mS          | 16.3 mS          | 40.1 mS          | 13.4 mS          | 52.9 mS          | 19.7 mS          |
+| M1 gm                  | 45.7 mS          | 16.0 mS          | 36.9 mS          | 12.0 mS          | 55.2 mS          | 20.1 mS          |
 +------------------------+------------------+------------------+------------------+------------------+------------------+------------------+
 
-The constant-gm reference holds gm rather than current, so the core current runs from 0.67 times (ss_cold) to 1.47 times (ff_hot) its typical value while the normal-mode gain on the extracted blocks stays within 1.3 dB. The stacked cascode-bias diodes follow the core's own Vgs, so the M1 drains sit at 0.45 to 0.63 V at every point of the table, at least 0.32 V above Vdsat.
+The constant-gm reference holds gm rather than current, so the core current runs from 0.64 times (ss_cold) to 1.46 times (ff_hot) its typical value while the normal-mode gain on the extracted blocks stays within 0.3 dB over the corners. The stacked cascode-bias diodes follow the core's own Vgs, so the M1 drains sit at 0.43 to 0.62 V at every point of the table, at least 0.30 V above Vdsat.
 
 Power-constrained noise optimization
 ------------------------------------
@@ -163,26 +163,26 @@ The IIP3 row is judged on the real-number model (doc/model.rst), whose parameter
 
 measure/iip3.py fits a1, a3 and a5 over the longest run of neighbouring amplitudes that passes its 0.3 dB test and whose departure from a1 A rises with a slope between 2.7 and 3.3. Where no run of the first sweep passes, the bench sweeps that mode again at half the amplitudes (4 to 16 mV in normal mode, 3 to 15 mV in low-power mode), which keeps the third-order region for an intercept about 6 dB lower. The nominal circuit never needs the second sweep, and the planted fault on the buffer's bias diode does (Sign-off below). In normal mode all five amplitudes pass at every corner. In low-power mode all five pass at four corners and 10 to 30 mV at ff_hot. The model's gain comes from the fitted a1 and its IIP3 from a two-tone run of the model at 2.43 and 2.45 GHz. The bench also runs .ac and .noise at 2.44 GHz in each mode and a transient of both mode edges, from which the model takes its noise figure and the time constant of each edge.
 
-The table gives the model bench's figures from ``signoff run signoff/annola.toml`` on the extracted blocks. IIP3 is the model's two-tone intercept, the phase is that of a3/a1 from the fit, and the gain error is the model's gain against the .ac gain of the transistors.
+The table gives the model bench's figures from ``signoff run signoff/annola.toml`` on the extracted blocks, in the clean-clone CI run of commit 6854f8c. IIP3 is the model's two-tone intercept, the phase is that of a3/a1 from the fit, and the gain error is the model's gain against the .ac gain of the transistors.
 
 +----------+------------+-------------+-------------+--------------+--------------+------------+
 | Corner   | IIP3       | a3/a1 phase | IIP3 low    | Gain error   | Gain error   | NF normal  |
 |          | normal     | normal      | power       | normal       | low power    | (.noise)   |
 +==========+============+=============+=============+==============+==============+============+
-| tt       | -4.09 dBm  | -145 deg    | -2.36 dBm   | 0.008 dB     | 0.009 dB     | 2.62 dB    |
+| tt       | -2.98 dBm  | -151 deg    | 0.90 dBm    | 0.007 dB     | 0.004 dB     | 2.96 dB    |
 +----------+------------+-------------+-------------+--------------+--------------+------------+
-| ss_cold  | -8.23 dBm  | -135 deg    | -7.14 dBm   | 0.012 dB     | 0.013 dB     | 2.29 dB    |
+| ss_cold  | -6.43 dBm  | -140 deg    | -6.91 dBm   | 0.009 dB     | 0.007 dB     | 2.63 dB    |
 +----------+------------+-------------+-------------+--------------+--------------+------------+
-| ss_hot   | -6.49 dBm  | -140 deg    | -3.11 dBm   | 0.012 dB     | 0.002 dB     | 3.10 dB    |
+| ss_hot   | -4.60 dBm  | -146 deg    | -3.70 dBm   | 0.010 dB     | 0.002 dB     | 3.56 dB    |
 +----------+------------+-------------+-------------+--------------+--------------+------------+
-| ff_cold  | -3.25 dBm  | -157 deg    | -7.12 dBm   | 0.009 dB     | 0.011 dB     | 1.91 dB    |
+| ff_cold  | -2.07 dBm  | -158 deg    | -1.37 dBm   | 0.007 dB     | 0.005 dB     | 2.35 dB    |
 +----------+------------+-------------+-------------+--------------+--------------+------------+
-| ff_hot   | -0.68 dBm  | -159 deg    | -2.92 dBm   | 0.007 dB     | 0.004 dB     | 3.01 dB    |
+| ff_hot   | -0.85 dBm  | -162 deg    | 0.89 dBm    | 0.006 dB     | 0.001 dB     | 3.20 dB    |
 +----------+------------+-------------+-------------+--------------+--------------+------------+
 
-ss_cold is the worst corner, 3.8 dB above the specification's -12 dBm. a3 is compressive in normal mode at every corner, with a3/a1 between -135 and -159 degrees, and a real-valued fit, which keeps only the part in phase with a1, would have read IIP3 up to 1.5 dB high at ss_cold. The model's gain agrees with the .ac gain within 0.013 dB, because the extrapolated transient and the .ac run see the same small-signal circuit. The mode-edge time constants, taken where the core current has covered 1 - 1/e of its step, are 0.05 to 0.08 us into low-power mode and 0.08 to 0.14 us back. The current then creeps the last few percent more slowly, which the mode bench's 5 % settling time of up to 0.37 us shows and the model's single pole leaves out.
+ss_cold is the worst corner, 5.6 dB above the specification's -12 dBm. a3 is compressive in normal mode at every corner, with a3/a1 between -140 and -162 degrees. The model's gain agrees with the .ac gain within 0.010 dB, because the extrapolated transient and the .ac run see the same small-signal circuit. The mode-edge time constants, taken where the core current has covered 1 - 1/e of its step, are 0.05 to 0.08 us into low-power mode and 0.08 to 0.13 us back. The current then creeps the last few percent more slowly, which the mode bench's 5 % settling time of up to 0.37 us shows and the model's single pole leaves out.
 
-``make two-tone`` (scripts/two_tone.py, benches/two_tone.sp) checks the model on the extracted blocks in normal mode. Two tones at 2.43 and 2.45 GHz, and again at 2.439 and 2.441 GHz, run at six levels from -43 to -28 dBm per tone after 450 ns of settling, with a step of 5 ps that agreed with 2.5 ps within 0.04 dB at -40 dBm. The intercept is the mean over the levels where the IM3 products rise with a slope within 3 +- 0.3 (doc/two_tone.csv, doc/two_tone_fits.csv, doc/figures/two_tone.png).
+``make two-tone`` (scripts/two_tone.py, benches/two_tone.sp) checks the model on the extracted blocks in normal mode. Its record below was made on the first drawing, 60 stacks of 4.5 um, at commit 744b387, and its Model column is that drawing's model bench. It has not been run on the present core, since its 24 runs of 550 and 1450 ns take a few hours of the machine. Two tones at 2.43 and 2.45 GHz, and again at 2.439 and 2.441 GHz, run at six levels from -43 to -28 dBm per tone after 450 ns of settling, with a step of 5 ps that agreed with 2.5 ps within 0.04 dB at -40 dBm. The intercept is the mean over the levels where the IM3 products rise with a slope within 3 +- 0.3 (doc/two_tone.csv, doc/two_tone_fits.csv, doc/figures/two_tone.png).
 
 +----------+-------------------+-------------------+------------+------------+
 | Corner   | Two-tone, 20 MHz  | Two-tone, 2 MHz   | IM3 slope  | Model      |
@@ -241,12 +241,12 @@ The function bench's tone comes from two pairs of sine sources in series, each p
 Stability and inner nodes
 -------------------------
 
-The locked stability row reads mu from rf_in to the mixer input, which the mixer model's 2 pF series capacitor holds near 1.02 at 0.1 GHz whatever the core does. Three rows of the project's own look inside. In ``signoff run signoff/annola.toml``, on the extracted blocks, mu with the second port at rf_out is at least 2.57 (ff_cold). The least real part of the impedance at the drain node is 2.13 ohm (ff_cold), and behind the cascode gate's damping resistor 11.1 ohm (ss_hot), both over 0.1 to 20 GHz in both modes. The follower's input has the negative real part of a capacitively loaded follower, and 51 ohm in series with its gate, with 51 ohm between the cascode decoupling and M2's gates, gives that margin. Above 1 GHz the locked row's mu is 1.21 to 1.38 in normal mode and 1.14 to 1.30 in low-power mode.
+The locked stability row reads mu from rf_in to the mixer input, which the mixer model's 2 pF series capacitor holds near 1.02 at 0.1 GHz whatever the core does. Three rows of the project's own look inside. In ``signoff run signoff/annola.toml``, on the extracted blocks in the clean-clone CI run of commit 6854f8c, mu with the second port at rf_out is at least 2.84 (ff_cold). The least real part of the impedance at the drain node is 3.61 ohm (ff_cold), and behind the cascode gate's damping resistor 9.65 ohm (ss_hot), both over 0.1 to 20 GHz in both modes. The follower's input has the negative real part of a capacitively loaded follower, and its 34 ohm damping with the 19.5 ohm gate estimate in series, with 51 ohm between the cascode decoupling and M2's gates, gives that margin. Above 1 GHz the locked row's mu is 1.19 to 1.38 in normal mode and 1.13 to 1.26 in low-power mode.
 
 Start-up
 --------
 
-The startup bench runs at 1.62 and 1.98 V and at -40 and 85 C at every corner. In ``signoff run signoff/annola.toml``, on the extracted blocks, the reference reaches its operating point within 0.034 % everywhere, and the start-up leg then carries at most 0.003 nA, at ff, 85 C and 1.98 V. The bench's second ramp, with the leg disabled, shows where it is needed. Without it the reference ends the run more than 5 % from its operating point at -40 C at every corner, and at 85 C at every corner but ff at 1.98 V, where leakage starts it. The leg is therefore needed at both temperature ends with the present reference, not only at -40 C.
+The startup bench runs at 1.62 and 1.98 V and at -40 and 85 C at every corner. In ``signoff run signoff/annola.toml``, on the extracted blocks with the reference drawn (clean-clone CI run of commit 6854f8c), the reference reaches its operating point within 0.034 % everywhere, and the start-up leg then carries at most 0.003 nA, at ff, 85 C and 1.98 V. The bench's second ramp, with the leg disabled, shows where it is needed. Without it the reference ends the run more than 5 % from its operating point at -40 C at every corner and supply, and at 85 C and 1.62 V at every corner. At 85 C and 1.98 V leakage starts it at every corner. The leg is therefore needed at both temperature ends, not only at -40 C. signoff/annola_bias.toml runs the same bench with the reference alone extracted and reads 0.033 % at worst.
 
 Crossings
 ---------
@@ -284,33 +284,33 @@ The fast corner at low supply and high temperature is the tightest point for NF 
 Noise contributions
 -------------------
 
-``make noise-summary`` (scripts/noise_summary.py) gives each device's share of the output noise at 2.44 GHz at tt on the schematic (doc/noise_contributions.csv). The source is 56.0 %, Lg's loss 9.5 %, M1 8.0 % and the follower 5.7 %. RB takes 1.2 %, and each gate damping unit of the follower 1.6 %.
+``make noise-summary`` (scripts/noise_summary.py) gives each device's share of the output noise at 2.44 GHz at tt on the schematic, with the gate-resistance estimates in the top (doc/noise_contributions.csv, commit 6854f8c). The source is 50.7 %, M1 8.6 %, Lg's loss 7.6 % and the follower 7.1 %. M1's gate-resistance estimate takes 2.2 % and the follower's 1.6 %, RB 0.9 %, and each of the follower's three gate damping units 0.9 %.
 
 Core current against supply
 ---------------------------
 
-``make vdd-sweep`` (scripts/vdd_sweep.py) writes doc/core_current_vdd.csv from operating points on the schematic at tt in normal mode.
+``make vdd-sweep`` (scripts/vdd_sweep.py) writes doc/core_current_vdd.csv from operating points on the schematic at tt in normal mode (commit 6854f8c).
 
 +----------+------------+--------------+--------------------+
 | vdd (V)  | core (mA)  | replica (uA) | core over replica  |
 +==========+============+==============+====================+
-| 1.62     | 3.485      | 371.8        | 9.37               |
+| 1.62     | 3.522      | 371.8        | 9.47               |
 +----------+------------+--------------+--------------------+
-| 1.71     | 3.567      | 380.3        | 9.38               |
+| 1.71     | 3.607      | 380.2        | 9.49               |
 +----------+------------+--------------+--------------------+
-| 1.80     | 3.641      | 387.7        | 9.39               |
+| 1.80     | 3.682      | 387.7        | 9.50               |
 +----------+------------+--------------+--------------------+
-| 1.89     | 3.708      | 394.5        | 9.40               |
+| 1.89     | 3.752      | 394.5        | 9.51               |
 +----------+------------+--------------+--------------------+
-| 1.98     | 3.772      | 400.9        | 9.41               |
+| 1.98     | 3.817      | 400.8        | 9.52               |
 +----------+------------+--------------+--------------------+
 
-The core follows the replica within 0.4 % over the supply range, because both cascode gates share one cascode bias and the replica returns through the core's own source ground. The ratio is 9.4 rather than 10 because the core's source coil drops a few mV and the core's M2 sees a larger Vds than the replica's. The core current moves by 8 % over the range, which comes from the reference's output resistance, and the mirror copies it.
+The core follows the replica within 0.5 % over the supply range, because both cascode gates share one cascode bias and the replica returns through the core's own source ground. The ratio is 9.5 rather than 10 because the core's source coil drops a few mV and the core's M2 sees a larger Vds than the replica's. The core current moves by 8 % over the range, which comes from the reference's output resistance, and the mirror copies it.
 
 Mismatch
 --------
 
-power_normal_3sigma holds the normal power at 12 mW or less at the mean plus three sigma of the 20 fixed-seed samples at tt. It reads 11.55 mW on the extracted blocks and 11.33 mW on the schematic. Over the same samples the core current sigma is 3.56 % on the extracted blocks and 2.66 % on the schematic. The two draw different numbers for the same seed, because the extracted netlist has other devices in another order, and three further seeds (``signoff sim signoff/annola.toml power --corner tt --seed N``, N = 2 to 4) gave 2.5 to 4.2 % on both. The sigma is therefore about 3.3 %, a little above the 3 % aimed at.
+power_normal_3sigma holds the normal power at 12 mW or less at the mean plus three sigma of the 20 fixed-seed samples at tt. With the reference drawn it reads 11.65 mW on the extracted blocks, in the clean-clone CI run of commit 6854f8c, and 11.52 mW on the schematic at the same commit. Over the same samples the core current sigma is 4.11 % on the extracted blocks and 3.02 % on the schematic. With the reference still a schematic inside the extracted run it read 3.56 % and 11.55 mW. The drawn pair splits the unit and the wide device into 16 and 64 fingers, each a device of its own with its own draw, so the extracted run draws other numbers for the same seed. The kit's threshold mismatch falls as the square root of each finger's area, so the fingers together have the spread of the single devices, and the common centroid removes gradients, which the kit's models do not hold. The sigma of 20 samples is itself uncertain by about 16 %, and the earlier runs with seeds 2 to 4 gave 2.5 to 4.2 %, so the change from 3.56 to 4.11 % is within the scatter of the estimate. The sigma stays above the 3 % aimed at.
 
 ``make mismatch-sensitivity`` (scripts/mismatch_sensitivity.py) moves the threshold of one device at a time by one sigma of the kit's mismatch model and records the change in the core current at tt on the schematic (doc/mismatch_sensitivity.csv).
 
@@ -338,7 +338,7 @@ power_normal_3sigma holds the normal power at 12 mW or less at the mean plus thr
 | xnwide           | 0.20 mV          | -0.31 %              |
 +------------------+------------------+----------------------+
 
-The replica's M1r is the largest term, since the core copies its Vgs at a gm/I near 13 per volt. Scaling this table's terms to the measured sigma, a 1:5 replica would bring the whole sigma to about 2.8 %. Its extra 0.36 mA (0.65 mW) would take the three-sigma normal power, now 11.55 mW, past 12 mW, so the replica stays at 1:10 and the 3 % aim stays open in signoff/pending, with the three attempts in doc/attempts/core_current_sigma.rst. The threshold terms add up to 2.3 %, and this run does not resolve the rest. RS alone should give about 0.9 %, from the kit's sheet-resistance mismatch and a current that goes as 1/RS squared, and the kit's models have mismatch parameters besides the threshold.
+The replica's M1r is the largest term, since the core copies its Vgs at a gm/I near 13 per volt. Scaling this table's terms to the measured sigma, a 1:5 replica would bring the whole sigma to about 2.8 %. Its extra 0.36 mA (0.65 mW) would take the three-sigma normal power, now 11.65 mW, past 12 mW, so the replica stays at 1:10 and the 3 % aim stays open in signoff/pending, with the three attempts in doc/attempts/core_current_sigma.rst. The threshold terms add up to 2.3 %, and this run does not resolve the rest. RS alone should give about 0.9 %, from the kit's sheet-resistance mismatch and a current that goes as 1/RS squared, and the kit's models have mismatch parameters besides the threshold.
 
 Layout
 ------
@@ -358,6 +358,6 @@ doc/figures/ holds a picture of each layout, drawn from the GDS by scripts/layou
 Sign-off
 --------
 
-signoff/annola.toml (kind models) includes the locked limits, lists the four leaf blocks and gives each its layout key, so every row there runs on the extractions. signoff/annola_core.toml, signoff/annola_bias.toml, signoff/annola_mirror.toml and signoff/annola_buffer.toml (kind analog) each judge one block's own row with that block alone extracted, with DRC and LVS. annola_bias's row is the start-up row at both temperature ends. Unmet rows, parts not built yet and the review's open aims stand in signoff/pending, which CI prints. There is no logic, since the mode pin drives the mirror's switches through a transistor inverter, so no logic bench, reset test or OpenROAD flow applies. Three faults are planted. A swapped mode polarity in the mirror's netlist and layout fails gain_normal, and an open follower drain in the buffer's layout fails LVS. The third draws the buffer's bias diode at the kit's minimum length of 0.15 um in the mirror's netlist and layout alike, so the sink no longer mirrors it 10:1 and the follower loses part of its bias. DRC and LVS stay clean, the normal-mode sweep compresses past the first set of amplitudes at ss_cold and ff_cold, and the second sweep gives the model an IIP3 of -12.58 dBm at ss_cold, -12.40 dBm at ss_hot and -13.78 dBm at ff_cold, so iip3_normal fails (the fault buffer_diode_short of ``signoff run signoff/annola.toml``, on the extracted blocks).
+signoff/annola.toml (kind models) includes the locked limits, lists the four leaf blocks and gives each its layout key, so every row there runs on the extractions. signoff/annola_core.toml, signoff/annola_bias.toml, signoff/annola_mirror.toml and signoff/annola_buffer.toml (kind analog) each judge one block's own row with that block alone extracted, with DRC and LVS. annola_bias's row is the start-up row at both temperature ends. Unmet rows, parts not built yet and the review's open aims stand in signoff/pending, which CI prints. There is no logic, since the mode pin drives the mirror's switches through a transistor inverter, so no logic bench, reset test or OpenROAD flow applies. Three faults are planted. A swapped mode polarity in the mirror's netlist and layout fails gain_normal, and an open follower drain in the buffer's layout fails LVS. The third draws the buffer's bias diode at the kit's minimum length of 0.15 um in the mirror's netlist and layout alike, so the sink no longer mirrors it 10:1 and the follower loses part of its bias. DRC and LVS stay clean. In the clean-clone CI run of commit 6854f8c the fault takes the model's IIP3 to -9.18 dBm at tt, -11.18 dBm at ss_cold, -10.20 dBm at ss_hot, -12.11 dBm at ff_cold and -7.12 dBm at ff_hot, where ff_cold's sweep compresses past the first set of amplitudes in both modes and its second sweep fits. iip3_normal fails at ff_cold alone, by 0.11 dB. The two-row core's intercept is about 1.1 dB higher than the first drawing's at tt, so the same slip that failed three corners of the first drawing now fails one.
 
-CI runs on 8 cores and aims at 30 minutes. On a clean clone it took 25.8 minutes and 186 core-minutes, of which the sign-off run's rows took 11.6 minutes, mostly in the model bench, and the buffer diode fault 13.5 minutes, since that fault runs the model bench again and two of its corners sweep twice (doc/failures.rst, Model fault beyond the sweep). Each ngspice run has one thread, fixed seeds and counted limits, and the model bench holds its runs to one per core over all corners.
+CI runs on 8 cores and aims at 30 minutes. On a clean clone with an empty HOME, at commit 6854f8c, it took 29.6 minutes and 197 core-minutes, with other simulations sharing the machine. Of that time the rows of signoff/annola.toml took 13 minutes, mostly in the model bench, and the buffer diode fault, which runs after them, 14 minutes, since that fault runs the model bench again and ff_cold sweeps twice. Each ngspice run has one thread, fixed seeds and counted limits, and the model bench holds its runs to one per core over all corners.

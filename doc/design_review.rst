@@ -70,12 +70,13 @@ The plan was reviewed before design work by reading and hand calculation against
 |      |          | high. The corners run ss only at 1.62 V.  |                                           | corner: start error 0.034 % and leg       |
 |      |          |                                           |                                           | current 0.003 nA at most.                 |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
-| DR13 | medium   | Normal power at 3 sigma about 12.3 mW,    | Reference at about four times its gate    | power_normal_3sigma 11.55 mW. Core        |
-|      |          | with a core current sigma of 4.96 %.      | area, RS set again for the same core      | current sigma 3.56 % on the 20 fixed      |
-|      |          |                                           | current.                                  | samples, about 3.3 % over four seeds,     |
-|      |          |                                           |                                           | above the 3 % aim; make                   |
-|      |          |                                           |                                           | mismatch-sensitivity names the replica as |
-|      |          |                                           |                                           | the largest term. Three attempts in       |
+| DR13 | medium   | Normal power at 3 sigma about 12.3 mW,    | Reference at about four times its gate    | power_normal_3sigma 11.65 mW with the     |
+|      |          | with a core current sigma of 4.96 %.      | area, RS set again for the same core      | reference drawn. Core current sigma 4.11 %|
+|      |          |                                           | current.                                  | on the 20 fixed samples (3.56 % before the|
+|      |          |                                           |                                           | reference was drawn), above the 3 % aim;  |
+|      |          |                                           |                                           | make mismatch-sensitivity names the       |
+|      |          |                                           |                                           | replica as the largest term. Three        |
+|      |          |                                           |                                           | attempts in                               |
 |      |          |                                           |                                           | doc/attempts/core_current_sigma.rst;      |
 |      |          |                                           |                                           | listed in signoff/pending.                |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+

@@ -500,7 +500,8 @@ def sentence_list(items):
     return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
 
 
-def document(inputs, output, table, notes, definition_rows, area_rows, configs, choices, two_tone_corners):
+def document(inputs, output, table, notes, definition_rows, area_rows, configs, choices, two_tone_corners, run=None,
+             two_tone_run=None):
     limits = configs[0]["corners"]
     supplies = [corner["vdd"] for corner in limits]
     temperatures = [corner["temp"] for corner in limits]
@@ -536,7 +537,8 @@ def document(inputs, output, table, notes, definition_rows, area_rows, configs, 
         "are taken over the corners, the supply and temperature points and the mismatch samples of the row's last "
         "run, and Typ is the value at tt, "
         "or the mean of the samples for a mismatch row. A row taken only at the supply and temperature ends has "
-        f"no Typ. The values come from {runs}. In the run of signoff/annola.toml the four blocks are extracted "
+        f"no Typ. The values come from {runs}{f', in {run}' if run else ''}. "
+        "In the run of signoff/annola.toml the four blocks are extracted "
         "(capacitance only), with the gate resistance of M1 and of the follower estimated from the layout in the "
         "top netlist, and in each block's own run that block alone is extracted. A row marked model is judged on "
         "the real-number model.", 110) + "\n\n"
@@ -575,7 +577,8 @@ def document(inputs, output, table, notes, definition_rows, area_rows, configs, 
     sections.append(heading("Linearity", "^") + "\n" + figure_block(
         figures / "datasheet_two_tone.png", output,
         "Two-tone output fundamental and third-order product against input power per tone in normal mode at "
-        f"{sentence_list(two_tone_corners)}. The markers come from the extracted blocks (``make two-tone``, doc/two_tone.csv), filled where the level is "
+        f"{sentence_list(two_tone_corners)}. The markers come from the extracted blocks"
+        f"{f' of {two_tone_run}' if two_tone_run else ''} (``make two-tone``, doc/two_tone.csv), filled where the level is "
         "in the intercept fit, with the worse of the two IM3 products. The lines come from the real-number model "
         "(doc/model_two_tone.csv, gathered by make model-record from the model bench at each corner). The dotted vertical line marks the iip3_normal "
         "limit."))
@@ -608,6 +611,8 @@ def main():
     parser.add_argument("--startup", default="doc/startup_ramp.csv")
     parser.add_argument("--two-tone", default="doc/two_tone.csv")
     parser.add_argument("--model-two-tone", default="doc/model_two_tone.csv")
+    parser.add_argument("--run", help="the sign-off run that build/signoff holds, as the datasheet names it")
+    parser.add_argument("--two-tone-run", help="the design that doc/two_tone.csv was simulated on, where it is not the present one")
     arguments = parser.parse_args()
     output = Path(arguments.output)
     output = (output if output.is_absolute() else ROOT / output).resolve()
@@ -693,7 +698,8 @@ def main():
     plot_mode(mode, figures / "datasheet_mode_edges.png")
     plot_startup(startup, figures / "datasheet_startup.png")
     text = document(inputs, output, table, notes, definition_rows, area_rows, configs,
-                    (gain_worst, s11_worst, startups), list(dict.fromkeys(row["corner"] for row in two_tone)))
+                    (gain_worst, s11_worst, startups), list(dict.fromkeys(row["corner"] for row in two_tone)),
+                    arguments.run, arguments.two_tone_run)
     (output / "datasheet.rst").write_text(text)
     print(f"wrote {relative(output / 'datasheet.rst')} and five figures in {relative(figures)}")
 

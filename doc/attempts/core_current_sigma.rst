@@ -1,7 +1,7 @@
 Core current sigma
 ==================
 
-The design review (DR13) aimed the core current's mismatch sigma at 3 % or less at tt, so that power_normal_3sigma keeps margin to its 12 mW. On the extracted blocks the sigma is 3.56 % over the 20 fixed-seed samples of ``signoff run signoff/annola.toml``, and power_normal_3sigma reads 11.55 mW. The aim stays open in signoff/pending with that figure.
+The design review (DR13) aimed the core current's mismatch sigma at 3 % or less at tt, so that power_normal_3sigma keeps margin to its 12 mW. On the extracted blocks the sigma was 3.56 % over the 20 fixed-seed samples of ``signoff run signoff/annola.toml``, and power_normal_3sigma read 11.55 mW, with the reference still a schematic. With the reference drawn, in the clean-clone CI run of commit 6854f8c, the sigma reads 4.11 % and power_normal_3sigma 11.65 mW, which draws other numbers for the same seeds (doc/design.rst, Mismatch). The attempts below were made before the reference was drawn. The aim stays open in signoff/pending with the present figure.
 
 Analysis
 --------
@@ -36,4 +36,4 @@ Attempt 3 keeps the replica current. The longer M1r needs a narrower width to gi
 Result
 ------
 
-Within the 12 mW of power_normal_3sigma, no attempt brings the core current sigma to 3 %. The best figure is that of the design, 3.56 % on the extracted blocks over the 20 fixed-seed samples.
+Within the 12 mW of power_normal_3sigma, no attempt brings the core current sigma to 3 %. The best figure is that of the design, 3.56 % on the extracted blocks over the 20 fixed-seed samples before the reference was drawn and 4.11 % after.

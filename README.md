@@ -28,45 +28,49 @@ ANNOLA is a 2.4 GHz low-noise amplifier for a Bluetooth Low Energy receiver on S
 
 ## Results
 
-The table gives the worst value of each row over the five corners of the specification, with 20 fixed-seed mismatch samples at tt where a row asks for them. The extracted column comes from `signoff run signoff/annola.toml`, which simulates the core, the mirror and the follower from their Magic extractions (capacitance only) and the reference from its schematic, with the coils attached in the testbenches. The schematic column comes from `signoff sim signoff/annola.toml ac noise power mode startup stability stability_out impedance function --schematic`. The three block rows come from `signoff run signoff/<block>.toml`, with that block alone extracted. Gain is the voltage from half the source's open-circuit voltage to the mixer input.
+The table gives the worst value of each row over the five corners of the specification, with 20 fixed-seed mismatch samples at tt where a row asks for them. The extracted column comes from `signoff run signoff/annola.toml` in the clean-clone CI run of commit 6854f8c, which simulates all four blocks from their Magic extractions (capacitance only), with the coils attached in the testbenches and the gate-resistance estimates in the top. The schematic column comes from `signoff sim signoff/annola.toml ac noise power mode startup stability stability_out impedance function --schematic` at the same commit. The four block rows come from `signoff run signoff/<block>.toml` in the same CI run, with that block alone extracted. Gain is the voltage from half the source's open-circuit voltage to the mixer input.
 
 | Row | Limit | Schematic | Extracted |
 |---|---|---|---|
-| gain_normal | 13 dB min | 15.41 dB, ff_hot | 14.98 dB, ff_hot |
-| nf_normal | 4.0 dB max | 2.97 dB, ss_hot | 3.15 dB, ss_hot |
-| s11_normal | -10 dB max | -8.62 dB, ff_cold, missed | -12.82 dB, ff_cold |
-| gain_lowpower | 9 dB min | 12.51 dB, ss_cold | 11.73 dB, ss_cold |
-| iip3_normal | -12 dBm min, on the model | not run | -8.23 dBm, ss_cold |
+| gain_normal | 13 dB min | 14.06 dB, ss_cold | 14.41 dB, ss_cold |
+| nf_normal | 4.0 dB max | 3.64 dB, ss_hot | 3.58 dB, ss_hot |
+| s11_normal | -10 dB max | -7.13 dB, ff_cold, missed | -10.91 dB, ss_hot |
+| gain_lowpower | 9 dB min | 8.68 dB, ss_cold, missed | 9.98 dB, ss_cold |
+| iip3_normal | -12 dBm min, on the model | not run | -6.43 dBm, ss_cold |
 | bias_settle | 1 us max | 0.35 us, ss_hot | 0.37 us, ss_hot |
-| power_normal | 12 mW max, tt | 10.74 mW | 10.74 mW |
-| model_gain | 1 dB max, on the model | not run | 0.013 dB, ss_cold |
-| startup | 5 % max | 0.034 %, ss at 85 C | 0.034 %, ss at 85 C |
-| stability | 1.0 min | 1.016, ff_cold | 1.016, ff_cold |
-| function_typical | 13 dB min, tt | 16.27 dB | 15.44 dB |
-| function_corners | 13 dB min | 15.52 dB, ff_hot | 14.68 dB, ff_hot |
-| gain_normal_mismatch | 13 dB min | 16.05 dB, sample 2 | 15.52 dB, sample 10 |
-| s11_normal_mismatch | -10 dB max | -10.40 dB, sample 10 | -13.70 dB, sample 10 |
-| gain_lowpower_mismatch | 9 dB min | 13.04 dB, sample 6 | 12.05 dB, sample 10 |
-| power_normal_mismatch | 12 mW max | 11.11 mW, sample 10 | 11.27 mW, sample 12 |
-| s11_lowpower (stretch) | -7 dB max | -9.77 dB, ff_hot | -8.46 dB, ss_cold |
+| power_normal | 12 mW max, tt | 10.81 mW | 10.81 mW |
+| model_gain | 1 dB max, on the model | not run | 0.0095 dB, ss_hot |
+| startup | 5 % max | 0.034 %, ss at 85 C | 0.033 %, ss at 85 C |
+| stability | 1.0 min | 1.02, ff_hot | 1.02, ff_hot |
+| function_typical | 13 dB min, tt | 15.05 dB | 14.55 dB |
+| function_corners | 13 dB min | 14.56 dB, ss_cold | 14.33 dB, ss_cold |
+| gain_normal_mismatch | 13 dB min | 14.42 dB, sample 18 | 14.34 dB, sample 8 |
+| s11_normal_mismatch | -10 dB max | -7.47 dB, sample 17, missed | -11.09 dB, sample 5 |
+| gain_lowpower_mismatch | 9 dB min | 10.33 dB, sample 11 | 10.44 dB, sample 5 |
+| power_normal_mismatch | 12 mW max | 11.21 mW, sample 17 | 11.28 mW, sample 6 |
+| s11_lowpower (stretch) | -7 dB max | -6.69 dB, ss_hot, missed | -8.28 dB, ss_hot |
 | power_lowpower (stretch) | 3 mW max, tt | 3.82 mW, missed | 3.82 mW, missed |
-| annola_core: nf_normal | 4.0 dB max | 2.97 dB, ss_hot | 3.22 dB, ss_hot |
+| annola_core: nf_normal | 4.0 dB max | 3.64 dB, ss_hot | 3.73 dB, ss_hot |
+| annola_bias: startup | 5 % max | 0.034 %, ss at 85 C | 0.033 %, ss at 85 C |
 | annola_mirror: bias_settle | 1 us max | 0.35 us, ss_hot | 0.35 us, ss_hot |
-| annola_buffer: gain_normal | 13 dB min | 15.41 dB, ff_hot | 15.39 dB, ff_hot |
-| mode_current_ratio | 3.6 to 4.4 | 3.80, ff_hot | 3.84, ff_hot |
-| startup_supply | 5 % max | 0.034 %, ss at 1.62 V, 85 C | 0.034 %, ss at 1.62 V, 85 C |
+| annola_buffer: gain_normal | 13 dB min | 14.06 dB, ss_cold | 14.09 dB, ss_cold |
+| mode_current_ratio | 3.6 to 4.4 | 3.76, ff_cold | 3.89, ff_hot |
+| startup_supply | 5 % max | 0.034 %, ss at 1.62 V, 85 C | 0.033 %, ss at 1.62 V, 85 C |
 | startup_leg_off | 10 nA max | 0.003 nA, ff at 1.98 V, 85 C | 0.003 nA, ff at 1.98 V, 85 C |
-| stability_out | 1.05 min | 2.56, ff_cold | 2.57, ff_cold |
-| drain_real_normal | 0 ohm min | 3.47 ohm, ss_hot | 2.13 ohm, ff_cold |
-| drain_real_lowpower | 0 ohm min | 3.38 ohm, ss_hot | 2.53 ohm, ss_hot |
-| cascode_real_normal | 0 ohm min | 14.81 ohm, ss_hot | 11.32 ohm, ss_hot |
-| cascode_real_lowpower | 0 ohm min | 14.45 ohm, ss_hot | 11.12 ohm, ss_hot |
-| gain_step | 1 to 5 dB | 0.97 dB, ff_cold, missed (up to 3.96 dB) | 1.40 dB, ff_cold (up to 4.24 dB, ss_hot) |
-| power_normal_3sigma | 12 mW max, tt | 11.33 mW | 11.55 mW |
+| stability_out | 1.05 min | 2.82, ff_cold | 2.84, ff_cold |
+| drain_real_normal | 0 ohm min | 6.30 ohm, ss_hot | 3.61 ohm, ff_cold |
+| drain_real_lowpower | 0 ohm min | 6.26 ohm, ss_hot | 4.09 ohm, ss_hot |
+| cascode_real_normal | 0 ohm min | 14.88 ohm, ss_hot | 9.65 ohm, ss_hot |
+| cascode_real_lowpower | 0 ohm min | 15.09 ohm, ss_hot | 9.78 ohm, ss_hot |
+| gain_step | 1 to 5 dB | 5.29 dB, ss_cold, missed (from 2.19 dB) | 4.41 dB, ss_cold (from 2.30 dB) |
+| gain_peak_normal | 2.40 to 2.48 GHz, tt | 2.71 GHz, missed | 2.41 GHz |
+| power_normal_3sigma | 12 mW max, tt | 11.52 mW | 11.65 mW |
 
-The rows above mode_current_ratio are the specification's, and the rest are the project's own. Sign-off is on the extracted column, where every row that has a figure is met except the stretch row power_lowpower. Lg, Ls, Ld, the tuning capacitor and the switched shunt were chosen on the extraction, so the schematic, which lacks about 70 fF at the input and 100 fF at the drain, misses s11_normal and gain_step at ff_cold.
+The rows above mode_current_ratio are the specification's, and the rest are the project's own. Sign-off is on the extracted column, where every row that has a figure is met except the stretch row power_lowpower. Lg, Ls, Ld, the tuning capacitor and the switched shunt were chosen on the extraction, so the schematic, which lacks the drawn core's capacitance at the input and at the drain, peaks at 2.71 GHz and misses s11_normal, gain_lowpower, gain_step and s11_lowpower at some corners. The worst NF, 3.58 dB at ss_hot, meets the 4.0 dB limit but not the 3.3 dB aimed at with the gate-resistance estimates in place, which stays open in `signoff/pending` (doc/design.rst, Gate resistance).
 
-iip3_normal and model_gain are judged on the real-number SystemVerilog model (doc/model.rst), whose a1 and a3 the command bench `model` fits at each corner from a single-tone sweep of the extracted blocks. The model's two-tone IIP3 is within 0.3 dB of `make two-tone` on the extracted blocks at tt and ss_cold (doc/design.rst, Linearity and the model). The schematic column does not run the model bench. A planted slip in the buffer's bias diode takes the model's IIP3 below the specification's -12 dBm and fails iip3_normal (doc/design.rst, Sign-off). The open items are listed in `signoff/pending`. The datasheet, doc/datasheet.rst, gives every row with its least, typical and greatest value over the corners and mismatch samples, and the main curves. The design is described in doc/design.rst.
+iip3_normal and model_gain are judged on the real-number SystemVerilog model (doc/model.rst), whose a1 and a3 the command bench `model` fits at each corner from a single-tone sweep of the extracted blocks. The schematic column does not run the model bench. A planted slip in the buffer's bias diode takes the model's IIP3 to -12.11 dBm at ff_cold and fails iip3_normal (doc/design.rst, Sign-off). The open items are listed in `signoff/pending`. The datasheet, doc/datasheet.rst, gives every row with its least, typical and greatest value over the corners and mismatch samples, and the main curves. The design is described in doc/design.rst.
+
+CI on a clean clone with an empty HOME took 29.6 minutes on 8 cores for that run, with other simulations sharing the machine, and every configuration ended SIGNOFF PASS.
 
 ## Layout
 
