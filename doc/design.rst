@@ -251,35 +251,35 @@ The startup bench runs at 1.62 and 1.98 V and at -40 and 85 C at every corner. I
 Crossings
 ---------
 
-``make crossings`` (scripts/crossings.py) runs the ac, noise, mode and startup benches on the extracted blocks at ss and ff with resistors and capacitors both low and both high, at 1.62 and 1.98 V and at -40 and 85 C, and at tt with resistors and capacitors low and high, 18 points in all. It writes doc/crossings.csv. No row misses its limit at any crossing. The least margin of each row is below, with the value in brackets.
+``make crossings`` (scripts/crossings.py) runs the ac, noise, mode and startup benches on the extracted blocks at ss and ff with resistors and capacitors both low and both high, at 1.62 and 1.98 V and at -40 and 85 C, and at tt with resistors and capacitors low and high, 18 points in all. It writes doc/crossings.csv, here from commit 58b7a4a. No row of the specification misses its limit at any crossing. The least margin of each row is below, with the value in brackets.
 
 +--------------------------+------------------------+------------------------------------+
 | Row                      | Least margin           | Where                              |
 +==========================+========================+====================================+
-| gain_normal              | 1.54 dB (14.54 dB)     | ff, passives low, 1.62 V, 85 C     |
+| gain_normal              | 0.67 dB (13.67 dB)     | ss, passives low, 1.62 V, -40 C    |
 +--------------------------+------------------------+------------------------------------+
-| nf_normal                | 0.79 dB (3.21 dB)      | ff, passives high, 1.62 V, 85 C    |
+| nf_normal                | 0.42 dB (3.58 dB)      | ss, passives high, 1.62 V, 85 C    |
 +--------------------------+------------------------+------------------------------------+
-| s11_normal               | 1.61 dB (-11.61 dB)    | ff, passives high, 1.62 V, 85 C    |
+| s11_normal               | 0.74 dB (-10.74 dB)    | ff, passives high, 1.98 V, 85 C    |
 +--------------------------+------------------------+------------------------------------+
-| gain_lowpower            | 2.73 dB (11.73 dB)     | ss, passives high, 1.62 V, -40 C   |
+| gain_lowpower            | 0.98 dB (9.98 dB)      | ss, passives high, 1.62 V, -40 C   |
 +--------------------------+------------------------+------------------------------------+
 | bias_settle              | 0.61 us (0.39 us)      | ff, passives high, 1.62 V, 85 C    |
 +--------------------------+------------------------+------------------------------------+
-| startup                  | 4.97 % (0.034 %)       | ss, passives high, 1.62 V, 85 C    |
+| startup                  | 4.97 % (0.033 %)       | ss, passives high, 1.62 V, 85 C    |
 +--------------------------+------------------------+------------------------------------+
-| s11_lowpower (stretch)   | 0.79 dB (-7.79 dB)     | ff, passives high, 1.62 V, 85 C    |
+| s11_lowpower (stretch)   | 0.92 dB (-7.92 dB)     | ff, passives high, 1.62 V, 85 C    |
 +--------------------------+------------------------+------------------------------------+
-| mode_current_ratio       | 0.24 (3.84)            | ff, passives low, 1.62 V, 85 C     |
+| mode_current_ratio       | 0.29 (3.89)            | ff, passives low, 1.98 V, 85 C     |
 +--------------------------+------------------------+------------------------------------+
-| startup_supply           | 4.97 % (0.034 %)       | ss, passives high, 1.62 V, 85 C    |
+| startup_supply           | 4.97 % (0.033 %)       | ss, passives high, 1.62 V, 85 C    |
 +--------------------------+------------------------+------------------------------------+
 | startup_leg_off          | 10 nA (0.003 nA)       | ff, passives high, 1.98 V, 85 C    |
 +--------------------------+------------------------+------------------------------------+
-| gain_step                | 0.40 dB (1.40 dB)      | ff, passives low, 1.98 V, -40 C    |
+| gain_step                | 0.54 dB (4.46 dB)      | ff, passives high, 1.62 V, 85 C    |
 +--------------------------+------------------------+------------------------------------+
 
-The fast corner at low supply and high temperature is the tightest point for NF and S11, and the low-passive fast corner at cold for the gain step.
+The slow corner at low supply and low passives is the tightest point for gain, the hot slow corner for NF, and the fast corner with high passives for S11 and the gain step. gain_peak_normal is held at tt alone, where the tank is tuned. Across the crossings the peak moves from 2.38 GHz (ff, passives low, 1.62 V, -40 C) to 2.44 GHz (ss, passives high, 1.98 V, 85 C), and the gain and S11 rows hold the band at every crossing.
 
 Noise contributions
 -------------------
