@@ -1,27 +1,27 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and hand calculation against the requirements, and each finding below was fixed in the plan as stated. A second reading of the plan added case R1. The first whole circuit was then reviewed on its schematic at every corner and at crossings, which added DR12 to DR19. The last column names the test or run that covers each finding, and says what has not been run yet. Its figures are from ``signoff run signoff/annola.toml``, on the extracted core, mirror and follower, unless a make target or the schematic is named.
+The plan was reviewed before design work by reading and hand calculation against the requirements, and each finding below was fixed in the plan as stated. A second reading of the plan added case R1. The first whole circuit was then reviewed on its schematic at every corner and at crossings, which added DR12 to DR19. The last column names the test or run that covers each finding, and says what has not been run yet. Its figures are from ``signoff run signoff/annola.toml`` in the clean-clone CI run of commit 6854f8c, with all four blocks extracted, unless a make target, the schematic or another commit is named.
 
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | Id   | Severity | Failing case                              | Fix                                       | Covered by                                |
 +======+==========+===========================================+===========================================+===========================================+
-| DR1  | high     | A Q 8 drain tank of about 70 ohm needs Ld | Poly shunts across a larger Ld set the    | ac at every corner: gain_normal 14.98 to  |
-|      |          | near 0.5 nH, and the MIM corners move f0  | load. Ld is now 6.5 nH with 200 ohm fixed | 16.23 dB. make crossings: 14.54 dB at     |
-|      |          | enough to take gain_normal to about 12.5  | and 260 ohm switched.                     | least (ff, passives low, 1.62 V, 85 C).   |
+| DR1  | high     | A Q 8 drain tank of about 70 ohm needs Ld | Poly shunts across a larger Ld set the    | ac at every corner: gain_normal 14.41 to  |
+|      |          | near 0.5 nH, and the MIM corners move f0  | load. Ld is now 5.5 nH with 200 ohm fixed | 14.69 dB. make crossings: 13.67 dB at     |
+|      |          | enough to take gain_normal to about 12.5  | and 260 ohm switched.                     | least (ss, passives low, 1.62 V, -40 C).  |
 |      |          | dB at ss_hot.                             |                                           |                                           |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
-| DR2  | high     | Low-power gain near 8.6 dB at the worst   | A pfet switch opens part of the shunt in  | ac: gain_lowpower 11.73 dB at ss_cold;    |
-|      |          | corner, below 9 dB.                       | low-power mode.                           | gain_lowpower_mismatch 12.05 dB worst of  |
-|      |          |                                           |                                           | 20; make crossings: 11.73 dB at least.    |
+| DR2  | high     | Low-power gain near 8.6 dB at the worst   | A pfet switch opens part of the shunt in  | ac: gain_lowpower 9.98 dB at ss_cold;     |
+|      |          | corner, below 9 dB.                       | low-power mode.                           | gain_lowpower_mismatch 10.44 dB worst of  |
+|      |          |                                           |                                           | 20; make crossings: 9.98 dB at least.     |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
-| DR3  | high     | With the cascode gate on vdd the replica  | One cascode bias drives both cascode      | power_normal 10.74 mW; make vdd-sweep     |
-|      |          | and core M1 sit at different Vds, and the | gates.                                    | (schematic): core over replica 9.37 to    |
-|      |          | core runs 10 to 50 % above its ratio.     |                                           | 9.41 from 1.62 to 1.98 V.                 |
+| DR3  | high     | With the cascode gate on vdd the replica  | One cascode bias drives both cascode      | power_normal 10.81 mW; make vdd-sweep     |
+|      |          | and core M1 sit at different Vds, and the | gates.                                    | (schematic): core over replica 9.47 to    |
+|      |          | core runs 10 to 50 % above its ratio.     |                                           | 9.52 from 1.62 to 1.98 V.                 |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | DR4  | high     | A typical point on the expansive side of  | The Qs sweep runs at tt, ss_cold and      | make qs-sweep; iip3_normal on the model:  |
-|      |          | the gm3 null reads -18 to -20 dBm at      | ff_hot, and the point is chosen by the    | -8.23 dBm at ss_cold, compressive (a3/a1  |
-|      |          | ss_cold.                                  | worst corner.                             | at -135 degrees).                         |
+|      |          | the gm3 null reads -18 to -20 dBm at      | ff_hot, and the point is chosen by the    | -6.43 dBm at ss_cold, compressive (a3/a1  |
+|      |          | ss_cold.                                  | worst corner.                             | at -140 degrees).                         |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | DR5  | medium   | Gain from sp puts 50 ohm across the mixer | Gain and S11 come from one .ac run with   | ac bench.                                 |
 |      |          | input and reads about 5 dB low.           | the mixer input model as the load.        |                                           |
@@ -30,31 +30,31 @@ The plan was reviewed before design work by reading and hand calculation against
 |      |          | when a3 is out of phase with a1.          | of a3/a1.                                 | 90 degrees). The model bench fits the     |
 |      |          |                                           |                                           | complex a1 and a3 at every corner and     |
 |      |          |                                           |                                           | prints the phase of a3/a1. make two-tone  |
-|      |          |                                           |                                           | on the extracted blocks reads -4.38 dBm   |
-|      |          |                                           |                                           | at tt and -8.49 dBm at ss_cold, within    |
-|      |          |                                           |                                           | 0.3 dB of the model.                      |
+|      |          |                                           |                                           | on the first drawing (commit 744b387)     |
+|      |          |                                           |                                           | read -4.38 dBm at tt and -8.49 dBm at     |
+|      |          |                                           |                                           | ss_cold, within 0.3 dB of that drawing's  |
+|      |          |                                           |                                           | model; not run on the present core.       |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
-| DR7  | medium   | A 1:20 replica with 2 um2 of gate gives   | Replica at 1:10 with 4.05 um2 of gate,    | power_normal_mismatch 11.27 mW worst of   |
+| DR7  | medium   | A 1:20 replica with 2 um2 of gate gives   | Replica at 1:10 with 4.05 um2 of gate,    | power_normal_mismatch 11.28 mW worst of   |
 |      |          | 4.5 to 6 % current sigma, and the         | and a reference grown for matching.       | 20; see DR13.                             |
 |      |          | reference had no budget.                  |                                           |                                           |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
-| DR8  | medium   | A dead mode switch passes settle_us, a    | settle_us is timed only from an edge that | mode bench; mode_current_ratio 3.84 to    |
-|      |          | stuck start-up leg cancels out, and a     | crosses the midpoint; current ratio row;  | 3.95; startup bench; planted fault        |
+| DR8  | medium   | A dead mode switch passes settle_us, a    | settle_us is timed only from an edge that | mode bench; mode_current_ratio 3.89 to    |
+|      |          | stuck start-up leg cancels out, and a     | crosses the midpoint; current ratio row;  | 3.96; startup bench; planted fault        |
 |      |          | failed operating point turns silently     | start reference with the leg disabled by  | swapped_mode_polarity, caught by          |
 |      |          | into a transient one.                     | alter; transient fallback off.            | gain_normal.                              |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | DR9  | medium   | Time constants of 150 ns and 50 ns need   | RB (Cin + Cgs1) about 65 ns, replica node | bias_settle 0.23 to 0.37 us over the      |
 |      |          | 0.6 to 0.75 us for 5 %.                   | under 10 ns, charge injection balanced.   | corners.                                  |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
-| DR10 | medium   | RB of 10 kohm at Qs near 4 exceeds its NF | RB is 15 kohm.                            | make noise-summary (schematic): RB 1.2 %  |
+| DR10 | medium   | RB of 10 kohm at Qs near 4 exceeds its NF | RB is 15 kohm.                            | make noise-summary (schematic): RB 0.9 %  |
 |      |          | share.                                    |                                           | of the output noise at tt.                |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
-| DR11 | low      | mu is near 1.02 at 0.1 GHz whatever the   | The target is the passive floor at low    | stability bench: 1.016 to 1.021 at 0.1    |
-|      |          | core does.                                | frequency and 1.2 above 1 GHz, and the    | GHz. Above 1 GHz normal mode gives 1.21   |
-|      |          |                                           | bench prints where mu_min falls.          | to 1.38 and low-power mode 1.14 to 1.30,  |
+| DR11 | low      | mu is near 1.02 at 0.1 GHz whatever the   | The target is the passive floor at low    | stability bench: 1.017 to 1.021 at 0.1    |
+|      |          | core does.                                | frequency and 1.2 above 1 GHz, and the    | GHz. Above 1 GHz normal mode gives 1.19   |
+|      |          |                                           | bench prints where mu_min falls.          | to 1.38 and low-power mode 1.13 to 1.26,  |
 |      |          |                                           |                                           | below the 1.2 target in low-power mode at |
-|      |          |                                           |                                           | tt and the ss corners but above 1. See    |
-|      |          |                                           |                                           | DR14.                                     |
+|      |          |                                           |                                           | some corners but above 1. See DR14.       |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | R1   | high     | A cubic-only fit of a sweep to 60 mV,     | The fit has a complex fifth-order term,   | tests/test_iip3.py runs the exact case    |
 |      |          | with a3/a1 = +280 V^-2 and a5/a1 = -3e4   | still returns a1 and a3, and fails when   | and recovers -13.2 dBm, and another test  |
@@ -67,7 +67,7 @@ The plan was reviewed before design work by reading and hand calculation against
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | DR12 | high     | At ss, 1.98 V and -40 C the start-up leg  | xsense is two fingers of the pair's unit, | startup_supply and startup_leg_off at     |
 |      |          | never turns off and the core runs 22.5 %  | so it tracks nbias.                       | 1.62 and 1.98 V and -40 and 85 C at every |
-|      |          | high. The corners run ss only at 1.62 V.  |                                           | corner: start error 0.034 % and leg       |
+|      |          | high. The corners run ss only at 1.62 V.  |                                           | corner: start error 0.033 % and leg       |
 |      |          |                                           |                                           | current 0.003 nA at most.                 |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | DR13 | medium   | Normal power at 3 sigma about 12.3 mW,    | Reference at about four times its gate    | power_normal_3sigma 11.65 mW with the     |
@@ -80,12 +80,13 @@ The plan was reviewed before design work by reading and hand calculation against
 |      |          |                                           |                                           | doc/attempts/core_current_sigma.rst;      |
 |      |          |                                           |                                           | listed in signoff/pending.                |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
-| DR14 | medium   | mu_min equals 1/max abs(S22) of the mixer | Locked row kept. 51 ohm in series with    | stability_out 2.57 at least; drain_real   |
-|      |          | model's series capacitor, so the figure   | the follower's gate and between the       | 2.13 ohm and cascode_real 11.1 ohm at     |
-|      |          | cannot show a lost margin.                | cascode decoupling and M2's gates.        | least, both modes.                        |
+| DR14 | medium   | mu_min equals 1/max abs(S22) of the mixer | Locked row kept. 34 ohm of damping with   | stability_out 2.84 at least; drain_real   |
+|      |          | model's series capacitor, so the figure   | the 19.5 ohm gate estimate in series with | 3.61 ohm and cascode_real 9.65 ohm at     |
+|      |          | cannot show a lost margin.                | the follower's gate, and 51 ohm between   | least, both modes.                        |
+|      |          |                                           | the cascode decoupling and M2's gates.    |                                           |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
-| DR15 | medium   | Low-power gain above normal gain at tt    | Part of the shunt stays in low-power mode | gain_step 1.40 to 4.24 dB at every        |
-|      |          | and a spread of 8.5 dB over the corners.  | (200 ohm), and 260 ohm is switched.       | corner; gain_lowpower 11.73 dB at least.  |
+| DR15 | medium   | Low-power gain above normal gain at tt    | Part of the shunt stays in low-power mode | gain_step 2.30 to 4.41 dB at every        |
+|      |          | and a spread of 8.5 dB over the corners.  | (200 ohm), and 260 ohm is switched.       | corner; gain_lowpower 9.98 dB at least.   |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | DR16 | medium   | Qs computed from BSIM's intrinsic cgs,    | Cgs1 from the gate's input admittance at  | make qs-sweep (schematic): Cgs1 304.8 fF  |
 |      |          | which leaves out overlap and gate-bulk    | 2.44 GHz through a 0 V probe on every     | and Qs 4.28 at the chosen 270 um, where   |
@@ -93,17 +94,18 @@ The plan was reviewed before design work by reading and hand calculation against
 |      |          |                                           |                                           | stands.                                   |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | DR17 | medium   | The single-tone fit at tt reads well      | The model bench extrapolates the bias     | Model bench (signoff run                  |
-|      |          | above a two-tone run, and the ss_cold     | settling from three windows of each run,  | signoff/annola.toml): -8.23 dBm at        |
-|      |          | margin is under 1 dB.                     | and its fit takes the longest window      | ss_cold with slope 3.08, 3.8 dB above the |
-|      |          |                                           | whose departure from a1 A rises with a    | limit. make two-tone: -8.49 dBm at        |
-|      |          |                                           | slope of 2.7 to 3.3 and which passes the  | ss_cold and -4.38 dBm at tt, slopes 2.91  |
-|      |          |                                           | 0.3 dB test. The two-tone target runs at  | to 3.24, within 0.3 dB of the model.      |
-|      |          |                                           | tt and ss_cold and records the IM3 slope  |                                           |
+|      |          | above a two-tone run, and the ss_cold     | settling from three windows of each run,  | signoff/annola.toml): -6.43 dBm at        |
+|      |          | margin is under 1 dB.                     | and its fit takes the longest window      | ss_cold, 5.6 dB above the limit. make     |
+|      |          |                                           | whose departure from a1 A rises with a    | two-tone on the first drawing (commit     |
+|      |          |                                           | slope of 2.7 to 3.3 and which passes the  | 744b387): -8.49 dBm at ss_cold and -4.38  |
+|      |          |                                           | 0.3 dB test. The two-tone target runs at  | dBm at tt, slopes 2.91 to 3.24, within    |
+|      |          |                                           | tt and ss_cold and records the IM3 slope  | 0.3 dB of that drawing's model.           |
 |      |          |                                           | at each level.                            |                                           |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | DR18 | low      | M1 has 0.13 V of Vds above Vdsat at       | Two stacked weak-inversion diodes set     | make operating-point (schematic): M1      |
-|      |          | ss_cold (drain 0.21 V).                   | cascode_bias and follow the core's Vgs.   | drain 0.59 V at ss_cold, 0.51 V above     |
-|      |          |                                           |                                           | Vdsat.                                    |
+|      |          | ss_cold (drain 0.21 V).                   | cascode_bias and follow the core's Vgs.   | drain 0.58 V at ss_cold, 0.51 V above     |
+|      |          |                                           |                                           | Vdsat, and at least 0.30 V above Vdsat at |
+|      |          |                                           |                                           | every point.                              |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | DR19 | low      | The core current falls with resistance in | The replica's ground joins the core's     | every row on the extracted blocks, with   |
 |      |          | the Ls return and in the supply feeds.    | source return, and 7 pF of MIM decouples  | 0.5 ohm in the shared return.             |
