@@ -93,7 +93,7 @@ The design sweeps run outside CI and write their results under doc/. The plots n
 |---|---|---|
 | `make qs-sweep` | doc/qs_sweep.csv, doc/figures/qs_sweep.png | schematic |
 | `make single-tone` | doc/single_tone.csv, doc/single_tone_fits.csv (10 ps step, superseded by the model bench) | extracted |
-| `make two-tone` | doc/two_tone.csv, doc/two_tone_fits.csv, doc/figures/two_tone.png | extracted |
+| `make two-tone` | doc/two_tone.csv, doc/two_tone_fits.csv, doc/figures/two_tone.png (first drawing, commit 744b387) | extracted |
 | `make model-record` | doc/model_two_tone.csv | model, from the extracted blocks |
 | `make datasheet-sweeps` | doc/ac_sweep.csv, doc/noise_sweep.csv, doc/mode_edges.csv, doc/startup_ramp.csv | extracted |
 | `make datasheet` | doc/datasheet.rst, doc/figures/datasheet_*.png | from the files above and the last `signoff run` |
