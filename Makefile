@@ -5,7 +5,7 @@ LAYOUTS := annola_core annola_bias annola_mirror annola_buffer
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typical layout extracted test model model-record two-tone datasheet-sweeps datasheet qs-sweep vdd-sweep crossings single-tone gate-resistance noise-summary operating-point mismatch-sensitivity clean
+.PHONY: all typical layout extracted test model model-record two-tone datasheet-sweeps datasheet qs-sweep feedback-sweep vdd-sweep crossings single-tone gate-resistance noise-summary operating-point mismatch-sensitivity clean
 
 all: typical
 
@@ -65,6 +65,9 @@ datasheet:
 
 qs-sweep:
 	$(PYTHON) scripts/qs_sweep.py
+
+feedback-sweep:
+	$(PYTHON) scripts/feedback_sweep.py
 
 vdd-sweep:
 	$(PYTHON) scripts/vdd_sweep.py

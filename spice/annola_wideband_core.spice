@@ -1,0 +1,38 @@
+.subckt annola_wideband_core in out core_bias cascode_p cascode_n follower_level low_power vdd vss
+
+* input pair
+xm1 drain_n in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=385 nf=154 ad=111.6 as=111.6 pd=89.32 ps=94.32 $ M1w, 0.4 of M3w's width by the feedback sweep's two-tone runs, gm 33 mS; 2.5 um fingers
+xm3 drain_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=960 nf=384 ad=278.4 as=278.4 pd=222.7 ps=227.7 $ M3w, gm 26 mS near weak inversion; its lower channel noise per mS than M1w's sets the larger share
+xcouple1 in gate_p sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 3.9 pF in two units against 0.8 pF of M3w's gate, k 0.79 at 0.915 GHz
+xcouple2 in gate_p sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ coupling unit 2 of 2, bottom plates on M3w's side
+xbias core_bias gate_p vss sky130_fd_pr__res_high_po w=0.35 l=4.05 $ 5 kohm, tau 24 ns with 4.7 pF on the node, corner near 7 MHz
+
+* cascodes
+* Narrower than the input pair, since their drains load the output node and
+* its capacitance makes the input impedance inductive at the top of the band.
+xm2 stage cascode_n drain_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=32 ad=23.2 as=23.2 pd=18.56 ps=23.56 $ M2w, keeps M1w's drain near 0.3 V with cascode_n at 1.25 V
+xm4 stage cascode_p drain_p vdd sky130_fd_pr__pfet_01v8 l=0.15 w=240 nf=96 ad=69.6 as=69.6 pd=55.68 ps=60.68 $ M4w, Vsg about 1 V, leaves M3w 0.35 V
+xcascode_n cascode_n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds M2w's gate at AC ground
+xcascode_p cascode_p vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds M4w's gate at AC ground
+
+* feedback
+xrf_fixed stage rf_mid vss sky130_fd_pr__res_high_po w=1.41 l=1.44 $ 610 ohm, with xrf_switched RF 720 ohm; sets the gain near 24 dB to the output node at the match
+xrf_switched rf_mid in vss sky130_fd_pr__res_high_po w=5.73 l=0.66 $ 110 ohm, shorted in low-power mode; more widens the gain step past 5 dB, less spoils the low-power S11
+* The switch's body is its source, in a p-well over deep n-well: the channel
+* sits at M1w's Vgs, and with the body at vss it barely turns on at ss_cold.
+xswitch rf_mid low_power in in sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=29 as=29 pd=11.6 ps=21.6 $ 60 ohm on at ss_cold, 15 ohm at tt; on the input side, where its capacitance helps the match
+
+* follower coupling
+* The bias resistor doubles as the output node's AC load: with the cascodes'
+* few kohm it sets Rout near 0.8 kohm at RF, which lets Gm exceed 1/Rs at the match.
+xfollower_couple stage out sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, corner 72 MHz against 1.1 kohm
+xfollower_bias follower_level out vss sky130_fd_pr__res_high_po w=1.41 l=3.56 $ 1.1 kohm, tau 2.3 ns; lower costs NF, higher costs the follower's IIP3
+xfollower_level1 follower_level vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 3.6 pF in two units, return of the output node's AC load
+xfollower_level2 follower_level vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ return unit 2 of 2
+
+* supply decoupling
+xdecouple1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF unit, 7 pF in all beside the core
+xdecouple2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ supply decoupling unit 2 of 4
+xdecouple3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ supply decoupling unit 3 of 4
+xdecouple4 vdd vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ supply decoupling unit 4 of 4
+.ends annola_wideband_core
