@@ -24,3 +24,9 @@ cb b vss {20f*l/1n}
 * pad with its ESD diodes
 cpad pad vss 150f
 .ends bond_pad
+
+.subckt dc_block a b c=100p
+* off chip, 0402 C0G, series resistance of 0.3 ohm
+c1 a m {c}
+r1 m b 0.3
+.ends dc_block

@@ -1,0 +1,32 @@
+.subckt annola_wideband rf_in rf_out low_power vdd vss
+
+* input
+xblock rf_in pad dc_block c=100p
+xpad pad vss bond_pad
+
+* core
+xcore core_input core_output core_bias cascode_p cascode_n follower_level low_power vdd vss annola_wideband_core
+
+* bias chain
+xbias pbias start_return vdd vss annola_bias
+xmirror pbias low_power core_bias cascode_p cascode_n follower_level buffer_bias vdd vss annola_wideband_mirror
+
+* output
+xbuffer follower_input rf_out buffer_bias vdd vss annola_buffer
+
+* gate resistance, estimated from the layout
+rgate_core pad core_input 1.6 $ M1w, 160 fingers of 2.5 um fed from both ends
+rgate_follower core_output follower_input 19.5 $ follower, 24 fingers of 2.5 um fed from one end
+
+* estimated wire loads between blocks
+cwire_pbias pbias vss 10f
+cwire_core_bias core_bias vss 15f
+cwire_cascode_p cascode_p vss 15f
+cwire_cascode_n cascode_n vss 15f
+cwire_follower_level follower_level vss 10f
+cwire_buffer_bias buffer_bias vss 10f
+cwire_core_output core_output vss 15f
+cwire_rf_out rf_out vss 20f
+cwire_low_power low_power vss 10f
+rwire_start_return start_return vss 2 $ about 10 um of m1 from the start-up switch to the ground ring
+.ends annola_wideband
