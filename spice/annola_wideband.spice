@@ -1,7 +1,7 @@
 .subckt annola_wideband rf_in rf_out low_power vdd vss
 
 * input
-xblock rf_in pad dc_block c=100p
+xdc_block rf_in pad dc_block c=100p
 xpad pad vss bond_pad
 
 * core
@@ -15,7 +15,10 @@ xmirror pbias low_power core_bias cascode_p cascode_n follower_level buffer_bias
 xbuffer follower_input rf_out buffer_bias vdd vss annola_buffer
 
 * gate resistance, estimated from the layout
-rgate_core pad core_input 1.6 $ M1w, 160 fingers of 2.5 um fed from both ends
+* Neither the capacitance-only extraction nor the kit's MOS models carry it,
+* so each RF-path gate gets its estimate in series with its input. M3w's gate
+* lies behind its coupling MIM inside the core, so its estimate belongs there.
+rgate_core pad core_input 1.4 $ M1w, 192 fingers of 2.5 um fed from both ends
 rgate_follower core_output follower_input 19.5 $ follower, 24 fingers of 2.5 um fed from one end
 
 * estimated wire loads between blocks
