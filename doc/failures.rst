@@ -119,3 +119,18 @@ Model bench step control
 ------------------------
 
 After the two-row redraw the model bench took 19 minutes of CI's sign-off run, and CI on a clean clone was heading for about 48 minutes with the fault's second run of the bench. Each tone run of 130 ns took about 200 s, and a profile of 20 ns at tt showed 70 % of the time in loading the devices at 5400 time points, with 470 more rejected. With reltol at 1e-6 the truncation-error control cut the step below 5.12 ps at its own times, which differ from one amplitude to the next, and the intercepts moved with any change to the step control. At tt the low-power intercept read 0.16 dBm as run, -0.43 dBm with the step limit at 10.2 ps and 0.73 dBm with reltol at 1e-5. With trtol at 1000 every run stays on the 5.12 ps grid, and the intercepts at tt read -2.98 and 0.83 dBm, against -2.98 and 0.77 dBm on a 2.56 ps grid, so the fixed grid has converged and the old figures carried the step control's scatter. A tone run now takes about two thirds of the time. That was still not enough, since the fault's run sweeps some corners twice, so the windows and the sweep were cut as well. Windows ending at 50, 75 and 100 ns agreed with the 130 ns run within 0.02 dB at tt, ss_cold and ff_hot, but under the planted buffer diode fault the low-power fundamental at ss_cold no longer settled as one first-order step in them (a ratio of 1.16 between windows), and the bench stopped, which catches nothing. Windows ending at 60, 85 and 110 ns with four amplitudes a mode (8 to 32 mV and 6 to 30 mV in even steps) read -2.99 and 0.93 dBm at tt, and under the fault -10.75 dBm at ss_cold and -12.11 dBm at ff_cold (``signoff sim signoff/annola.toml model --samples 0`` at each corner, on a copy with the patch applied for the fault). In CI on a clean clone, though, four amplitudes left no window of the low-power sweep in the third-order region at ss_hot and ff_hot, at either set of amplitudes, because with one amplitude left out the fifth-order fit has no points to spare and the fit's 0.3 dB test moved by 0.9 to 5.3 dB. The bench keeps the five amplitudes a mode and the windows ending at 60, 85 and 110 ns. A step of 10.2 ps on the fixed grid, which would have halved the time again, left no window of the low-power sweep at tt in the third-order region, so the step stays at 5.12 ps.
+
+Wideband low-power switch on the vss body
+-----------------------------------------
+
+The nfet switch that shortens part of RF in low-power mode first had its body on vss. Its source and drain sit near M1w's Vgs, about 0.6 V above vss, so the body effect raised its threshold and it gave 463 ohm at ss_cold instead of the tens of ohms that the low-power match needs. Its body now sits on ``in``, which gives 60 ohm at ss_cold and 15 ohm at tt. The drawing will need a p-well over a deep n-well for this switch alone.
+
+Wideband cascode level out of saturation
+----------------------------------------
+
+The leg that feeds the cascode_n stack of the wideband mirror first ran from pbias. At ss_cold it kept 0.18 V of source-drain voltage against a Vdsat of 0.21 V and left saturation, so cascode_n moved with the supply. The stack is now fed from a leg that copies the core diode, which follows the mode without a switch and keeps its headroom at every corner.
+
+Feedback sweep two-tone step
+----------------------------
+
+The closed-loop two-tone runs of ``make feedback-sweep`` first stepped at 64 points a period of 0.915 GHz. The lowest level's IM3 product then read several dB off the third-order line. At 128 points a period the intercept agrees with 256 within 0.2 dB, and the sweep uses 128.
