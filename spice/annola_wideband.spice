@@ -5,7 +5,7 @@ xdc_block rf_in pad dc_block c=100p
 xpad pad vss bond_pad
 
 * core
-xcore core_input core_output core_bias cascode_p cascode_n follower_level low_power vdd vss annola_wideband_core
+xcore core_input core_output core_bias cascode_p cascode_n follower_level low_power core_supply vss annola_wideband_core
 
 * bias chain
 xbias pbias start_return vdd vss annola_bias
@@ -18,7 +18,7 @@ xbuffer follower_input rf_out buffer_bias vdd vss annola_buffer
 * Neither the capacitance-only extraction nor the kit's MOS models carry it,
 * so each RF-path gate gets its estimate in series with its input. M3w's gate
 * lies behind its coupling MIM inside the core, so its estimate belongs there.
-rgate_core pad core_input 1.4 $ M1w, 192 fingers of 2.5 um fed from both ends
+rgate_core pad core_input 1.75 $ M1w, 154 fingers of 2.5 um fed from both ends
 rgate_follower core_output follower_input 19.5 $ follower, 24 fingers of 2.5 um fed from one end
 
 * estimated wire loads between blocks
@@ -31,5 +31,8 @@ cwire_buffer_bias buffer_bias vss 10f
 cwire_core_output core_output vss 15f
 cwire_rf_out rf_out vss 20f
 cwire_low_power low_power vss 10f
+* The core's whole current passes here, so the benches read it as this
+* element's current, which survives an extraction of the core.
+rwire_core_supply vdd core_supply 0.5 $ about 100 um of m4 at 10 um from the supply ring to M3w's sources
 rwire_start_return start_return vss 2 $ about 10 um of m1 from the start-up switch to the ground ring
 .ends annola_wideband

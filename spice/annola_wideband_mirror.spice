@@ -11,10 +11,16 @@ xkick_n kick_drive normal_mode vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=
 xkick_p kick_drive normal_mode vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=2.26 ps=2.26 $ its own stage, so the kick capacitor does not slow the switches
 
 * buffer bias
-xbuffer_on buffer_bias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=1 nf=4 ad=3.19 as=3.19 pd=2.32 ps=7.82 $ 31 uA, follower at 0.3 mA in low power
+xbuffer_on buffer_reference pbias vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=1 nf=4 ad=3.19 as=3.19 pd=2.32 ps=7.82 $ 31 uA, follower at 0.3 mA in low power
 xbuffer_sw buffer_leg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=1 nf=4 ad=3.19 as=3.19 pd=2.32 ps=7.82 $ +30 uA, follower at 0.6 mA in normal
-xbuffer_switch buffer_bias switch_gate buffer_leg vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58 $ leg stays saturated at ss_cold
-xbuffer_diode buffer_bias buffer_bias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58 $ one finger of the 10-finger sink
+xbuffer_switch buffer_reference switch_gate buffer_leg vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58 $ leg stays saturated at ss_cold
+xbuffer_diode buffer_reference buffer_reference vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58 $ one finger of the 10-finger sink
+
+* buffer_bias filter
+* Unfiltered, the diode's and its legs' channel noise reaches the sink ten
+* times over and costs about 0.1 of F - 1 at 0.4 GHz.
+xbuffer_filter buffer_reference buffer_bias vss sky130_fd_pr__res_high_po w=0.35 l=38 $ 40 kohm, corner 2 MHz with the MIM; its own noise is filtered as well
+xbuffer_hold buffer_bias vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, vss-referenced like the sink's gate
 
 * cascode_n level
 * Two short diodes in weak inversion stack like M2w on M1w at about a
@@ -43,8 +49,8 @@ xcascode_p_switched cascode_mid cascode_p vss sky130_fd_pr__res_high_po w=0.35 l
 xcascode_p_short cascode_mid normal_mode_late cascode_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ 0.8 kohm on
 
 * core diode sink
-xsink_on cascode_p buffer_bias vss vss sky130_fd_pr__nfet_01v8 w=3.07 l=0.5 nf=2 ad=0.8903 as=0.8903 pd=1.16 ps=4.23 $ 16 uA from the buffer diode's 30 uA, at its L
-xsink_sw sink_leg buffer_bias vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 nf=1 ad=0.261 as=0.261 pd=1.48 ps=1.48 $ 0.29 of xsink_on, which with the buffer's 2:1 gives the core's 2.5:1
+xsink_on cascode_p buffer_reference vss vss sky130_fd_pr__nfet_01v8 w=3.07 l=0.5 nf=2 ad=0.8903 as=0.8903 pd=1.16 ps=4.23 $ 16 uA from the buffer diode's 30 uA, at its L
+xsink_sw sink_leg buffer_reference vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.5 nf=1 ad=0.261 as=0.261 pd=1.48 ps=1.48 $ 0.29 of xsink_on, which with the buffer's 2:1 gives the core's 2.5:1
 xsink_switch cascode_p normal_mode_late sink_leg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ 10 mV at 9 uA
 
 * core_bias kick
