@@ -19,7 +19,7 @@ xbuffer_diode buffer_reference buffer_reference vss vss sky130_fd_pr__nfet_01v8 
 * buffer_bias filter
 * Unfiltered, the diode's and its legs' channel noise reaches the sink ten
 * times over and costs about 0.1 of F - 1 at 0.4 GHz.
-xbuffer_filter buffer_reference buffer_bias vss sky130_fd_pr__res_high_po w=0.35 l=38 $ 40 kohm, corner 2 MHz with the MIM; its own noise is filtered as well
+xbuffer_filter buffer_reference buffer_bias vss sky130_fd_pr__res_high_po w=0.35 l=38 $ 39 kohm, corner 2 MHz with the MIM; its own noise is filtered as well
 xbuffer_hold buffer_bias vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, vss-referenced like the sink's gate
 
 * cascode_n level
