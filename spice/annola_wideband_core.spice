@@ -17,16 +17,13 @@ xcascode_n cascode_n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds M2w'
 xcascode_p cascode_p vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds M4w's gate at AC ground
 
 * feedback
-xrf_fixed stage rf_mid vss sky130_fd_pr__res_high_po w=2.85 l=1.25 $ 285 ohm, with xrf_lead and xrf_switched RF 730 ohm; sets the gain near 24 dB to the output node at the match
+xrf_fixed stage rf_mid vss sky130_fd_pr__res_high_po w=2.85 l=1.25 $ 285 ohm, with xrf_lead and xrf_switched RF 730 ohm, which with Gm sets the gain and the match
 * With rf_in open, RF and the input capacitance make a pole near 0.1 GHz
 * inside the loop. The MIM across xrf_lead adds a zero near 1 GHz, which
 * lifts the phase margin in both modes; a larger one costs gain and NF at
 * the top of the band.
 xrf_lead rf_mid rf_switch vss sky130_fd_pr__res_high_po w=2.85 l=1.69 $ 335 ohm, the segment under the lead MIM; longer lifts the margin further and costs more gain
 xlead rf_mid rf_switch sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.47 pF, zero at 1.0 GHz with xrf_lead
-xrf_switched RF 720 ohm; sets the gain near 24 dB to the output node at the match
-xrf_lead rf_mid rf_switch vss sky130_fd_pr__res_high_po w=2.85 l=1.69 $ lead
-xlead rf_mid rf_switch sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xrf_switched rf_switch in vss sky130_fd_pr__res_high_po w=5.73 l=0.66 $ 110 ohm, shorted in low-power mode; with the 2:1 current step it sets the gain step near 4 dB
 * The switch's body is its source, in a p-well over deep n-well: the channel
 * sits at M1w's Vgs, and with the body at vss it barely turns on at ss_cold.
