@@ -23,7 +23,7 @@ xrf_fixed stage rf_mid vss sky130_fd_pr__res_high_po w=2.85 l=1.25 $ 285 ohm, wi
 * lifts the phase margin in both modes; a larger one costs gain and NF at
 * the top of the band.
 xrf_lead rf_mid rf_switch vss sky130_fd_pr__res_high_po w=2.85 l=1.69 $ 335 ohm, the segment under the lead MIM; longer lifts the margin further and costs more gain
-xlead rf_mid rf_switch sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.47 pF, zero at 1.0 GHz with xrf_lead
+xlead rf_mid rf_switch sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 0.33 pF, zero at 1.4 GHz with xrf_lead; less loses the low-power S11 at ss_cold, more costs NF for little margin
 xrf_switched rf_switch in vss sky130_fd_pr__res_high_po w=5.73 l=0.66 $ 110 ohm, shorted in low-power mode; with the 2:1 current step it sets the gain step near 4 dB
 * The switch's body is its source, in a p-well over deep n-well: the channel
 * sits at M1w's Vgs, and with the body at vss it barely turns on at ss_cold.
