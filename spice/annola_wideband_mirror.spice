@@ -57,10 +57,10 @@ xsink_switch cascode_p normal_mode_late sink_leg vss sky130_fd_pr__nfet_01v8 w=1
 
 * core_bias kick
 * M3w's gate follows core_bias through the core's 5 kohm and the diode's 2 to
-* 4.4 kohm, on about 7.5 pF: the coupling MIM counts 1 + gm3/gm1 times, since
+* 4.4 kohm, on about 11 pF: the coupling MIM counts 1 + gm3/gm1 times, since
 * the input moves against the gate as the current changes. The capacitor
 * delivers that charge at the mode edge instead. Towards low power the diode
 * cuts off and all of it reaches M3w's gate; towards normal the diode takes
 * part of it. Resize it with the core's coupling MIM.
-xkick core_bias kick_drive sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, 0.54 pC from a 1.8 V step, the gate network's charge for 70 mV
+xkick core_bias kick_drive sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5 $ 0.44 pF, 0.79 pC from a 1.8 V step, the gate network's charge for 70 mV
 .ends annola_wideband_mirror
