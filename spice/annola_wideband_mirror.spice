@@ -28,7 +28,7 @@ xbuffer_hold buffer_bias vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, vs
 * The leg copies the core diode rather than pbias: it follows the mode without
 * a switch, and it stays saturated under cascode_n at ss_cold, where a leg on
 * pbias, with its 0.21 V of Vov, would not.
-xcascode_n_leg cascode_n core_bias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=1.16 ps=6.16 $ 2 of M3w's fingers, 15 uA in normal and 7 uA in low power
+xcascode_n_leg cascode_n core_bias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=1.16 ps=6.16 $ 2 of M3w's fingers, 16 uA in normal and 9 uA in low power
 xcascode_n_diode cascode_n cascode_n cascode_n_level vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=2.9 as=2.9 pd=2.32 ps=7.32 $ stands for M2w, a sixth of xcascode_n_bottom as M2w is of M1w
 xcascode_n_bottom cascode_n_level cascode_n_level vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=24 ad=17.4 as=17.4 pd=13.92 ps=18.92 $ stands for M1w, in its 2.5 um fingers
 
@@ -42,16 +42,16 @@ xcascode_n_bottom cascode_n_level cascode_n_level vss vss sky130_fd_pr__nfet_01v
 * The diode's drain sits a few tenths below vdd at every corner and carries
 * no RF current of its own, so it serves as follower_level; the core's MIM
 * there returns the follower bias resistor's RF current.
-xcore_diode follower_level core_bias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=8 ad=5.8 as=5.8 pd=4.64 ps=9.64 $ 8 of M3w's 384 fingers, 40 uA for 2.0 mA
+xcore_diode follower_level core_bias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=8 ad=5.8 as=5.8 pd=4.64 ps=9.64 $ 8 of M3w's 384 fingers, 46 uA for 2.27 mA in normal and 21 uA for 1.05 mA in low power
 xcore_cascode core_bias cascode_p follower_level vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=1.16 ps=6.16 $ 2 of M4w's 96 fingers, same density and body as M4w
-xcascode_p_fixed core_bias cascode_mid vss sky130_fd_pr__res_high_po w=0.35 l=7.55 $ 8.5 kohm, 0.41 V at 44 uA with the switch
+xcascode_p_fixed core_bias cascode_mid vss sky130_fd_pr__res_high_po w=0.35 l=7.55 $ 8.5 kohm, 0.43 V at 46 uA with the switch
 xcascode_p_switched cascode_mid cascode_p vss sky130_fd_pr__res_high_po w=0.35 l=9.25 $ 10.2 kohm, 0.39 V at 20 uA in low power
 xcascode_p_short cascode_mid normal_mode_late cascode_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ 0.8 kohm on
 
 * core diode sink
 * The main leg follows the buffer diode's 61 and 31 uA; the switched leg adds
 * a tenth in normal mode only, for the noise figure within the power row.
-xsink cascode_p buffer_reference vss vss sky130_fd_pr__nfet_01v8 w=3.96 l=0.5 nf=2 ad=1.148 as=1.148 pd=1.16 ps=5.12 $ 40 uA from the buffer diode's 61 uA in normal, 20 uA in low power, at its L
+xsink cascode_p buffer_reference vss vss sky130_fd_pr__nfet_01v8 w=3.96 l=0.5 nf=2 ad=1.148 as=1.148 pd=1.16 ps=5.12 $ 42 uA from the buffer diode's 61 uA in normal, 21 uA from its 31 uA in low power, at its L
 xsink_normal sink_leg buffer_reference vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ +4 uA in normal, the narrowest finger at the sink's L
 xsink_switch cascode_p normal_mode_late sink_leg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ a few mV at 4 uA
 
