@@ -35,8 +35,8 @@ xcascode_n_bottom cascode_n_level cascode_n_level vss vss sky130_fd_pr__nfet_01v
 * core diode and cascode_p level
 * The resistor between core_bias and cascode_p sets the diode's source-drain
 * voltage, and through M4w the same voltage on M3w. Its drop follows the
-* reference current, which rises by half at ff_hot, so it is a compromise:
-* about 0.1 V above Vdsat for M3w at ss_cold and 0.05 V for the diode's
+* reference current, which rises by 60 percent at ff_hot, so it is a compromise:
+* about 0.09 V above Vdsat for M3w at ss_cold and 0.07 V for the diode's
 * cascode at ff_hot. The switch shortens it in normal mode, so that the drop
 * stays close in both modes.
 * The diode's drain sits a few tenths below vdd at every corner and carries
@@ -44,8 +44,8 @@ xcascode_n_bottom cascode_n_level cascode_n_level vss vss sky130_fd_pr__nfet_01v
 * there returns the follower bias resistor's RF current.
 xcore_diode follower_level core_bias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=8 ad=5.8 as=5.8 pd=4.64 ps=9.64 $ 8 of M3w's 384 fingers, 46 uA for 2.27 mA in normal and 21 uA for 1.05 mA in low power
 xcore_cascode core_bias cascode_p follower_level vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=1.16 ps=6.16 $ 2 of M4w's 96 fingers, same density and body as M4w
-xcascode_p_fixed core_bias cascode_mid vss sky130_fd_pr__res_high_po w=0.35 l=7.55 $ 8.5 kohm, 0.43 V at 46 uA with the switch
-xcascode_p_switched cascode_mid cascode_p vss sky130_fd_pr__res_high_po w=0.35 l=9.25 $ 10.2 kohm, 0.39 V at 20 uA in low power
+xcascode_p_fixed core_bias cascode_mid vss sky130_fd_pr__res_high_po w=0.35 l=6.87 $ 7.8 kohm, 0.40 V at 46 uA with the switch
+xcascode_p_switched cascode_mid cascode_p vss sky130_fd_pr__res_high_po w=0.35 l=8.47 $ 9.4 kohm, 0.36 V at 21 uA in low power
 xcascode_p_short cascode_mid normal_mode_late cascode_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ 0.8 kohm on
 
 * core diode sink
