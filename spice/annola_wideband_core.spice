@@ -13,19 +13,19 @@ xbias core_bias gate_p vss sky130_fd_pr__res_high_po w=0.35 l=4.05 $ 5 kohm, tau
 * Narrower than the input pair, since their drains load the output node and
 * its capacitance makes the input impedance inductive at the top of the band.
 xm2 stage cascode_n drain_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=32 ad=23.2 as=23.2 pd=18.56 ps=23.56 $ M2w, keeps M1w's drain near 0.3 V with cascode_n at 1.25 V
-xm4 stage cascode_p drain_p vdd sky130_fd_pr__pfet_01v8 l=0.15 w=240 nf=96 ad=69.6 as=69.6 pd=55.68 ps=60.68 $ M4w, Vsg about 1 V, leaves M3w 0.35 V
+xm4 stage cascode_p drain_p vdd sky130_fd_pr__pfet_01v8 l=0.15 w=240 nf=96 ad=69.6 as=69.6 pd=55.68 ps=60.68 $ M4w, Vsg about 1 V, leaves M3w 0.29 V at tt
 xcascode_n cascode_n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds M2w's gate at AC ground
 xcascode_p cascode_p vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds M4w's gate at AC ground
 
 * feedback
-xrf_fixed stage rf_mid vss sky130_fd_pr__res_high_po w=2.85 l=1.25 $ 285 ohm, with xrf_lead and xrf_switched RF 730 ohm, which with Gm sets the gain and the match
-* With rf_in open, RF and the input capacitance make a pole near 0.1 GHz
-* inside the loop. The MIM across xrf_lead adds a zero near 1 GHz, which
-* lifts the phase margin in both modes; a larger one costs gain and NF at
-* the top of the band.
-xrf_lead rf_mid rf_switch vss sky130_fd_pr__res_high_po w=2.85 l=1.69 $ 335 ohm, the segment under the lead MIM; longer lifts the margin further and costs more gain
-xlead rf_mid rf_switch sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 0.33 pF, zero at 1.4 GHz with xrf_lead; less loses the low-power S11 at ss_cold, more costs NF for little margin
-xrf_switched rf_switch in vss sky130_fd_pr__res_high_po w=5.73 l=0.66 $ 110 ohm, shorted in low-power mode; with the 2:1 current step it sets the gain step near 4 dB
+xrf_fixed stage rf_mid vss sky130_fd_pr__res_high_po w=2.85 l=1.25 $ 285 ohm, with xrf_bypassed and xrf_switched RF 730 ohm, which with Gm sets the gain and the match
+* With rf_in open, RF and the input capacitance make a pole near 0.15 GHz
+* inside the loop. The MIM across xrf_bypassed adds a zero near 1.4 GHz,
+* which lifts the phase margin in both modes; a larger one costs gain and
+* NF at the top of the band.
+xrf_bypassed rf_mid rf_switch vss sky130_fd_pr__res_high_po w=2.85 l=1.69 $ 335 ohm, the segment the zero's MIM bypasses; longer lifts the margin further and costs more gain
+xfeedback_zero rf_mid rf_switch sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 0.33 pF, zero at 1.4 GHz with xrf_bypassed; less loses the low-power S11 at ss_cold, more costs NF for little margin
+xrf_switched rf_switch in vss sky130_fd_pr__res_high_po w=5.73 l=0.66 $ 110 ohm, shorted in low-power mode; with the 2:1 current step it sets the gain step near 4 dB at tt
 * The switch's body is its source, in a p-well over deep n-well: the channel
 * sits at M1w's Vgs, and with the body at vss it barely turns on at ss_cold.
 xswitch rf_switch low_power in in sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=29 as=29 pd=11.6 ps=21.6 $ 60 ohm on at ss_cold, 15 ohm at tt; on the input side, where its capacitance helps the match
