@@ -1,26 +1,34 @@
 .subckt annola_wideband_core in out core_bias cascode_p cascode_n follower_level low_power vdd vss
 
 * input pair
-xm1 drain_n in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=385 nf=154 ad=111.6 as=111.6 pd=89.32 ps=94.32 $ M1w, 0.4 of M3w's width by the feedback sweep's two-tone runs, gm 33 mS; 2.5 um fingers
-xm3 drain_p gate_p vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=960 nf=384 ad=278.4 as=278.4 pd=222.7 ps=227.7 $ M3w, gm 26 mS near weak inversion; its lower channel noise per mS than M1w's sets the larger share
-xcouple1 in gate_p sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 3.9 pF in two units against 0.8 pF of M3w's gate, k 0.79 at 0.915 GHz
-xcouple2 in gate_p sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ coupling unit 2 of 2, bottom plates on M3w's side
-xbias core_bias gate_p vss sky130_fd_pr__res_high_po w=0.35 l=4.05 $ 5 kohm, tau 24 ns with 4.7 pF on the node, corner near 7 MHz
+xm1 drain_n in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=385 nf=154 ad=111.6 as=111.6 pd=89.32 ps=94.32 $ M1w, 0.4 of M3w's width by the feedback sweep's two-tone runs, gm 35 mS at 2.27 mA; 2.5 um fingers
+xm3 drain_p gate_m3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=960 nf=384 ad=278.4 as=278.4 pd=222.7 ps=227.7 $ M3w, gm 27 mS near weak inversion; its lower channel noise per mS than M1w's sets the larger share
+xcouple1 in gate_p sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 5.9 pF in three units against 0.8 pF of M3w's gate, k 0.85 at 0.915 GHz; the third unit gains 0.1 dB of NF
+xcouple2 in gate_p sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ coupling unit 2 of 3, bottom plates on M3w's side
+xcouple3 in gate_p sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ coupling unit 3 of 3
+rgate_m3 gate_p gate_m3 0.7 $ layout estimate for M3w's gate, 384 fingers of 2.5 um fed from both ends
+xbias core_bias gate_p vss sky130_fd_pr__res_high_po w=0.35 l=4.05 $ 5 kohm, tau 34 ns with 6.7 pF on the node, corner near 5 MHz
 
 * cascodes
 * Narrower than the input pair, since their drains load the output node and
 * its capacitance makes the input impedance inductive at the top of the band.
 xm2 stage cascode_n drain_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=32 ad=23.2 as=23.2 pd=18.56 ps=23.56 $ M2w, keeps M1w's drain near 0.3 V with cascode_n at 1.25 V
-xm4 stage cascode_p drain_p vdd sky130_fd_pr__pfet_01v8 l=0.15 w=240 nf=96 ad=69.6 as=69.6 pd=55.68 ps=60.68 $ M4w, Vsg about 1 V, leaves M3w 0.35 V
+xm4 stage cascode_p drain_p vdd sky130_fd_pr__pfet_01v8 l=0.15 w=240 nf=96 ad=69.6 as=69.6 pd=55.68 ps=60.68 $ M4w, Vsg about 1 V, leaves M3w 0.29 V at tt
 xcascode_n cascode_n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds M2w's gate at AC ground
 xcascode_p cascode_p vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds M4w's gate at AC ground
 
 * feedback
-xrf_fixed stage rf_mid vss sky130_fd_pr__res_high_po w=1.41 l=1.44 $ 610 ohm, with xrf_switched RF 720 ohm; sets the gain near 24 dB to the output node at the match
-xrf_switched rf_mid in vss sky130_fd_pr__res_high_po w=5.73 l=0.66 $ 110 ohm, shorted in low-power mode; more widens the gain step past 5 dB, less spoils the low-power S11
+xrf_fixed stage rf_mid vss sky130_fd_pr__res_high_po w=2.85 l=1.25 $ 285 ohm, with xrf_bypassed and xrf_switched RF 730 ohm, which with Gm sets the gain and the match
+* With rf_in open, RF and the input capacitance make a pole near 0.15 GHz
+* inside the loop. The MIM across xrf_bypassed adds a zero near 1.4 GHz,
+* which lifts the phase margin in both modes; a larger one costs gain and
+* NF at the top of the band.
+xrf_bypassed rf_mid rf_switch vss sky130_fd_pr__res_high_po w=2.85 l=1.69 $ 335 ohm, the segment the zero's MIM bypasses; longer lifts the margin further and costs more gain
+xfeedback_zero rf_mid rf_switch sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5 $ 0.33 pF, zero at 1.4 GHz with xrf_bypassed; less loses the low-power S11 at ss_cold, more costs NF for little margin
+xrf_switched rf_switch in vss sky130_fd_pr__res_high_po w=5.73 l=0.66 $ 110 ohm, shorted in low-power mode; with the 2:1 current step it sets the gain step near 4 dB at tt
 * The switch's body is its source, in a p-well over deep n-well: the channel
 * sits at M1w's Vgs, and with the body at vss it barely turns on at ss_cold.
-xswitch rf_mid low_power in in sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=29 as=29 pd=11.6 ps=21.6 $ 60 ohm on at ss_cold, 15 ohm at tt; on the input side, where its capacitance helps the match
+xswitch rf_switch low_power in in sky130_fd_pr__nfet_01v8 l=0.15 w=100 nf=20 ad=29 as=29 pd=11.6 ps=21.6 $ 60 ohm on at ss_cold, 15 ohm at tt; on the input side, where its capacitance helps the match
 
 * follower coupling
 * The bias resistor doubles as the output node's AC load: with the cascodes'
