@@ -51,7 +51,7 @@ echo "nf_normal_0g915_db = $&nf_high"
 let total = onoise_spectrum[103]^2
 let source_share = 100*onoise_rsource[103]^2/total
 let gate_share = 100*onoise_r.xdut.rgate_core[103]^2/total
-let block_share = 100*onoise_r.xdut.xblock.r1[103]^2/total
+let block_share = 100*onoise_r.xdut.xdc_block.r1[103]^2/total
 let feedback_share = 100*(onoise_r.xdut.xcore.xrf_fixed.rbody[103]^2 + onoise_r.xdut.xcore.xrf_fixed.rhead[103]^2 + onoise_r.xdut.xcore.xrf_switched.rbody[103]^2 + onoise_r.xdut.xcore.xrf_switched.rhead[103]^2)/total
 let pair_share = 100*(onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[103]^2 + onoise.m.xdut.xcore.xm3.msky130_fd_pr__pfet_01v8[103]^2)/total
 let rest_share = 100 - source_share - gate_share - block_share - feedback_share - pair_share
