@@ -36,7 +36,7 @@ foreach lowpower 0 1
     reset
   end
   op
-  let core_ma = 1000*@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+  let core_ma = 1000*@r.xdut.rwire_core_supply[i]
   echo "core_current_{$mode}_ma = $&core_ma"
 
   * 1 MHz steps, so that 0.403, 0.915 and 0.96 GHz are points 3, 515 and 560

@@ -31,12 +31,12 @@ set num_threads=1
 * no transient fallback, so a failed operating point stops the run
 optran 1 1 1 0 0 0
 
-save mixer @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+save mixer @r.xdut.rwire_core_supply[i]
 * A tighter truncation-error bound keeps the tone within 0.15 dB of the ac
 * bench at a quarter of the run time of a 100 ps step limit.
 option trtol=1
 tran 1n 4.5u 0 1n
-let core = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+let core = @r.xdut.rwire_core_supply[i]
 meas tran core_normal avg core from=3.0u to=3.2u
 meas tran core_lowpower avg core from=4.3u to=4.5u
 let core_normal_ma = 1000*core_normal

@@ -25,9 +25,9 @@ set num_threads=1
 * no transient fallback, so a failed operating point stops the run
 optran 1 1 1 0 0 0
 
-save @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+save @r.xdut.rwire_core_supply[i]
 tran 1n 7u 0 5n
-let core = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+let core = @r.xdut.rwire_core_supply[i]
 
 * final currents of each mode
 meas tran final_lowpower avg core from=3.8u to=4u

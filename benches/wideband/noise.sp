@@ -31,7 +31,7 @@ let source_offset = 16.85 - $temp
 alter rsource dtemp = $&source_offset
 
 op
-let core_ma = 1000*@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+let core_ma = 1000*@r.xdut.rwire_core_supply[i]
 echo "core_current_normal_ma = $&core_ma"
 
 * 5 MHz steps, so that 0.915 GHz is point 103 of the sweep
@@ -50,7 +50,7 @@ echo "nf_normal_0g915_db = $&nf_high"
 * its schematic, which an extraction would renumber once the core is drawn.
 let total = onoise_spectrum[103]^2
 let source_share = 100*onoise_rsource[103]^2/total
-let gate_share = 100*onoise_r.xdut.rgate_core[103]^2/total
+let gate_share = 100*(onoise_r.xdut.rgate_core[103]^2 + onoise_r.xdut.xcore.rgate_m3[103]^2)/total
 let block_share = 100*onoise_r.xdut.xdc_block.r1[103]^2/total
 let feedback_share = 100*(onoise_r.xdut.xcore.xrf_fixed.rbody[103]^2 + onoise_r.xdut.xcore.xrf_fixed.rhead[103]^2 + onoise_r.xdut.xcore.xrf_switched.rbody[103]^2 + onoise_r.xdut.xcore.xrf_switched.rhead[103]^2)/total
 let pair_share = 100*(onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[103]^2 + onoise.m.xdut.xcore.xm3.msky130_fd_pr__pfet_01v8[103]^2)/total

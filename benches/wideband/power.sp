@@ -22,13 +22,13 @@ set num_threads=1
 * no transient fallback, so a failed operating point stops the run
 optran 1 1 1 0 0 0
 
-save vdd i(vsupply) @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+save vdd i(vsupply) @r.xdut.rwire_core_supply[i]
 tran 2n 11u 0 20n
 meas tran supply_normal avg i(vsupply) from=5u to=6u
 meas tran supply_lowpower avg i(vsupply) from=10u to=11u
 meas tran supply_voltage avg v(vdd) from=5u to=6u
-meas tran core_normal avg @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id] from=5u to=6u
-meas tran core_lowpower avg @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id] from=10u to=11u
+meas tran core_normal avg @r.xdut.rwire_core_supply[i] from=5u to=6u
+meas tran core_lowpower avg @r.xdut.rwire_core_supply[i] from=10u to=11u
 
 let power_normal = -1000*supply_normal*supply_voltage
 let power_lowpower = -1000*supply_lowpower*supply_voltage

@@ -50,7 +50,7 @@ foreach lowpower 0 1
 
   alter @rlink_mixer[resistance] = 1e12
   op
-  let core_ma = 1000*@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+  let core_ma = 1000*@r.xdut.rwire_core_supply[i]
   echo "core_current_{$mode}_ma = $&core_ma"
 
   sp dec 40 0.01g 10g

@@ -31,16 +31,16 @@ optran 1 1 1 0 0 0
 let start_ohm = @r.xdut.rwire_start_return[resistance]
 alter @r.xdut.rwire_start_return[resistance] = 1e12
 op
-let reference = @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+let reference = @r.xdut.rwire_core_supply[i]
 let reference_ma = 1000*reference
 echo "core_current_reference_ma = $&reference_ma"
 set reference_value = $&reference
 
 * ramp with the start-up leg restored
 alter @r.xdut.rwire_start_return[resistance] = $&start_ohm
-save @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id] @r.xdut.rwire_start_return[i]
+save @r.xdut.rwire_core_supply[i] @r.xdut.rwire_start_return[i]
 tran 10n 20u 0 50n
-meas tran core_end avg @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id] from=19u to=20u
+meas tran core_end avg @r.xdut.rwire_core_supply[i] from=19u to=20u
 meas tran leg_end avg @r.xdut.rwire_start_return[i] from=19u to=20u
 let core_end_ma = 1000*core_end
 let start_error_pct = 100*abs(core_end - $reference_value)/$reference_value
@@ -52,7 +52,7 @@ echo "start_leg_na = $&start_leg_na"
 * the same ramp with the leg disabled shows whether the circuit needs it
 alter @r.xdut.rwire_start_return[resistance] = 1e12
 tran 10n 20u 0 50n
-meas tran core_unaided avg @m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id] from=19u to=20u
+meas tran core_unaided avg @r.xdut.rwire_core_supply[i] from=19u to=20u
 let unaided_error_pct = 100*abs(core_unaided - $reference_value)/$reference_value
 echo "unaided_error_pct = $&unaided_error_pct"
 .endc
