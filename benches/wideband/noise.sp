@@ -53,9 +53,9 @@ let source_share = 100*onoise_rsource[103]^2/total
 let gate_share = 100*(onoise_r.xdut.rgate_core[103]^2 + onoise_r.xdut.xcore.rgate_m3[103]^2)/total
 let block_share = 100*onoise_r.xdut.xdc_block.r1[103]^2/total
 let fixed_noise = onoise_r.xdut.xcore.xrf_fixed.rbody[103]^2 + onoise_r.xdut.xcore.xrf_fixed.rhead[103]^2
-let lead_noise = onoise_r.xdut.xcore.xrf_lead.rbody[103]^2 + onoise_r.xdut.xcore.xrf_lead.rhead[103]^2
+let bypassed_noise = onoise_r.xdut.xcore.xrf_bypassed.rbody[103]^2 + onoise_r.xdut.xcore.xrf_bypassed.rhead[103]^2
 let switched_noise = onoise_r.xdut.xcore.xrf_switched.rbody[103]^2 + onoise_r.xdut.xcore.xrf_switched.rhead[103]^2
-let feedback_share = 100*(fixed_noise + lead_noise + switched_noise)/total
+let feedback_share = 100*(fixed_noise + bypassed_noise + switched_noise)/total
 let pair_share = 100*(onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[103]^2 + onoise.m.xdut.xcore.xm3.msky130_fd_pr__pfet_01v8[103]^2)/total
 let rest_share = 100 - source_share - gate_share - block_share - feedback_share - pair_share
 echo "source_noise_share_pct = $&source_share"
