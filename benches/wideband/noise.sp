@@ -31,7 +31,7 @@ let source_offset = 16.85 - $temp
 alter rsource dtemp = $&source_offset
 
 op
-let core_ma = 1000*@m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[id]
+let core_ma = 1000*@r.xdut.rwire_core_supply[i]
 echo "core_current_normal_ma = $&core_ma"
 
 * 5 MHz steps, so that 0.915 GHz is point 103 of the sweep
@@ -50,9 +50,12 @@ echo "nf_normal_0g915_db = $&nf_high"
 * its schematic, which an extraction would renumber once the core is drawn.
 let total = onoise_spectrum[103]^2
 let source_share = 100*onoise_rsource[103]^2/total
-let gate_share = 100*onoise_r.xdut.rgate_core[103]^2/total
-let block_share = 100*onoise_r.xdut.xblock.r1[103]^2/total
-let feedback_share = 100*(onoise_r.xdut.xcore.xrf_fixed.rbody[103]^2 + onoise_r.xdut.xcore.xrf_fixed.rhead[103]^2 + onoise_r.xdut.xcore.xrf_switched.rbody[103]^2 + onoise_r.xdut.xcore.xrf_switched.rhead[103]^2)/total
+let gate_share = 100*(onoise_r.xdut.rgate_core[103]^2 + onoise_r.xdut.xcore.rgate_m3[103]^2)/total
+let block_share = 100*onoise_r.xdut.xdc_block.r1[103]^2/total
+let fixed_noise = onoise_r.xdut.xcore.xrf_fixed.rbody[103]^2 + onoise_r.xdut.xcore.xrf_fixed.rhead[103]^2
+let bypassed_noise = onoise_r.xdut.xcore.xrf_bypassed.rbody[103]^2 + onoise_r.xdut.xcore.xrf_bypassed.rhead[103]^2
+let switched_noise = onoise_r.xdut.xcore.xrf_switched.rbody[103]^2 + onoise_r.xdut.xcore.xrf_switched.rhead[103]^2
+let feedback_share = 100*(fixed_noise + bypassed_noise + switched_noise)/total
 let pair_share = 100*(onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[103]^2 + onoise.m.xdut.xcore.xm3.msky130_fd_pr__pfet_01v8[103]^2)/total
 let rest_share = 100 - source_share - gate_share - block_share - feedback_share - pair_share
 echo "source_noise_share_pct = $&source_share"
