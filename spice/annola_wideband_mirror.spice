@@ -42,18 +42,14 @@ xcascode_n_bottom cascode_n_level cascode_n_level vss vss sky130_fd_pr__nfet_01v
 * The diode's drain sits a few tenths below vdd at every corner and carries
 * no RF current of its own, so it serves as follower_level; the core's MIM
 * there returns the follower bias resistor's RF current.
-xcore_diode follower_level core_bias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=8 ad=5.8 as=5.8 pd=4.64 ps=9.64 $ 8 of M3w's 384 fingers, 46 uA for 2.27 mA in normal and 21 uA for 1.05 mA in low power
+xcore_diode follower_level core_bias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=8 ad=5.8 as=5.8 pd=4.64 ps=9.64 $ 8 of M3w's 384 fingers, 42 uA for 2.07 mA in normal and 21 uA for 1.05 mA in low power
 xcore_cascode core_bias cascode_p follower_level vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=1.16 ps=6.16 $ 2 of M4w's 96 fingers, same density and body as M4w
-xcascode_p_fixed core_bias cascode_mid vss sky130_fd_pr__res_high_po w=0.35 l=6.87 $ 7.8 kohm, 0.40 V at 46 uA with the switch
+xcascode_p_fixed core_bias cascode_mid vss sky130_fd_pr__res_high_po w=0.35 l=6.87 $ 7.8 kohm, 0.36 V at 42 uA with the switch
 xcascode_p_switched cascode_mid cascode_p vss sky130_fd_pr__res_high_po w=0.35 l=8.47 $ 9.4 kohm, 0.36 V at 21 uA in low power
 xcascode_p_short cascode_mid normal_mode_late cascode_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ 0.8 kohm on
 
 * core diode sink
-* The main leg follows the buffer diode's 61 and 31 uA; the switched leg adds
-* a tenth in normal mode only, for the noise figure within the power row.
 xsink cascode_p buffer_reference vss vss sky130_fd_pr__nfet_01v8 w=3.96 l=0.5 nf=2 ad=1.148 as=1.148 pd=1.16 ps=5.12 $ 42 uA from the buffer diode's 61 uA in normal, 21 uA from its 31 uA in low power, at its L
-xsink_normal sink_leg buffer_reference vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ +4 uA in normal, the narrowest finger at the sink's L
-xsink_switch cascode_p normal_mode_late sink_leg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ a few mV at 4 uA
 
 * core_bias kick
 * M3w's gate follows core_bias through the core's 5 kohm and the diode's 2 to
