@@ -251,7 +251,7 @@ The startup bench runs at 1.62 and 1.98 V and at -40 and 85 C at every corner. I
 Crossings
 ---------
 
-``make crossings`` (scripts/crossings.py) runs the ac, noise, mode and startup benches on the extracted blocks at ss and ff with resistors and capacitors both low and both high, at 1.62 and 1.98 V and at -40 and 85 C, and at tt with resistors and capacitors low and high, 18 points in all. It writes doc/crossings.csv, here from commit 58b7a4a. No row of the specification misses its limit at any crossing. The least margin of each row is below, with the value in brackets.
+``make crossings`` (scripts/crossings.py) runs the ac, noise, mode and startup benches on the extracted blocks at ss and ff with resistors and capacitors both low and both high, at 1.62 and 1.98 V and at -40 and 85 C, and at tt with resistors and capacitors low and high, 18 points in all. It runs both variants and writes doc/crossings.csv, with a column that names the variant. For annola, no row of the specification misses its limit at any crossing. The least margin of each row is below, with the value in brackets.
 
 +--------------------------+------------------------+------------------------------------+
 | Row                      | Least margin           | Where                              |
@@ -280,6 +280,8 @@ Crossings
 +--------------------------+------------------------+------------------------------------+
 
 The slow corner at low supply and low passives is the tightest point for gain, the hot slow corner for NF, and the fast corner with high passives for S11 and the gain step. gain_peak_normal is held at tt alone, where the tank is tuned. Across the crossings the peak moves from 2.38 GHz (ff, passives low, 1.62 V, -40 C) to 2.44 GHz (ss, passives high, 1.98 V, 85 C), and the gain and S11 rows hold the band at every crossing.
+
+For annola_wideband, on its schematic core and mirror, every row but nf_normal holds at every crossing. nf_normal reads 4.76 dB at worst (ss, passives high, 1.62 V, 85 C), as at ss_hot, and stands in signoff/pending. The least margins of the others are 0.54 dB for the gain step and 0.65 dB for s11_lowpower, both at ss with passives high, 1.62 V and -40 C.
 
 Noise contributions
 -------------------
@@ -340,6 +342,47 @@ power_normal_3sigma holds the normal power at 12 mW or less at the mean plus thr
 
 The replica's M1r is the largest term, since the core copies its Vgs at a gm/I near 13 per volt. Scaling this table's terms to the measured sigma, a 1:5 replica would bring the whole sigma to about 2.8 %. Its extra 0.36 mA (0.65 mW) would take the three-sigma normal power, now 11.65 mW, past 12 mW, so the replica stays at 1:10 and the 3 % aim stays open in signoff/pending, with the three attempts in doc/attempts/core_current_sigma.rst. The threshold terms add up to 2.3 %, and this run does not resolve the rest. RS alone should give about 0.9 %, from the kit's sheet-resistance mismatch and a current that goes as 1/RS squared, and the kit's models have mismatch parameters besides the threshold.
 
+Wideband variant
+----------------
+
+annola_wideband serves the sub-GHz body-area bands, 0.40 to 0.96 GHz, without coils. It has annola's pins and modes, reuses the drawn reference (annola_bias) and follower (annola_buffer) as they are, and adds a current-reuse resistive shunt-feedback core and its own mirror. The off-chip 100 pF DC block (0.3 ohm in series) and the pad are lumped models. The core and the mirror are simulated as schematics, and the reference and follower from their extractions.
+
++-------------------------+-------------------------------------------------------------+----------------------------------------------+
+| Block                   | Contents                                                    | Ports                                        |
++=========================+=============================================================+==============================================+
+| annola_wideband         | blocks, DC block, pad, wire loads, gate-resistance          | rf_in rf_out low_power vdd vss               |
+|                         | estimates of M1w (1.75 ohm) and the follower (19.5 ohm),    |                                              |
+|                         | 0.5 ohm core supply wire                                    |                                              |
++-------------------------+-------------------------------------------------------------+----------------------------------------------+
+| annola_wideband_core    | M1w 385 um and M3w 960 um at L 0.15 um in 2.5 um fingers,   | in out core_bias cascode_p cascode_n         |
+|                         | cascodes M2w 80 um and M4w 240 um, RF 730 ohm in three      | follower_level low_power vdd vss             |
+|                         | segments with a 0.33 pF lead MIM and a 100 um low-power     |                                              |
+|                         | switch, 5.9 pF coupling and 5 kohm bias for M3w with its    |                                              |
+|                         | 0.7 ohm gate estimate, 2 pF and 1.1 kohm follower coupling, |                                              |
+|                         | 7 pF supply decoupling                                      |                                              |
++-------------------------+-------------------------------------------------------------+----------------------------------------------+
+| annola_wideband_mirror  | mode inverters, buffer legs on pbias into the buffer diode  | pbias low_power core_bias cascode_p          |
+|                         | with a 39 kohm and 2 pF filter, cascoded core diode of 8 of | cascode_n follower_level buffer_bias vdd vss |
+|                         | M3w's fingers, its sink legs, the cascode_p resistor, the   |                                              |
+|                         | cascode_n stack, a 0.44 pF kick capacitor on core_bias      |                                              |
++-------------------------+-------------------------------------------------------------+----------------------------------------------+
+
+M1w and M3w share one current and both take the input, M1w at its gate and M3w through the coupling MIM, whose ratio k is 0.85 at 0.915 GHz. RF runs from the output node to the input, so the output sits at M1w's Vgs and M1w biases itself at the current that M3w copies from the mirror's core diode. The diode's cascode shares cascode_p with M4w, so M3w copies the diode at a matched source-drain voltage. The follower's bias resistor from follower_level is also the output node's AC load, about 0.8 kohm with the cascodes, which lets Gm exceed 1/Rs at the match. At tt the core draws 2.07 mA in normal mode and 1.06 mA in low-power mode, where the switch shortens 110 ohm of RF. The low-power current is above the 0.8 mA of the first plan because S11 at ss_cold needs it, and the supply power there is 2.94 mW against 3 mW.
+
+With rf_in open behind the DC block, RF and the input capacitance put a pole near 0.15 GHz inside the loop, and the first cut had as little as 31 degrees of phase margin. The 0.33 pF MIM across RF's middle segment adds a zero near 1.4 GHz and brings the margin to 48 degrees at worst. The stability bench breaks the loop inside RF's first segment with Middlebrook's double injection, since RF joins the input inside the core and the loop crosses no wire of the top.
+
+Feedback sweep
+^^^^^^^^^^^^^^
+
+``make feedback-sweep`` (scripts/feedback_sweep.py) sweeps the core current (1.5, 2.0 and 2.5 mA) and the M1w to M3w width ratio (0.25 to 0.7 with M3w at 960 um) at tt, ss_cold and ff_hot, on the core with its bias levels from sources. For each point it takes a1, a2 and a3 of the open-loop stage from a DC transfer sweep that drives M3w's gate with k times the input, predicts the closed-loop intercept from the distortion study's shunt-feedback formula, and runs a two-tone test of the closed loop at 0.910 and 0.920 GHz with 128 steps a period, with NF and S11 at 0.915 GHz. doc/feedback_sweep.csv and doc/figures/feedback_sweep.png hold the result, made on the core at commit a858351, before RF was split and the third coupling unit was added.
+
+a2 cancels only at ff_hot, near a ratio of 0.7 at 2.0 mA and between 0.55 and 0.7 at 2.5 mA. At tt it falls from 36 to 26 per volt between ratios 0.4 and 0.7 at 2.0 mA, and at ss_cold it stays at 66 to 78 per volt. The loop's second-order term adds only about 6 % to a3 at these loop gains (about 1.1 at tt), so the cancellation changes the intercept little. a3 grows with M1w's width, and the two-tone intercept of the core rises as the ratio falls. NF falls as the ratio and the current rise. The chosen point is 2.0 mA and a ratio of 0.4 (M1w 385 um), the best worst-corner two-tone intercept among the ratios whose worst NF lies within 0.1 dB of the lowest. There the two-tone intercept of the core is -2.5 dBm at tt, -3.7 dBm at ss_cold and -4.1 dBm at ff_hot, S11 is -19 dB or less at all three corners, and NF is 3.53, 2.59 and 4.40 dB, so the point misses NF at ff_hot as the design does (below). At ratios of 0.4 and above at 2.0 mA the formula reads 0.3 to 1.3 dB below the two-tone run. Where the DC a3 is near zero (ratio 0.25, and ss_cold at 1.5 mA) the formula fails and predicts +1 to +11 dBm where the two-tone run reads -1 to -4 dBm.
+
+Results
+^^^^^^^
+
+``signoff run signoff/annola_wideband.toml`` (kind models, its own corners and rows) ends SIGNOFF OPEN. Every row is met at every corner and over the 20 fixed-seed samples except nf_normal, which reads 4.76 dB at ss_hot and 4.13 dB at ff_hot against 4.0 dB and stands in signoff/pending with its attempts (doc/attempts/wideband_nf.rst). In the kit's models the input pair's channel noise per mS is about 2.5 times what the plan assumed, and the constant-gm reference leaves the hot slow corner with too little current. The planted fault switch_across_whole_feedback moves the low-power switch's drain to the output node, so that low-power mode shorts all of RF, and fails gain_lowpower. The variant's model rows and the drawing of its core and mirror are not built yet and stand in signoff/pending.
+
 Layout
 ------
 
@@ -360,4 +403,4 @@ Sign-off
 
 signoff/annola.toml (kind models) includes the locked limits, lists the four leaf blocks and gives each its layout key, so every row there runs on the extractions. signoff/annola_core.toml, signoff/annola_bias.toml, signoff/annola_mirror.toml and signoff/annola_buffer.toml (kind analog) each judge one block's own row with that block alone extracted, with DRC and LVS. annola_bias's row is the start-up row at both temperature ends. Unmet rows, parts not built yet and the review's open aims stand in signoff/pending, which CI prints. There is no logic, since the mode pin drives the mirror's switches through a transistor inverter, so no logic bench, reset test or OpenROAD flow applies. Three faults are planted. A swapped mode polarity in the mirror's netlist and layout fails gain_normal, and an open follower drain in the buffer's layout fails LVS. The third draws the buffer's bias diode at the kit's minimum length of 0.15 um in the mirror's netlist and layout alike, so the sink no longer mirrors it 10:1 and the follower loses part of its bias. DRC and LVS stay clean. In the clean-clone CI run of commit 6854f8c the fault takes the model's IIP3 to -9.18 dBm at tt, -11.18 dBm at ss_cold, -10.20 dBm at ss_hot, -12.11 dBm at ff_cold and -7.12 dBm at ff_hot, where ff_cold's sweep compresses past the first set of amplitudes in both modes and its second sweep fits. iip3_normal fails at ff_cold alone, by 0.11 dB. The two-row core's intercept is about 1.1 dB higher than the first drawing's at tt, so the same slip that failed three corners of the first drawing now fails one.
 
-CI runs on 8 cores and aims at 30 minutes. On a clean clone with an empty HOME, at commit 6854f8c, it took 29.6 minutes and 197 core-minutes, with other simulations sharing the machine. Of that time the rows of signoff/annola.toml took 13 minutes, mostly in the model bench, and the buffer diode fault, which runs after them, 14 minutes, since that fault runs the model bench again and ff_cold sweeps twice. Each ngspice run has one thread, fixed seeds and counted limits, and the model bench holds its runs to one per core over all corners.
+CI runs on 8 cores and aims at 30 minutes. On a clean clone with an empty HOME, at commit 50e3f5c and with nothing else running, it took 29.8 minutes and 206 core-minutes. Of that time the rows of signoff/annola.toml took 15 minutes, mostly in the model bench, and the buffer diode fault, which runs after them, 13 minutes, since that fault runs the model bench again and ff_cold sweeps twice. The four block configurations take under a minute together, and signoff/annola_wideband.toml about 30 s. Each ngspice run has one thread, fixed seeds and counted limits, and the model bench holds its runs to one per core over all corners.

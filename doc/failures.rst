@@ -134,3 +134,18 @@ Feedback sweep two-tone step
 ----------------------------
 
 The closed-loop two-tone runs of ``make feedback-sweep`` first stepped at 64 points a period of 0.915 GHz. The lowest level's IM3 product then read several dB off the third-order line. At 128 points a period the intercept agrees with 256 within 0.2 dB, and the sweep uses 128.
+
+Wideband low-power match at ss_cold
+-----------------------------------
+
+The first wideband cut ran the core at 0.8 mA in low-power mode at tt. The constant-gm reference gives the slow cold corner about 0.6 times the typical current, so Gm fell there and s11_lowpower read -4.46 dB at ss_cold against -7 dB, while the gain step reached 6.07 dB. The mode ratio now comes from the buffer legs alone, 2:1, which puts the low-power core at 1.06 mA at tt, and the lead MIM across RF (next note) lifts the match at the top of the band. s11_lowpower reads -7.65 dB at ss_cold and the gain step 4.46 dB at worst, with low-power power at 2.94 mW against 3 mW.
+
+Wideband loop phase margin
+--------------------------
+
+With rf_in open behind the DC block, RF and the input capacitance put a pole near 0.15 GHz inside the shunt-feedback loop, and the first cut had 31 to 38 degrees of phase margin at the extreme corners against 45 degrees. RF is now three segments, and a 0.33 pF MIM across the middle one adds a zero near 1.4 GHz. The margin is 48.4 degrees at worst. A larger MIM lifted it further but cost gain and NF at the top of the band.
+
+Wideband power over mismatch
+----------------------------
+
+A sink leg that added a tenth to the core current in normal mode lowered NF at ss_hot from 4.76 to 4.60 dB, but it took the normal power to 5.78 mW at tt and power_normal_mismatch to 6.08 mW at sample 4, with 6 of the 20 samples above 6 mW. The leg is removed. The normal power is 5.41 mW at tt and 5.71 mW at the worst sample, and the NF row stays open.

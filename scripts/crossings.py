@@ -8,6 +8,13 @@ from pathlib import Path
 import simulate
 
 BENCHES = ["ac", "noise", "mode", "startup"]
+VARIANTS = {
+    "annola": {"configs": ["signoff/annola.limits.toml", "signoff/annola.toml"], "benches": "",
+               "cells": simulate.CELLS, "drawn": simulate.CELLS},
+    "annola_wideband": {"configs": ["signoff/annola_wideband.toml"], "benches": "wideband/",
+                        "cells": ["annola_wideband_core", "annola_bias", "annola_wideband_mirror", "annola_buffer"],
+                        "drawn": ["annola_bias", "annola_buffer"]},
+}
 
 
 def crossings():
@@ -18,20 +25,21 @@ def crossings():
     return points
 
 
-def rows():
+def rows(variant):
     """Every row on the crossing benches, locked or the project's own, except the mismatch copies."""
     specs = []
-    for name in ("signoff/annola.limits.toml", "signoff/annola.toml"):
+    for name in VARIANTS[variant]["configs"]:
         specs += tomllib.loads((simulate.ROOT / name).read_text()).get("spec", [])
     return [spec for spec in specs if spec["figure"].split(".")[0] in BENCHES and "samples" not in spec]
 
 
-def run(point, folder):
+def run(variant, point, folder):
+    setup = VARIANTS[variant]
     figures = {}
-    sources = simulate.extracted()
+    sources = simulate.extracted(setup["drawn"])
     for bench in BENCHES:
-        output = simulate.run(Path(folder) / point["name"] / bench, f"ANNOLA {bench} at {point['name']}", point,
-                              simulate.bench_body(bench), sources)
+        output = simulate.run(Path(folder) / variant / point["name"] / bench, f"{variant} {bench} at {point['name']}",
+                              point, simulate.bench_body(setup["benches"] + bench), sources, setup["cells"], variant)
         figures.update({f"{bench}.{key}": value for key, value in simulate.figures(output).items()})
     return figures
 
@@ -54,24 +62,28 @@ def main():
     folder = Path(arguments.folder).resolve()
 
     points = crossings()
+    jobs = [(variant, point) for variant in VARIANTS for point in points]
     with ProcessPoolExecutor(arguments.jobs) as pool:
-        results = list(pool.map(run, points, [folder] * len(points)))
+        results = dict(zip([(variant, point["name"]) for variant, point in jobs],
+                           pool.map(run, *zip(*jobs), [folder] * len(jobs))))
 
-    specs = rows()
-    figures = sorted({spec["figure"] for spec in specs})
+    specs = {variant: rows(variant) for variant in VARIANTS}
+    figures = sorted({spec["figure"] for variant in VARIANTS for spec in specs[variant]})
     with open(simulate.ROOT / arguments.csv, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["crossing", "process", "res_cap", "vdd_v", "temp_c", *figures])
-        for point, result in zip(points, results):
-            writer.writerow([point["name"], point["process"], point["res"], point["vdd"], point["temp"],
-                             *(f"{result[figure]:.4g}" for figure in figures)])
+        writer.writerow(["variant", "crossing", "process", "res_cap", "vdd_v", "temp_c", *figures])
+        for variant, point in jobs:
+            result = results[variant, point["name"]]
+            writer.writerow([variant, point["name"], point["process"], point["res"], point["vdd"], point["temp"],
+                             *(f"{result[figure]:.4g}" if figure in result else "" for figure in figures)])
 
     # least margin of each row
-    for spec in specs:
-        worst = min(zip(points, results), key=lambda pair: margin(spec, pair[1][spec["figure"]]))
-        value = worst[1][spec["figure"]]
-        print(f"{spec['name']}: {value:.4g} {spec.get('unit', '')} at {worst[0]['name']}, "
-              f"margin {margin(spec, value):.3g}{' (stretch)' if spec.get('stretch') else ''}")
+    for variant in VARIANTS:
+        for spec in specs[variant]:
+            worst = min(points, key=lambda point: margin(spec, results[variant, point["name"]][spec["figure"]]))
+            value = results[variant, worst["name"]][spec["figure"]]
+            print(f"{variant} {spec['name']}: {value:.4g} {spec.get('unit', '')} at {worst['name']}, "
+                  f"margin {margin(spec, value):.3g}{' (stretch)' if spec.get('stretch') else ''}")
 
 
 if __name__ == "__main__":

@@ -40,20 +40,20 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
-def netlist(sources=None):
-    """The circuit as text: the four cells, the coils, the top and the fixtures, from the tree or from replacements."""
+def netlist(sources=None, cells=CELLS, top="annola"):
+    """The circuit as text: the cells, the coils, the top and the fixtures, from the tree or from replacements."""
     sources = sources or {}
-    names = [f"spice/{cell}.spice" for cell in CELLS] + ["spice/coils.spice", "spice/annola.spice", "benches/fixtures.spice"]
+    names = [f"spice/{cell}.spice" for cell in cells] + ["spice/coils.spice", f"spice/{top}.spice", "benches/fixtures.spice"]
     return "".join(sources.get(name, (ROOT / name).read_text()) + "\n" for name in names)
 
 
-def run(folder, title, corner, body, sources=None):
+def run(folder, title, corner, body, sources=None, cells=CELLS, top="annola"):
     """Runs one deck with one thread and returns ngspice's output; a failed run raises."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     deck = folder / "run.sp"
-    deck.write_text(f"{title}\n{header(corner)}{netlist(sources)}{body}\n.end\n")
+    deck.write_text(f"{title}\n{header(corner)}{netlist(sources, cells, top)}{body}\n.end\n")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                             env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
     output = result.stdout + result.stderr

@@ -2,6 +2,10 @@
 
 ANNOLA is a 2.4 GHz low-noise amplifier for a Bluetooth Low Energy receiver on SKY130. It is an inductively degenerated cascode whose input device M1 and cascode M2 are one dual-gate device of 120 stacks, each stack a 2.25 um finger of M1 and one of M2 that share an uncontacted diffusion. A constant-gm reference feeds a switched current mirror that biases the core and the output follower in one of two ranges, chosen by the static pin `low_power`. A source follower drives the mixer input. The circuit uses only the PDK's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, with Lg (7.1 nH, off chip), Ls (1.1 nH) and Ld (5.5 nH) as lumped coil models. All four blocks, the core, the reference, the mirror and the follower, are drawn in Magic. The extraction holds capacitance only, so the top netlist carries the gate-resistance estimates of M1 (3.6 ohm) and the follower (19.5 ohm) computed from the drawing.
 
+Its second variant, annola_wideband, covers the sub-GHz body-area bands from 0.40 to 0.96 GHz without coils. It is a current-reuse resistive shunt-feedback stage, an nfet M1w and a pfet M3w that share one current and both take the input, with a cascode on each side and RF from the output to the input. It has the same pins and modes, reuses the drawn reference and follower, and adds its own core and mirror, which are simulated as schematics and not drawn yet. An off-chip 100 pF DC block replaces Lg.
+
+The 2.4 GHz amplifier, annola:
+
 ```
                                      vdd
                                       |
@@ -16,17 +20,41 @@ ANNOLA is a 2.4 GHz low-noise amplifier for a Bluetooth Low Energy receiver on S
               reference -- pbias --> switched mirror <-- low_power ----+
 ```
 
+The wideband variant, annola_wideband:
+
+```
+                                               vdd
+                                                |
+                    +---- 5.9 pF ---- gate --- M3w   (gate biased from core_bias)
+                    |                           |
+                    |                          M4w   (gate on cascode_p)
+                    |                           |
+ rf_in -- 100 pF -- in ------------ RF ---------+-- stage -- 2 pF -- follower -- rf_out -- mixer input
+                    |    (110 ohm of RF         |
+                    |     shorted in low power) M2w   (gate on cascode_n)
+                    |                           |
+                    +------------- gate ------ M1w
+                                                |
+                                               vss
+
+ reference -- pbias --> wideband mirror --> core_bias, cascode_p, cascode_n, follower_level, buffer_bias
+                               ^
+                           low_power
+```
+
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
-| rf_in | input | RF input, 50 ohm, through the off-chip Lg |
+| rf_in | input | RF input, 50 ohm, through the off-chip Lg (annola) or the off-chip 100 pF DC block (annola_wideband) |
 | rf_out | output | follower output to the mixer input |
 | low_power | input | static CMOS pin, low for normal mode and high for low-power mode |
 | vdd | supply | 1.62 V to 1.98 V |
 | vss | ground | |
 
 ## Results
+
+### annola
 
 The table gives the worst value of each row over the five corners of the specification, with 20 fixed-seed mismatch samples at tt where a row asks for them. The extracted column comes from `signoff run signoff/annola.toml` in the clean-clone CI run of commit 6854f8c, which simulates all four blocks from their Magic extractions (capacitance only), with the coils attached in the testbenches and the gate-resistance estimates in the top. The schematic column comes from `signoff sim signoff/annola.toml ac noise power mode startup stability stability_out impedance function --schematic` at the same commit. The four block rows come from `signoff run signoff/<block>.toml` in the same CI run, with that block alone extracted. Gain is the voltage from half the source's open-circuit voltage to the mixer input.
 
@@ -70,7 +98,35 @@ The rows above mode_current_ratio are the specification's, and the rest are the 
 
 iip3_normal and model_gain are judged on the real-number SystemVerilog model (doc/model.rst), whose a1 and a3 the command bench `model` fits at each corner from a single-tone sweep of the extracted blocks. The schematic column does not run the model bench. A planted slip in the buffer's bias diode takes the model's IIP3 to -12.11 dBm at ff_cold and fails iip3_normal (doc/design.rst, Sign-off). The open items are listed in `signoff/pending`. The datasheet, doc/datasheet.rst, gives every row with its least, typical and greatest value over the corners and mismatch samples, and the main curves. The design is described in doc/design.rst.
 
-CI on a clean clone with an empty HOME took 29.6 minutes on 8 cores for that run, with other simulations sharing the machine, and every configuration ended SIGNOFF PASS.
+### annola_wideband
+
+The variant's rows are the project's own, from the plan's budget table, and are judged over 0.40 to 0.96 GHz at the same five corners, with the same 20 fixed-seed mismatch samples at tt. The table comes from `signoff run signoff/annola_wideband.toml` in the clean-clone CI run of commit 50e3f5c, which simulates the variant's core and mirror as schematics and the reference and follower from their extractions, with the DC block and pad attached and the gate-resistance estimates in the top and the core.
+
+| Row | Limit | Worst |
+|---|---|---|
+| gain_normal | 13 dB min | 18.74 dB, ss_cold |
+| nf_normal | 4.0 dB max | 4.76 dB, ss_hot, missed (4.13 dB at ff_hot, 3.89 dB at tt) |
+| s11_normal | -10 dB max | -14.48 dB, ss_cold |
+| gain_lowpower | 9 dB min | 14.28 dB, ss_cold |
+| s11_lowpower | -7 dB max | -7.65 dB, ss_cold |
+| gain_step | 1 to 5 dB | 4.46 dB, ss_cold (from 3.22 dB) |
+| input_cap_normal | 2.2 pF max, at 0.96 GHz | 0.18 pF, ff_cold |
+| input_cap_lowpower | 2.2 pF max, at 0.96 GHz | 0.55 pF, ss_cold |
+| bias_settle | 1 us max | 0.25 us, ss_hot |
+| power_normal | 6 mW max, tt | 5.41 mW |
+| power_lowpower | 3 mW max, tt | 2.94 mW |
+| stability_out | 1.05 min, 0.01 to 10 GHz | 2.98, ff_cold |
+| phase_margin | 45 degrees min, rf_in open | 48.4 degrees, ss_hot |
+| startup | 5 % max | 0.041 %, ss at 1.62 V, 85 C |
+| function_typical | 13 dB min, tt | 19.22 dB |
+| function_corners | 13 dB min | 18.74 dB, ss_cold |
+| gain_normal_mismatch | 13 dB min | 19.12 dB, sample 15 |
+| s11_normal_mismatch | -10 dB max | -21.44 dB, sample 10 |
+| power_normal_mismatch | 6 mW max | 5.71 mW, sample 16 |
+
+The configuration ends SIGNOFF OPEN. nf_normal misses at ss_hot and ff_hot and stands in `signoff/pending` with its attempts (doc/attempts/wideband_nf.rst): in the kit's models the input pair's channel noise per mS is well above the plan's figure, and the reference leaves the hot slow corner with too little core current. The variant's model rows (IIP3 at 0.915 GHz and the model's gain) and the drawing of its core and mirror are not built yet and are listed there too. The design and the feedback sweep that chose M1w's width are in doc/design.rst, Wideband variant.
+
+CI on a clean clone with an empty HOME took 29.6 minutes on 8 cores in that run, with other simulations sharing the machine. With the wideband variant added, the clean-clone CI run of commit 50e3f5c took 29.8 minutes with nothing else running, gave the same figures for annola, and ended SIGNOFF PASS in every configuration of the 2.4 GHz amplifier and SIGNOFF OPEN in signoff/annola_wideband.toml.
 
 ## Layout
 
@@ -103,5 +159,6 @@ The design sweeps run outside CI and write their results under doc/. The plots n
 | `make noise-summary` | doc/noise_contributions.csv | schematic |
 | `make mismatch-sensitivity` | doc/mismatch_sensitivity.csv | schematic |
 | `make vdd-sweep` | doc/core_current_vdd.csv | schematic |
+| `make feedback-sweep` | doc/feedback_sweep.csv, doc/figures/feedback_sweep.png (annola_wideband's core at commit a858351) | schematic core, bias levels from sources |
 
 The project needs `signoff`, the project's sign-off tool, on the PATH, together with ngspice, Magic, netgen, Icarus Verilog (iverilog and vvp) and the sky130A PDK under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. CI runs `.ci/run`, which installs the packages it needs and then runs `make` and `make test` on its checkout, in that order.
