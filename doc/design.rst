@@ -3,7 +3,7 @@ Design of ANNOLA
 
 ANNOLA is a single-ended inductively degenerated cascode LNA for 2.40 to 2.48 GHz. M1 and M2 are nfet_01v8 devices of equal width at L = 0.15 um, drawn as one dual-gate device of 120 stacks. In each stack a 2.25 um finger of M1 and one of M2 share a diffusion that carries no contact, so the node between them has little junction capacitance. The drain load is Ld (5.5 nH, Q 8) in parallel with two res_high_po shunts and a tuning MIM capacitor, and a pfet switch opens one shunt in low-power mode. A constant-gm reference sets a unit current, and a switched mirror copies it into a cascoded 1:10 replica of M1/M2, a cascode bias leg and the follower's sink diode. A source follower drives the mixer input model.
 
-Every block is drawn in Magic and signed off on its extraction. The extraction holds capacitance only, so the top netlist carries an estimate of the gate resistance of M1 and of the follower, computed from the drawing (Gate resistance below). Each figure below names the run that made it and says whether it comes from the schematic or from the extracted blocks.
+Every block is drawn in Magic and signed off on its extraction. The extraction holds capacitance only, so the top netlist carries an estimate of the gate resistance of M1 and of the follower, computed from the drawing (Gate resistance below). Each figure below names the run that made it and says whether it comes from the schematic or from the extracted blocks. The coil-less wideband variant for 0.40 to 0.96 GHz, annola_wideband, has a section of its own near the end.
 
 Blocks
 ------
