@@ -403,4 +403,4 @@ Sign-off
 
 signoff/annola.toml (kind models) includes the locked limits, lists the four leaf blocks and gives each its layout key, so every row there runs on the extractions. signoff/annola_core.toml, signoff/annola_bias.toml, signoff/annola_mirror.toml and signoff/annola_buffer.toml (kind analog) each judge one block's own row with that block alone extracted, with DRC and LVS. annola_bias's row is the start-up row at both temperature ends. Unmet rows, parts not built yet and the review's open aims stand in signoff/pending, which CI prints. There is no logic, since the mode pin drives the mirror's switches through a transistor inverter, so no logic bench, reset test or OpenROAD flow applies. Three faults are planted. A swapped mode polarity in the mirror's netlist and layout fails gain_normal, and an open follower drain in the buffer's layout fails LVS. The third draws the buffer's bias diode at the kit's minimum length of 0.15 um in the mirror's netlist and layout alike, so the sink no longer mirrors it 10:1 and the follower loses part of its bias. DRC and LVS stay clean. In the clean-clone CI run of commit 6854f8c the fault takes the model's IIP3 to -9.18 dBm at tt, -11.18 dBm at ss_cold, -10.20 dBm at ss_hot, -12.11 dBm at ff_cold and -7.12 dBm at ff_hot, where ff_cold's sweep compresses past the first set of amplitudes in both modes and its second sweep fits. iip3_normal fails at ff_cold alone, by 0.11 dB. The two-row core's intercept is about 1.1 dB higher than the first drawing's at tt, so the same slip that failed three corners of the first drawing now fails one.
 
-CI runs on 8 cores and aims at 30 minutes. On a clean clone with an empty HOME, at commit 50e3f5c and with nothing else running, it took 29.8 minutes and 206 core-minutes. Of that time the rows of signoff/annola.toml took 15 minutes, mostly in the model bench, and the buffer diode fault, which runs after them, 13 minutes, since that fault runs the model bench again and ff_cold sweeps twice. The four block configurations take under a minute together, and signoff/annola_wideband.toml about 30 s. Each ngspice run has one thread, fixed seeds and counted limits, and the model bench holds its runs to one per core over all corners.
+CI runs on 8 cores and aims at 30 minutes. On a clean clone with an empty HOME and with nothing else running, it took 29.8 minutes and 206 core-minutes at commit 50e3f5c, and 24.3 minutes and 172 core-minutes at commit 9b17dcf. In the longer run the rows of signoff/annola.toml took 15 minutes, mostly in the model bench, and the buffer diode fault, which runs after them, 13 minutes, since that fault runs the model bench again and ff_cold sweeps twice. The four block configurations take under a minute together, and signoff/annola_wideband.toml about 30 s. Each ngspice run has one thread, fixed seeds and counted limits, and the model bench holds its runs to one per core over all corners.

@@ -126,7 +126,7 @@ The variant's rows are the project's own, from the plan's budget table, and are 
 
 The configuration ends SIGNOFF OPEN. nf_normal misses at ss_hot and ff_hot and stands in `signoff/pending` with its attempts (doc/attempts/wideband_nf.rst): in the kit's models the input pair's channel noise per mS is well above the plan's figure, and the reference leaves the hot slow corner with too little core current. The variant's model rows (IIP3 at 0.915 GHz and the model's gain) and the drawing of its core and mirror are not built yet and are listed there too. The design and the feedback sweep that chose M1w's width are in doc/design.rst, Wideband variant.
 
-CI on a clean clone with an empty HOME took 29.6 minutes on 8 cores in that run, with other simulations sharing the machine. With the wideband variant added, the clean-clone CI run of commit 50e3f5c took 29.8 minutes with nothing else running, gave the same figures for annola, and ended SIGNOFF PASS in every configuration of the 2.4 GHz amplifier and SIGNOFF OPEN in signoff/annola_wideband.toml.
+CI on a clean clone with an empty HOME took 29.6 minutes on 8 cores in that run, with other simulations sharing the machine. With the wideband variant added, the clean-clone CI runs of commits 50e3f5c and 9b17dcf took 29.8 and 24.3 minutes with nothing else running, gave the same figures for annola, and ended SIGNOFF PASS in every configuration of the 2.4 GHz amplifier and SIGNOFF OPEN in signoff/annola_wideband.toml. The run time varies by several minutes from one run to the next on the same machine.
 
 ## Layout
 
