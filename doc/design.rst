@@ -130,7 +130,7 @@ M1's fingers hang from one poly bus that runs between the two rows of 60 stacks,
 
 spice/annola.spice carries the M1 and follower estimates as rgate_core, in series with the core's input, and rgate_follower, in series with the follower's input, so every bench runs with them, the model bench and the block configurations included. The follower's damping resistor went from 51 to 34 ohm when its gate estimate went into the top, so that the two together, 53.5 ohm, stay near the 51 ohm that set its stability margin. M2's gate sits inside the extracted core, where no element of the top can reach it. ``make gate-resistance`` (scripts/gate_resistance.py) therefore runs the noise, stability and impedance benches on the extracted blocks at every corner three times, with the top's estimates removed, with the top as it is, and with M2's 4.4 ohm added inside a copy of the extracted core between cascode_gate and M2's gates. It writes doc/gate_resistance.csv.
 
-The table gives the results from ``make gate-resistance`` on the extracted blocks. NF is the worst normal-mode figure over the band, mu_out the least mu with the second port at rf_out, and the last column the least real part behind the cascode gate's damping resistor in either mode.
+The table gives the results from ``make gate-resistance`` on the extracted blocks, run at commit d804b34. NF is the worst normal-mode figure over the band, mu_out the least mu with the second port at rf_out, and the last column the least real part behind the cascode gate's damping resistor in either mode.
 
 +----------+-------------+-------------+--------------+---------------+---------------+-----------------+
 | Corner   | NF without  | NF with     | NF with M2's | mu_out        | mu_out with   | cascode real    |
@@ -381,7 +381,7 @@ a2 cancels only at ff_hot, near a ratio of 0.7 at 2.0 mA and between 0.55 and 0.
 Results
 ^^^^^^^
 
-``signoff run signoff/annola_wideband.toml`` (kind models, its own corners and rows) ends SIGNOFF OPEN. Every row is met at every corner and over the 20 fixed-seed samples except nf_normal, which reads 4.76 dB at ss_hot and 4.13 dB at ff_hot against 4.0 dB and stands in signoff/pending with its attempts (doc/attempts/wideband_nf.rst). In the kit's models the input pair's channel noise per mS is about 2.5 times what the plan assumed, and the constant-gm reference leaves the hot slow corner with too little current. The planted fault switch_across_whole_feedback moves the low-power switch's drain to the output node, so that low-power mode shorts all of RF, and fails gain_lowpower. The variant's model rows and the drawing of its core and mirror are not built yet and stand in signoff/pending.
+``signoff run signoff/annola_wideband.toml`` (kind models, its own corners and rows) ends SIGNOFF OPEN in the clean-clone CI run of commit 50e3f5c, on the schematic core and mirror with the reference and follower extracted. The figures in this section come from that run unless a make target or an attempt is named. Every row is met at every corner and over the 20 fixed-seed samples except nf_normal, which reads 4.76 dB at ss_hot and 4.13 dB at ff_hot against 4.0 dB and stands in signoff/pending with its attempts (doc/attempts/wideband_nf.rst). In the kit's models the input pair's channel noise per mS is about 2.5 times what the plan assumed, and the constant-gm reference leaves the hot slow corner with too little current. The planted fault switch_across_whole_feedback moves the low-power switch's drain to the output node, so that low-power mode shorts all of RF, and fails gain_lowpower. The variant's model rows and the drawing of its core and mirror are not built yet and stand in signoff/pending.
 
 Layout
 ------

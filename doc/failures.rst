@@ -149,3 +149,9 @@ Wideband power over mismatch
 ----------------------------
 
 A sink leg that added a tenth to the core current in normal mode lowered NF at ss_hot from 4.76 to 4.60 dB, but it took the normal power to 5.78 mW at tt and power_normal_mismatch to 6.08 mW at sample 4, with 6 of the 20 samples above 6 mW. The leg is removed. The normal power is 5.41 mW at tt and 5.71 mW at the worst sample, and the NF row stays open.
+
+Wideband noise from the buffer bias
+-----------------------------------
+
+The wideband mirror first drove the follower's sink straight from its buffer diode. The diode's and its legs' channel noise reached the sink ten times over and made about 15 % of the output noise at 0.4 GHz, and NF at ss_hot read 5.01 dB. buffer_bias now leaves the diode through 39 kohm with 2 pF to vss, a corner near 2 MHz, and NF at ss_hot fell to 4.72 dB (doc/attempts/wideband_nf.rst, attempt 1).
+
