@@ -3,6 +3,7 @@
 import argparse
 import csv
 import math
+import re
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -68,10 +69,13 @@ def open_loop_text(core):
     text = core.replace(".subckt annola_wideband_core in out core_bias cascode_p cascode_n follower_level low_power vdd vss",
                         ".subckt annola_wideband_open in out core_bias cascode_p cascode_n follower_level low_power vdd vss gate_p feedback_return")
     text = text.replace(".ends annola_wideband_core", ".ends annola_wideband_open")
-    for name in ("xcouple1", "xcouple2", "xbias", "xfollower_couple"):
+    text, units = re.subn(r"^xcouple\d+ in gate_p .*\n", "", text, flags=re.M)
+    if units == 0:
+        raise RuntimeError("no coupling MIM unit from in to gate_p in the core")
+    for name in ("xbias", "xfollower_couple"):
         text = simulate.substitute(text, rf"^{name} .*\n", "")
-    text = simulate.substitute(text, r"^(xrf_switched rf_mid) in ", r"\1 feedback_return ")
-    text = simulate.substitute(text, r"^(xswitch rf_mid low_power) in in ", r"\1 feedback_return feedback_return ")
+    text = simulate.substitute(text, r"^(xrf_switched rf_switch) in ", r"\1 feedback_return ")
+    text = simulate.substitute(text, r"^(xswitch rf_switch low_power) in in ", r"\1 feedback_return feedback_return ")
     return simulate.substitute(text, r"^(xfollower_bias follower_level) out ", r"\1 stage ")
 
 
