@@ -65,9 +65,9 @@ def core_text(ratio):
 
 
 def open_loop_text(core):
-    """The core with its loop cut: M3w's gate and RF's input end become ports, and the follower's bias resistor loads the output node directly, as it does at RF."""
-    text = core.replace(".subckt annola_wideband_core in out core_bias cascode_p cascode_n follower_level low_power vdd vss",
-                        ".subckt annola_wideband_open in out core_bias cascode_p cascode_n follower_level low_power vdd vss gate_p feedback_return")
+    """The core with its loop cut: RF's input end becomes a port, M3w's gate is driven apart from the input, and the follower's bias resistor loads the output node directly, as it does at RF."""
+    text = core.replace(".subckt annola_wideband_core in gate_p gate_m3 stage feedback out core_bias cascode_p cascode_n follower_level low_power vdd vss",
+                        ".subckt annola_wideband_open in gate_p gate_m3 stage feedback out core_bias cascode_p cascode_n follower_level low_power vdd vss feedback_return")
     text = text.replace(".ends annola_wideband_core", ".ends annola_wideband_open")
     text, units = re.subn(r"^xcouple\d+ in gate_p .*\n", "", text, flags=re.M)
     if units == 0:
@@ -103,8 +103,8 @@ def closed_loop(folder, corner, ratio, current_ma):
     tones = "\n".join(f"""alter @vtone1[sin] = [ 0 {amplitude:.6g} {TONES[0]:g} ]
 alter @vtone2[sin] = [ 0 {amplitude:.6g} {TONES[1]:g} ]
 tran {step:.6g} {SETTLE + WINDOW:.6g} {SETTLE:.6g} {step:.6g}
-linearize v(xcore.stage) v(mixer)
-wrdata tone{index}.txt v(xcore.stage) v(mixer)""" for index, amplitude in enumerate(amplitudes))
+linearize v(core_stage) v(mixer)
+wrdata tone{index}.txt v(core_stage) v(mixer)""" for index, amplitude in enumerate(amplitudes))
     body = core_text(ratio) + diode(current_ma) + f"""
 vsupply vdd 0 {{vdd}}
 vcore_supply vdd core_vdd 0
@@ -124,7 +124,9 @@ vtone2 tone_mid 0 dc 0 sin(0 0 {TONES[1]:g})
 rsource source rf_in {SOURCE:g}
 cblock rf_in pad 100p
 xpad pad 0 bond_pad
-xcore pad core_out core_bias cascode_p cascode_n follower_level low_power core_vdd 0 annola_wideband_core
+xcore pad core_coupled core_gate_m3 core_stage core_feedback core_out core_bias cascode_p cascode_n follower_level low_power core_vdd 0 annola_wideband_core
+rgate_m3 core_coupled core_gate_m3 0.7
+rwire_feedback core_stage core_feedback 0.3
 xbuffer core_out rf_out buffer_bias vdd 0 annola_buffer
 xmixer rf_out mixer 0 mixer_input
 .options reltol=1e-6 abstol=1e-14 vntol=1e-9
@@ -137,16 +139,16 @@ op
 let core_ma = 1000*i(vcore_supply)
 let input_level = v(pad)
 let core_bias_level = v(core_bias)
-let stage_level = v(xcore.stage)
+let stage_level = v(core_stage)
 echo "core_ma = $&core_ma"
 echo "input_v = $&input_level"
 echo "core_bias_v = $&core_bias_level"
 echo "stage_v = $&stage_level"
 ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
-let k = mag(v(xcore.gate_p)/v(pad))
+let k = mag(v(core_coupled)/v(pad))
 let s11 = db(2*v(rf_in) - 1)
 let gain = db(v(mixer)/0.5)
-let core_gain = db(v(xcore.stage)/0.5)
+let core_gain = db(v(core_stage)/0.5)
 echo "k = $&k"
 echo "s11_db = $&s11"
 echo "gain_db = $&gain"
@@ -156,7 +158,7 @@ setplot noise1
 let nf = 10*log10(inoise_spectrum^2/(4*1.380649e-23*290*{SOURCE:g}))
 echo "nf_db = $&nf"
 alter rsource dtemp = 0
-save v(xcore.stage) v(mixer)
+save v(core_stage) v(mixer)
 {tones}
 .endc
 """
@@ -201,11 +203,11 @@ vreturn return_source 0 {input_v:.6f}
 rreturn return_source feedback_return {SOURCE:g}
 rout out 0 1meg
 rbias core_bias 0 1meg
-xopen in out core_bias cascode_p cascode_n follower_level low_power vdd 0 gate_p feedback_return annola_wideband_open
+xopen in gate_p gate_p stage stage out core_bias cascode_p cascode_n follower_level low_power vdd 0 feedback_return annola_wideband_open
 .options reltol=1e-6 abstol=1e-14 vntol=1e-9
 .control
 dc vinput {input_v - SPAN:.6f} {input_v + SPAN:.6f} 0.0005
-wrdata transfer.txt v(xopen.stage) i(vreturn)
+wrdata transfer.txt v(stage) i(vreturn)
 .endc
 """
     simulate.run(folder, "wideband core, open loop", simulate.corners()[corner], body)

@@ -5,7 +5,7 @@ xdc_block rf_in pad dc_block c=100p
 xpad pad vss bond_pad
 
 * core
-xcore core_input core_output core_bias cascode_p cascode_n follower_level low_power core_supply vss annola_wideband_core
+xcore core_input core_coupled core_gate_m3 core_stage core_feedback core_output core_bias cascode_p cascode_n follower_level low_power core_supply vss annola_wideband_core
 
 * bias chain
 xbias pbias start_return vdd vss annola_bias
@@ -16,10 +16,15 @@ xbuffer follower_input rf_out buffer_bias vdd vss annola_buffer
 
 * gate resistance, estimated from the layout
 * Neither the capacitance-only extraction nor the kit's MOS models carry it,
-* so each RF-path gate gets its estimate in series with its input. M3w's gate
-* lies behind its coupling MIM inside the core, so its estimate belongs there.
+* so each RF-path gate gets its estimate here. M3w's gate lies behind its
+* coupling MIM, so the core brings both sides of its estimate out as ports.
 rgate_core pad core_input 1.75 $ M1w, 154 fingers of 2.5 um fed from both ends
+rgate_m3 core_coupled core_gate_m3 0.7 $ M3w, 384 fingers of 2.5 um fed from both ends
 rgate_follower core_output follower_input 19.5 $ follower, 24 fingers of 2.5 um fed from one end
+
+* The feedback loop closes here rather than inside the core, so that the
+* stability bench can break it in a series element that every bench keeps.
+rwire_feedback core_stage core_feedback 0.3 $ about 30 um of m3 from the cascode drains to RF
 
 * estimated wire loads between blocks
 cwire_pbias pbias vss 10f

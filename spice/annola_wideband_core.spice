@@ -1,4 +1,4 @@
-.subckt annola_wideband_core in out core_bias cascode_p cascode_n follower_level low_power vdd vss
+.subckt annola_wideband_core in gate_p gate_m3 stage feedback out core_bias cascode_p cascode_n follower_level low_power vdd vss
 
 * input pair
 xm1 drain_n in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=385 nf=154 ad=111.6 as=111.6 pd=89.32 ps=94.32 $ M1w, 0.4 of M3w's width by the feedback sweep's two-tone runs, gm 33 mS at 2.07 mA; 2.5 um fingers
@@ -6,7 +6,6 @@ xm3 drain_p gate_m3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=960 nf=384 ad=278.4
 xcouple1 in gate_p sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 5.9 pF in three units against 0.8 pF of M3w's gate, k 0.85 at 0.915 GHz; the third unit gains 0.1 dB of NF
 xcouple2 in gate_p sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ coupling unit 2 of 3, bottom plates on M3w's side
 xcouple3 in gate_p sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ coupling unit 3 of 3
-rgate_m3 gate_p gate_m3 0.7 $ layout estimate for M3w's gate, 384 fingers of 2.5 um fed from both ends
 xbias core_bias gate_p vss sky130_fd_pr__res_high_po w=0.35 l=4.05 $ 5 kohm, tau 34 ns with 6.7 pF on the node, corner near 5 MHz
 
 * cascodes
@@ -18,7 +17,7 @@ xcascode_n cascode_n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds M2w'
 xcascode_p cascode_p vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds M4w's gate at AC ground
 
 * feedback
-xrf_fixed stage rf_mid vss sky130_fd_pr__res_high_po w=2.85 l=1.25 $ 285 ohm, with xrf_bypassed and xrf_switched RF 730 ohm, which with Gm sets the gain and the match
+xrf_fixed feedback rf_mid vss sky130_fd_pr__res_high_po w=2.85 l=1.25 $ 285 ohm, with xrf_bypassed and xrf_switched RF 730 ohm, which with Gm sets the gain and the match
 * With rf_in open, RF and the input capacitance make a pole near 0.15 GHz
 * inside the loop. The MIM across xrf_bypassed adds a zero near 1.4 GHz,
 * which lifts the phase margin in both modes; a larger one costs gain and

@@ -46,23 +46,13 @@ echo "nf_normal_db = $&nf_worst"
 echo "nf_normal_worst_ghz = $&nf_worst_ghz"
 echo "nf_normal_0g915_db = $&nf_high"
 
-* Shares of the output noise at 0.915 GHz. The core's devices are named as in
-* its schematic, which an extraction would renumber once the core is drawn.
+* shares of the output noise at 0.915 GHz
 let total = onoise_spectrum[103]^2
 let source_share = 100*onoise_rsource[103]^2/total
-let gate_share = 100*(onoise_r.xdut.rgate_core[103]^2 + onoise_r.xdut.xcore.rgate_m3[103]^2)/total
+let gate_share = 100*(onoise_r.xdut.rgate_core[103]^2 + onoise_r.xdut.rgate_m3[103]^2)/total
 let block_share = 100*onoise_r.xdut.xdc_block.r1[103]^2/total
-let fixed_noise = onoise_r.xdut.xcore.xrf_fixed.rbody[103]^2 + onoise_r.xdut.xcore.xrf_fixed.rhead[103]^2
-let bypassed_noise = onoise_r.xdut.xcore.xrf_bypassed.rbody[103]^2 + onoise_r.xdut.xcore.xrf_bypassed.rhead[103]^2
-let switched_noise = onoise_r.xdut.xcore.xrf_switched.rbody[103]^2 + onoise_r.xdut.xcore.xrf_switched.rhead[103]^2
-let feedback_share = 100*(fixed_noise + bypassed_noise + switched_noise)/total
-let pair_share = 100*(onoise.m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8[103]^2 + onoise.m.xdut.xcore.xm3.msky130_fd_pr__pfet_01v8[103]^2)/total
-let rest_share = 100 - source_share - gate_share - block_share - feedback_share - pair_share
 echo "source_noise_share_pct = $&source_share"
 echo "gate_resistance_noise_share_pct = $&gate_share"
 echo "dc_block_noise_share_pct = $&block_share"
-echo "feedback_noise_share_pct = $&feedback_share"
-echo "input_pair_noise_share_pct = $&pair_share"
-echo "other_noise_share_pct = $&rest_share"
 .endc
 .end

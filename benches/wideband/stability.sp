@@ -25,12 +25,11 @@ rlink_mixer rf_out mixer_in 1m
 xdut rf_in rf_out low_power vdd 0 annola_wideband
 xmixer mixer_in mixer 0 mixer_input
 
-* Middlebrook's double injection inside RF's fixed segment, at the node
-* between its head and body resistors, which has no other branch. The voltage
-* injection is the Norton form of a source in series with the body resistor,
-* so the circuit itself is not changed.
-inorton xdut.xcore.xrf_fixed.rb xdut.xcore.rf_mid dc 0 ac 0
-iinject 0 xdut.xcore.xrf_fixed.rb dc 0 ac 0
+* Middlebrook's double injection at the wire that closes the loop, from the
+* cascode drains to RF. The voltage injection is the Norton form of a source
+* in series with the wire, so the circuit itself is not changed.
+inorton xdut.core_stage xdut.core_feedback dc 0 ac 0
+iinject 0 xdut.core_stage dc 0 ac 0
 
 * the reference has a zero-current state, so its operating point is steered away from it
 .nodeset v(xdut.pbias)={vdd-1.25}
@@ -70,18 +69,18 @@ foreach lowpower 0 1
   alter @rlink2[resistance] = 1e12
   alter @rlink_mixer[resistance] = 1m
 
-  let body_ohm = @r.xdut.xcore.xrf_fixed.rbody[resistance]
-  let norton = 1/body_ohm
-  set body = $&body_ohm
+  let wire_ohm = @r.xdut.rwire_feedback[resistance]
+  let norton = 1/wire_ohm
+  set wire = $&wire_ohm
   alter inorton acmag = $&norton
   ac dec 40 1meg 10g
   set voltage_plot = $curplot
   alter inorton acmag = 0
   alter iinject acmag = 1
   ac dec 40 1meg 10g
-  let return_side = {$voltage_plot}.v(xdut.xcore.xrf_fixed.rb)
+  let return_side = {$voltage_plot}.v(xdut.core_stage)
   let voltage_ratio = -return_side/(return_side + 1)
-  let forward = (v(xdut.xcore.xrf_fixed.rb) - v(xdut.xcore.rf_mid))/$body
+  let forward = (v(xdut.core_stage) - v(xdut.core_feedback))/$wire
   let current_ratio = -(forward - 1)/forward
   let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
   let loop_mag = mag(loop)
