@@ -30,6 +30,7 @@ set num_threads=1
 * no transient fallback, so a failed operating point stops the run
 optran 1 1 1 0 0 0
 
+save mixer l.xdut.xls.l1#branch
 tran 1n 4.1u 0 1n
 let core = i(l.xdut.xls.l1)
 meas tran core_normal avg core from=3.1u to=3.2u

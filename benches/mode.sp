@@ -25,6 +25,7 @@ set num_threads=1
 * no transient fallback, so a failed operating point stops the run
 optran 1 1 1 0 0 0
 
+save l.xdut.xls.l1#branch
 tran 1n 7u 0 5n
 let core = i(l.xdut.xls.l1)
 

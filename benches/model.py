@@ -64,6 +64,7 @@ echo "noise_factor = $&factor"
 MODE_EDGES = """
 .control
 optran 1 1 1 0 0 0
+save l.xdut.xls.l1#branch
 tran 1n 7u 0 5n
 let core = i(l.xdut.xls.l1)
 
@@ -96,6 +97,7 @@ TONE = """
 .control
 optran 1 1 1 0 0 0
 option reltol=1e-6 abstol=1e-15 vntol=1e-9 trtol=1000
+save mixer
 tran 5.12295p 110n 40n 5.12295p
 linearize v(mixer)
 wrdata tone v(mixer)

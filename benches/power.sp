@@ -22,6 +22,7 @@ set num_threads=1
 * no transient fallback, so a failed operating point stops the run
 optran 1 1 1 0 0 0
 
+save vdd vsupply#branch l.xdut.xls.l1#branch
 tran 2n 11u 0 20n
 meas tran supply_normal avg i(vsupply) from=5u to=6u
 meas tran supply_lowpower avg i(vsupply) from=10u to=11u
