@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise power mode startup stability stability_out impedance function
-LAYOUTS := annola_core annola_bias annola_mirror annola_buffer
+LAYOUTS := annola_core annola_bias annola_mirror annola_buffer annola_wideband_mirror
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -25,9 +25,12 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
 	@test -s $@ || { cat build/layout/$*.log; echo "no GDS from layout/$*.tcl"; exit 1; }
 
-# the drawn blocks' extractions, for the make targets below that run outside signoff
+# the drawn blocks' extractions, each through its variant's configuration, for the make targets below that run outside signoff
 extracted: layout
-	@for cell in $(LAYOUTS); do signoff extract signoff/annola.toml $$cell || exit 1; done
+	@for cell in $(LAYOUTS); do \
+		case $$cell in annola_wideband_*) config=signoff/annola_wideband.toml ;; *) config=signoff/annola.toml ;; esac; \
+		signoff extract $$config $$cell || exit 1; \
+	done
 
 test: layout model
 	$(PYTHON) -m pytest -q tests

@@ -19,8 +19,16 @@ xbuffer_diode buffer_reference buffer_reference vss vss sky130_fd_pr__nfet_01v8 
 * buffer_bias filter
 * Unfiltered, the diode's and its legs' channel noise reaches the sink ten
 * times over and costs about 0.1 of F - 1 at 0.4 GHz.
-xbuffer_filter buffer_reference buffer_bias vss sky130_fd_pr__res_high_po w=0.35 l=38 $ 39 kohm, corner 2 MHz with the MIM; its own noise is filtered as well
-xbuffer_hold buffer_bias vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, vss-referenced like the sink's gate
+* The poly resistors are drawn in equal segments. Each segment brings its own
+* 0.72 kohm of contact heads, which have no temperature coefficient, so the
+* segments are shorter than an equal share of one resistor's length; the
+* totals hold within 0.1 percent at tt and 0.4 percent at the corners.
+xbuffer_filter1 buffer_reference filter_1 vss sky130_fd_pr__res_high_po w=0.35 l=8.775 $ 39 kohm in four equal segments, corner 2 MHz with the MIM; its own noise is filtered as well
+xbuffer_filter2 filter_1 filter_2 vss sky130_fd_pr__res_high_po w=0.35 l=8.775 $ filter segment 2 of 4
+xbuffer_filter3 filter_2 filter_3 vss sky130_fd_pr__res_high_po w=0.35 l=8.775 $ filter segment 3 of 4
+xbuffer_filter4 filter_3 buffer_bias vss sky130_fd_pr__res_high_po w=0.35 l=8.775 $ filter segment 4 of 4
+xbuffer_hold1 buffer_bias vss sky130_fd_pr__cap_mim_m3_1 w=22.23 l=22.23 $ 2 pF in two units, vss-referenced like the sink's gate
+xbuffer_hold2 buffer_bias vss sky130_fd_pr__cap_mim_m3_1 w=22.23 l=22.23 $ hold unit 2 of 2, since the kit draws no MIM over 30 um
 
 * cascode_n level
 * Two short diodes in weak inversion stack like M2w on M1w at about a
@@ -44,8 +52,10 @@ xcascode_n_bottom cascode_n_level cascode_n_level vss vss sky130_fd_pr__nfet_01v
 * there returns the follower bias resistor's RF current.
 xcore_diode follower_level core_bias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=8 ad=5.8 as=5.8 pd=4.64 ps=9.64 $ 8 of M3w's 384 fingers, 42 uA for 2.07 mA in normal and 21 uA for 1.05 mA in low power
 xcore_cascode core_bias cascode_p follower_level vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=1.16 ps=6.16 $ 2 of M4w's 96 fingers, same density and body as M4w
-xcascode_p_fixed core_bias cascode_mid vss sky130_fd_pr__res_high_po w=0.35 l=6.87 $ 7.8 kohm, 0.36 V at 42 uA with the switch
-xcascode_p_switched cascode_mid cascode_p vss sky130_fd_pr__res_high_po w=0.35 l=8.47 $ 9.4 kohm, 0.36 V at 21 uA in low power
+xcascode_p_fixed1 core_bias cascode_fixed_mid vss sky130_fd_pr__res_high_po w=0.35 l=2.95 $ 7.8 kohm in two segments, 0.36 V at 42 uA with the switch
+xcascode_p_fixed2 cascode_fixed_mid cascode_mid vss sky130_fd_pr__res_high_po w=0.35 l=2.95 $ fixed segment 2 of 2
+xcascode_p_switched1 cascode_mid cascode_switched_mid vss sky130_fd_pr__res_high_po w=0.35 l=3.75 $ 9.4 kohm in two segments, 0.36 V at 21 uA in low power
+xcascode_p_switched2 cascode_switched_mid cascode_p vss sky130_fd_pr__res_high_po w=0.35 l=3.75 $ switched segment 2 of 2
 xcascode_p_short cascode_mid normal_mode_late cascode_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ 0.8 kohm on
 
 * core diode sink
