@@ -155,3 +155,28 @@ Wideband noise from the buffer bias
 
 The wideband mirror first drove the follower's sink straight from its buffer diode. The diode's and its legs' channel noise reached the sink ten times over and made about 15 % of the output noise at 0.4 GHz, and NF at ss_hot read 5.01 dB. buffer_bias now leaves the diode through 39 kohm with 2 pF to vss, a corner near 2 MHz, and NF at ss_hot fell to 4.72 dB (doc/attempts/wideband_nf.rst, attempt 1).
 
+
+Wideband mirror pfet row placed low
+-----------------------------------
+
+The first drawing of annola_wideband_mirror placed its pfet row 0.06 um too low, and the source stubs left 0.06 um gaps in metal 1 (42 met1.2 errors). The placement procedure shifted every device by 0.155 um for a gate contact on one side, but a pfet contacted below only has its n-well reaching 0.31 um past the uncontacted end, which moves the centre of its bounding box by another amount. Such a pfet is now shifted by 0.095 um.
+
+Integer halving in the wideband mirror script
+---------------------------------------------
+
+Sizes written as integers (w 5, l 1) were halved by Tcl's integer division to 2 and 0, so the diode's gate strap ran into its drain strips (met1.2). The drain vias of the 1 um fingers would also have landed over the gate, which DRC does not flag. Every size is now made real before it is used.
+
+Resistor ends lost on metal 4
+-----------------------------
+
+LVS of the first wideband mirror found core_bias, cascode_p and buffer_bias each one resistor end short. The via stack on each resistor head stopped at metal 3, and the metal 4 wire's only via3 sat on the strap at its other end. A via3 was added to each stack. The same drawing also broke metal 3's minimum area with straps that carried one via and with lone via stacks on resistor heads (0.144 um2). Straps are now at least 0.64 um long and stack pads 0.7 um across.
+
+Corner current moved by the drawn fingers
+-----------------------------------------
+
+With annola_wideband_mirror extracted and the core still a schematic, the core current matched the schematic at tt but moved by -1.1 to +1.6 % at the other corners (1.300 to 1.321 mA at ss_cold). The kit's corner threshold shift scales with each instance's total width, and Magic extracts every mirror finger as a device of its own while M3w was one 960 um instance in the core's schematic. The core diode and M3w then sat at different corner shifts. Once the core is drawn, both are extracted finger by finger.
+
+MIM generator clamps its side
+-----------------------------
+
+The kit's Magic generator for cap_mim_m3_1 clamps a side above 30 um to 30 um without a message, so the mirror's 2 pF hold capacitor, 31.5 by 31.5 um in the schematic, came out about 10 % small. It is now two units of 22.23 by 22.23 um in both the schematic and the drawing (2.003 pF).
