@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise power mode startup stability stability_out impedance function
-LAYOUTS := annola_core annola_bias annola_mirror annola_buffer
+LAYOUTS := annola_core annola_bias annola_mirror annola_buffer annola_wideband_core
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

@@ -72,11 +72,11 @@ def open_loop_text(core):
     text, units = re.subn(r"^xcouple\d+ in gate_p .*\n", "", text, flags=re.M)
     if units == 0:
         raise RuntimeError("no coupling MIM unit from in to gate_p in the core")
-    for name in ("xbias", "xfollower_couple"):
+    for name in ("xbias1", "xbias2", "xfollower_couple"):
         text = simulate.substitute(text, rf"^{name} .*\n", "")
     text = simulate.substitute(text, r"^(xrf_switched rf_switch) in ", r"\1 feedback_return ")
     text = simulate.substitute(text, r"^(xswitch rf_switch low_power) in in ", r"\1 feedback_return feedback_return ")
-    return simulate.substitute(text, r"^(xfollower_bias follower_level) out ", r"\1 stage ")
+    return simulate.substitute(text, r"^(xfollower_bias2 follower_joint) out ", r"\1 stage ")
 
 
 def levels(corner):
