@@ -110,14 +110,19 @@ set wsd 0.29                        ;# contacted source or drain strip
 set pitch [expr {$wsd + $L}]
 set band_w [expr {($W - 0.4)/2}]    ;# source band on the lower half of a row, drain band on the upper half
 set row_pitch [expr {$W + 4.1}]     ;# gate bus, tap strip and gate bus between two rows
-set boundary_extra 2.0              ;# more between M2w and M4w, where the n-well begins
+set neck 0.34                       ;# poly from the diffusion to its gate bus
+# Metal1 gate buses reach bus_w from the poly bus's inner edge. M1w's are wide and carry two rows of contacts
+# for its gate resistance; the others are narrow with one row, since their gates' capacitance to the well and
+# the drains costs more NF than their resistance.
+set m1_bus_w 1.16 ;  set bus_w 0.56
+set boundary_extra 15.0             ;# more between M2w and M4w, which keeps M3w's top where the MIMs above need it
 proc row_end {n} { global pitch wsd ; return [expr {$n*$pitch + $wsd}] }
 
 # One row of n fingers with its diffusion's lower left corner at 0 y: diffusion, fingers, both poly buses with
 # their contacts up to li and mcon, the strips, and via1 from source strips to the lower band and from drain
 # strips to the upper band. The metal1 gate buses are left to the caller.
-proc mos_row {kind y n} {
-    global L W wsd pitch band_w
+proc mos_row {kind y n {contact_rows 1}} {
+    global L W wsd pitch band_w neck
     set xend [row_end $n]
     if {$kind eq "n"} { set diff ndiff ; set dc ndc } else { set diff pdiff ; set dc pdc }
     rect $diff 0 $y $xend [expr {$y + $W}]
@@ -126,13 +131,19 @@ proc mos_row {kind y n} {
         rect poly $g [expr {$y - 0.4}] [expr {$g + $L}] [expr {$y + $W + 0.4}]
     }
     set bx1 -0.3 ;  set bx2 [expr {$xend + 0.3}]
-    foreach {p1 p2 c1} [list [expr {$y - 0.705}] [expr {$y - 0.34}] [expr {$y - 0.625}] \
-                             [expr {$y + $W + 0.34}] [expr {$y + $W + 0.705}] [expr {$y + $W + 0.455}]] {
-        set c2 [expr {$c1 + 0.17}]
+    # each bus: poly with one or two rows of contacts, li and mcon over them
+    set bus_h [expr {0.365 + ($contact_rows - 1)*0.36}]
+    foreach {p1 p2 side} [list [expr {$y - $neck - $bus_h}] [expr {$y - $neck}] -1 \
+                               [expr {$y + $W + $neck}] [expr {$y + $W + $neck + $bus_h}] 1] {
         rect poly $bx1 $p1 $bx2 $p2
-        rect pc [expr {$bx1 + 0.08}] $c1 [expr {$bx2 - 0.08}] $c2
-        rect li $bx1 $c1 $bx2 $c2
-        rect mcon [expr {$bx1 + 0.08}] $c1 [expr {$bx2 - 0.08}] $c2
+        for {set c 0} {$c < $contact_rows} {incr c} {
+            set d [expr {0.115 + $c*0.36}]
+            if {$side > 0} { set c1 [expr {$p1 + $d}] } else { set c1 [expr {$p2 - $d - 0.17}] }
+            set c2 [expr {$c1 + 0.17}]
+            rect pc [expr {$bx1 + 0.08}] $c1 [expr {$bx2 - 0.08}] $c2
+            rect li $bx1 $c1 $bx2 $c2
+            rect mcon [expr {$bx1 + 0.08}] $c1 [expr {$bx2 - 0.08}] $c2
+        }
     }
     for {set k 0} {$k <= $n} {incr k} {
         set s1 [expr {$k*$pitch}] ;  set c1 [expr {$s1 + 0.06}] ;  set c2 [expr {$c1 + 0.17}]
@@ -155,21 +166,30 @@ proc mos_row {kind y n} {
 # (lower_net) reach up from the bar below to the top row, straps of the net above down to the bottom row; each
 # lands by via2 on the band of its own kind in every row. Returns the spine's box and the tie bar's box.
 set spine_w 1.0
-set strap_w 0.8 ;  set strap_pitch 1.6
-proc device {kind y0 rows n spine lower_band} {
-    global W row_pitch band_w spine_w strap_w strap_pitch
+set strap_w 0.8 ;  set strap_pitch 6.4
+proc device {kind y0 rows n spine lower_band {bus_w 0.56} {shared 0} {reach_below 1.5} {contact_rows 1} {spine_x1 -2.6}} {
+    global W row_pitch band_w spine_w strap_w strap_pitch neck
     set xend [row_end $n]
-    set ytop [expr {$y0 + ($rows - 1)*$row_pitch}]
+    set pitch_y [expr {$shared ? $W + 1.5 : $row_pitch}]
+    set ytop [expr {$y0 + ($rows - 1)*$pitch_y}]
+    if {$spine eq "left"} { set mx1 -2.6 ; set mx2 [expr {$xend + 0.3}] } else { set mx1 -0.3 ; set mx2 [expr {$xend + 1.3}] }
     for {set r 0} {$r < $rows} {incr r} {
-        set y [expr {$y0 + $r*$row_pitch}]
-        mos_row $kind $y $n
-        if {$spine eq "left"} { set mx1 -2.6 ; set mx2 [expr {$xend + 0.3}] } else { set mx1 -0.3 ; set mx2 [expr {$xend + 1.3}] }
-        rect metal1 $mx1 [expr {$y - 1.5}] $mx2 [expr {$y - 0.395}]
-        rect metal1 $mx1 [expr {$y + $W + 0.395}] $mx2 [expr {$y + $W + 1.5}]
+        set y [expr {$y0 + $r*$pitch_y}]
+        mos_row $kind $y $n $contact_rows
+        if {!$shared || $r == 0} {
+            rect metal1 $mx1 [expr {$y - $neck - $bus_w}] $mx2 [expr {$y - $neck - 0.055}]
+        }
+        if {!$shared || $r == $rows - 1} {
+            rect metal1 $mx1 [expr {$y + $W + $neck + 0.055}] $mx2 [expr {$y + $W + $neck + $bus_w}]
+        } else {
+            # one bus between two rows: both rows' contact rows under one metal1 strip
+            rect poly -0.3 [expr {$y + $W + $neck}] [expr {$xend + 0.3}] [expr {$y + $pitch_y - $neck}]
+            rect metal1 $mx1 [expr {$y + $W + $neck + 0.055}] $mx2 [expr {$y + $pitch_y - $neck - 0.055}]
+        }
     }
-    set sy1 [expr {$y0 - 1.5}] ;  set sy2 [expr {$ytop + $W + 1.5}]
+    set sy1 [expr {$y0 - $neck - $bus_w}] ;  set sy2 [expr {$ytop + $W + $neck + $bus_w}]
     if {$spine eq "left"} {
-        set sp [list -2.6 $sy1 -1.6 $sy2]
+        set sp [list $spine_x1 $sy1 -1.6 $sy2]
         set tie [list [expr {$xend + 1.0}] [expr {$y0 - 2.3}] [expr {$xend + 2.0}] [expr {$ytop + $W + 2.3}]]
     } else {
         set sp [list [expr {$xend + 0.3}] $sy1 [expr {$xend + 1.3}] $sy2]
@@ -185,14 +205,14 @@ proc device {kind y0 rows n spine lower_band} {
         if {$x2 > $xend - 0.1} { break }
         set lower [expr {$j % 2 == 0}]
         if {$lower} {
-            rect metal3 $x1 [expr {$y0 - 1.0}] $x2 [expr {$ytop + $W}]
+            rect metal3 $x1 [expr {$y0 - $reach_below}] $x2 [expr {$ytop + $W}]
         } else {
-            rect metal3 $x1 $y0 $x2 [expr {$ytop + $W + 1.0}]
+            rect metal3 $x1 $y0 $x2 [expr {$ytop + $W + 1.5}]
         }
         # the lower net's band is the source band when lower_band is "source"
         set on_source [expr {$lower == ($lower_band eq "source")}]
         for {set r 0} {$r < $rows} {incr r} {
-            set y [expr {$y0 + $r*$row_pitch}]
+            set y [expr {$y0 + $r*$pitch_y}]
             if {$on_source} { set b1 $y } else { set b1 [expr {$y + $W - $band_w}] }
             rect via2 [expr {$x1 + 0.1}] [expr {$b1 + 0.1}] [expr {$x2 - 0.1}] [expr {$b1 + $band_w - 0.1}]
         }
@@ -208,40 +228,37 @@ set y_m3 [expr {$y_m4 + $m4_rows*$row_pitch}]
 set top_m1 [expr {$y_m2 - $row_pitch + $W}]
 set top_m2 [expr {$y_m4 - $boundary_extra - $row_pitch + $W}]
 set top_m4 [expr {$y_m3 - $row_pitch + $W}]
-set top_m3 [expr {$y_m3 + ($m3_rows - 1)*$row_pitch + $W}]
+set top_m3 [expr {$y_m3 + ($m3_rows - 1)*($W + 1.5) + $W}]
 set end_m1 [row_end $m1_per_row] ;  set end_m2 [row_end $m2_per_row]
 set end_m4 [row_end $m4_per_row] ;  set end_m3 [row_end $m3_per_row]
 
-lassign [device n $y_m1 $m1_rows $m1_per_row left source] m1_spine m1_tie
-lassign [device n $y_m2 $m2_rows $m2_per_row right source] m2_spine m2_tie
-lassign [device p $y_m4 $m4_rows $m4_per_row right drain] m4_spine m4_tie
-lassign [device p $y_m3 $m3_rows $m3_per_row left drain] m3_spine m3_tie
+lassign [device n $y_m1 $m1_rows $m1_per_row left source $m1_bus_w 0 1.5 2 -5.0] m1_spine m1_tie
+lassign [device n $y_m2 $m2_rows $m2_per_row right source $bus_w] m2_spine m2_tie
+lassign [device p $y_m4 $m4_rows $m4_per_row right drain $bus_w 0 [expr {$y_m4 - $top_m2 - 2.5}]] m4_spine m4_tie
+lassign [device p $y_m3 $m3_rows $m3_per_row left drain $bus_w 1] m3_spine m3_tie
 
 # tap strips in the gaps: p below the n-well, n inside it
-# A strip between two rows of one device stops short of its spine; one between two devices spans both.
+# Tap strips lie between the devices, where one strip serves both, and not between the rows of a device, where
+# they would add to the gate's capacitance.
 proc gap_tap {kind y x1 x2} { tap $kind $x1 $y $x2 [expr {$y + 0.5}] }
 set m1_tie_x2 [lindex $m1_tie 2] ;  set m3_tie_x2 [lindex $m3_tie 2]
 gap_tap p [expr {$y_m1 - 2.3}] -1.3 $m1_tie_x2
-for {set r 1} {$r < $m1_rows} {incr r} { gap_tap p [expr {$y_m1 + $r*$row_pitch - 2.3}] -1.3 $m1_tie_x2 }
 gap_tap p [expr {$y_m2 - 2.3}] -2.6 $m1_tie_x2
-for {set r 1} {$r < $m2_rows} {incr r} { gap_tap p [expr {$y_m2 + $r*$row_pitch - 2.3}] -2.6 $end_m2 }
 gap_tap p [expr {$top_m2 + 1.8}] -2.6 [expr {$end_m2 + 1.3}]
 gap_tap n [expr {$y_m4 - 2.3}] -2.6 [expr {$end_m4 + 1.3}]
-for {set r 1} {$r < $m4_rows} {incr r} { gap_tap n [expr {$y_m4 + $r*$row_pitch - 2.3}] -2.6 $end_m4 }
 gap_tap n [expr {$y_m3 - 2.3}] -2.6 $m3_tie_x2
-for {set r 1} {$r < $m3_rows} {incr r} { gap_tap n [expr {$y_m3 + $r*$row_pitch - 2.3}] -1.3 $m3_tie_x2 }
 gap_tap n [expr {$top_m3 + 1.8}] -1.3 $m3_tie_x2
-set well_y1 [expr {$top_m2 + 3.05}]
+set well_y1 [expr {$y_m4 - 2.8}]
 set well_y2 [expr {$top_m3 + 2.8}]
 rect nwell -3.0 $well_y1 [expr {$m3_tie_x2 + 0.5}] $well_y2
 
 # bars between the devices, metal3
 set bar_x2 [expr {$m1_tie_x2 + 0.2}]
-set vss_bar [list -0.3 [expr {$y_m1 - 3.6}] $bar_x2 [expr {$y_m1 - 0.5}]]
-set drain_n_bar [list -0.3 [expr {$top_m1 + 0.5}] $bar_x2 [expr {$y_m2 - 0.5}]]
-set stage_bar [list -0.3 [expr {$top_m2 + 0.5}] 38.0 [expr {$y_m4 - 0.5}]]
-set drain_p_bar [list -0.3 [expr {$top_m4 + 0.5}] [expr {$m3_tie_x2 + 0.2}] [expr {$y_m3 - 0.5}]]
-set vdd_bar [list -36.0 [expr {$top_m3 + 0.5}] 98.0 [expr {$top_m3 + 3.6}]]
+set vss_bar [list -0.3 [expr {$y_m1 - 3.6}] $bar_x2 [expr {$y_m1 - 1.0}]]
+set drain_n_bar [list -0.3 [expr {$top_m1 + 1.0}] $bar_x2 [expr {$y_m2 - 1.0}]]
+set stage_bar [list -0.3 [expr {$top_m2 + 1.0}] 38.0 [expr {$top_m2 + 4.0}]]
+set drain_p_bar [list -0.3 [expr {$top_m4 + 1.0}] [expr {$m3_tie_x2 + 0.2}] [expr {$y_m3 - 1.0}]]
+set vdd_bar [list -36.0 [expr {$top_m3 + 1.0}] 98.0 [expr {$top_m3 + 3.6}]]
 foreach b [list $vss_bar $drain_n_bar $stage_bar $drain_p_bar $vdd_bar] { rect metal3 {*}$b }
 
 # the tie bars of M1w and M3w reach their supply bars
@@ -250,7 +267,9 @@ rect metal1 [expr {$end_m1 + 1.0}] [expr {$y_m1 - 3.6}] [expr {$end_m1 + 2.0}] [
 vias 1 3 [expr {$end_m3 + 1.1}] [expr {$top_m3 + 2.4}] [expr {$end_m3 + 1.9}] [expr {$top_m3 + 3.5}]
 rect metal1 [expr {$end_m3 + 1.0}] [expr {$top_m3 + 2.0}] [expr {$end_m3 + 2.0}] [expr {$top_m3 + 3.6}]
 
-lab gate_m3 metal1 {*}$m3_spine
+# gate_m3 at the middle of M3w's spine, where its gate-resistance estimate is fed
+lassign $m3_spine x1 y1 x2 y2
+lab gate_m3 metal1 $x1 [expr {($y1 + $y2)/2 - 0.5}] $x2 [expr {($y1 + $y2)/2 + 0.5}]
 lab stage metal3 36.0 [lindex $stage_bar 1] 38.0 [lindex $stage_bar 3]
 lab vdd metal3 90.0 [lindex $vdd_bar 1] 98.0 [lindex $vdd_bar 3]
 
@@ -275,10 +294,10 @@ vias 1 4 -2.5 [expr {[lindex $in_bar 1] + 0.1}] -1.7 [expr {[lindex $in_bar 3] -
 lab gate_p metal3 [expr {$cpx - 9.0}] [expr {[lindex $m3a 3] - 0.5}] [expr {$cpx + 5.0}] [expr {[lindex $m3b 1] + 0.5}]
 
 # in bus under the devices, from M1w's spine to the RF row and the switch
-set in_bus [list -2.6 -7.2 14.0 -6.2]
-rect metal1 -2.6 [lindex $in_bus 1] -1.6 [lindex $m1_spine 3]
+set in_bus [list -5.0 -7.2 14.0 -6.2]
+rect metal1 -5.0 [lindex $in_bus 1] -4.0 [lindex $m1_spine 3]
 rect metal1 {*}$in_bus
-lab in metal1 -2.6 -5.0 -1.6 -3.0
+lab in metal1 -5.0 -5.0 -4.0 -3.0
 
 # RF in one row of 5.73 um segments with a dummy at each end, in the order of the chain from in:
 # switched (top head in, bottom rf_switch), bypassed2, bypassed1, fixed2, fixed1 (bottom head feedback).
@@ -449,7 +468,7 @@ set cp_y [list [expr {$y_m4 + $row_pitch + 0.1}] [expr {$y_m4 + $row_pitch + 2.4
 rect metal1 [lindex $m4_spine 2] [lindex $cp_y 0] $rx2 [lindex $cp_y 1]
 lab cascode_p metal1 [expr {$rx1 - 3.0}] [lindex $cp_y 0] [expr {$rx1 - 1.0}] [lindex $cp_y 1]
 vias 1 4 [expr {$rx1 + 0.1}] [expr {[lindex $cp_y 0] + 0.1}] [expr {$rx2 - 0.1}] [expr {[lindex $cp_y 1] - 0.1}]
-rect metal4 $rx1 [lindex $cp_y 0] $rx2 [expr {[lindex $cpm4 1] + 1.0}]
+rect metal4 $rx1 [lindex $cp_y 1] $rx2 [expr {[lindex $cpm4 1] + 1.0}]
 rect metal4 $rx1 [expr {[lindex $cpm4 1] - 0.2}] [expr {[lindex $cpm4 0] + 2.0}] [expr {[lindex $cpm4 1] + 1.0}]
 
 # cascode_p's bottom plate up to the vdd bar, cascode_n's joins the vss bar

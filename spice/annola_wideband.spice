@@ -18,8 +18,11 @@ xbuffer follower_input rf_out buffer_bias vdd vss annola_buffer
 * Neither the capacitance-only extraction nor the kit's MOS models carry it,
 * so each RF-path gate gets its estimate here. M3w's gate lies behind its
 * coupling MIM, so the core brings both sides of its estimate out as ports.
-rgate_core pad core_input 1.75 $ M1w, 154 fingers of 2.5 um fed from both ends
-rgate_m3 core_coupled core_gate_m3 0.7 $ M3w, 384 fingers of 2.5 um fed from both ends
+* From the drawing, with poly at 48.2 ohm per square, a poly contact at 152 ohm
+* and metal1 at 0.125 ohm per square: a finger fed from both ends counts a
+* twelfth of its 803 ohm, and each end adds its 0.34 um neck and its contacts.
+rgate_core pad core_input 1.43 $ M1w: 154 fingers at 161 ohm each (1.04), two contact rows at each end; buses fed from the spine (0.35); spine (0.04)
+rgate_m3 core_coupled core_gate_m3 1.03 $ M3w: 384 fingers at 185 ohm each (0.48); narrow buses shared between rows (0.29); 24 um spine fed at its middle (0.25)
 rgate_follower core_output follower_input 19.5 $ follower, 24 fingers of 2.5 um fed from one end
 
 * The feedback loop closes here rather than inside the core, so that the
