@@ -115,7 +115,8 @@ set neck 0.34                       ;# poly from the diffusion to its gate bus
 # for its gate resistance; the others are narrow with one row, since their gates' capacitance to the well and
 # the drains costs more NF than their resistance.
 set m1_bus_w 1.16 ;  set bus_w 0.56
-set boundary_extra 15.0             ;# more between M2w and M4w, which keeps M3w's top where the MIMs above need it
+set boundary_extra 2.0              ;# more between M2w and M4w, where the n-well begins
+set m3_lift 13.0                    ;# between M4w and M3w, which keeps M3w's top where the MIMs above need it
 proc row_end {n} { global pitch wsd ; return [expr {$n*$pitch + $wsd}] }
 
 # One row of n fingers with its diffusion's lower left corner at 0 y: diffusion, fingers, both poly buses with
@@ -149,13 +150,12 @@ proc mos_row {kind y n {contact_rows 1}} {
         set s1 [expr {$k*$pitch}] ;  set c1 [expr {$s1 + 0.06}] ;  set c2 [expr {$c1 + 0.17}]
         rect $dc $c1 [expr {$y + 0.06}] $c2 [expr {$y + $W - 0.06}]
         rect li $c1 [expr {$y - 0.02}] $c2 [expr {$y + $W + 0.02}]
-        rect mcon $c1 [expr {$y + 0.06}] $c2 [expr {$y + $W - 0.06}]
-        rect metal1 [expr {$s1 + 0.015}] $y [expr {$s1 + $wsd - 0.015}] [expr {$y + $W}]
-        if {$k % 2 == 0} {
-            rect via1 [expr {$s1 + 0.015}] [expr {$y + 0.1}] [expr {$s1 + $wsd - 0.015}] [expr {$y + $band_w - 0.1}]
-        } else {
-            rect via1 [expr {$s1 + 0.015}] [expr {$y + $W - $band_w + 0.1}] [expr {$s1 + $wsd - 0.015}] [expr {$y + $W - 0.1}]
-        }
+        # metal1 only under the strip's own band, so that neighbouring strips do not face each other and no band
+        # crosses the other net's metal1; li carries the far half of the strip
+        if {$k % 2 == 0} { set m1 $y ; set m2 [expr {$y + $band_w}] } else { set m1 [expr {$y + $W - $band_w}] ; set m2 [expr {$y + $W}] }
+        rect mcon $c1 [expr {$m1 + 0.06}] $c2 [expr {$m2 - 0.06}]
+        rect metal1 [expr {$s1 + 0.015}] $m1 [expr {$s1 + $wsd - 0.015}] $m2
+        rect via1 [expr {$s1 + 0.015}] [expr {$m1 + 0.1}] [expr {$s1 + $wsd - 0.015}] [expr {$m2 - 0.1}]
     }
     rect metal2 0 $y $xend [expr {$y + $band_w}]
     rect metal2 0 [expr {$y + $W - $band_w}] $xend [expr {$y + $W}]
@@ -167,7 +167,7 @@ proc mos_row {kind y n {contact_rows 1}} {
 # lands by via2 on the band of its own kind in every row. Returns the spine's box and the tie bar's box.
 set spine_w 1.0
 set strap_w 0.8 ;  set strap_pitch 6.4
-proc device {kind y0 rows n spine lower_band {bus_w 0.56} {shared 0} {reach_below 1.5} {contact_rows 1} {spine_x1 -2.6}} {
+proc device {kind y0 rows n spine lower_band {bus_w 0.56} {shared 0} {reach_below 1.5} {contact_rows 1} {spine_x1 -2.6} {reach_above 1.5}} {
     global W row_pitch band_w spine_w strap_w strap_pitch neck
     set xend [row_end $n]
     set pitch_y [expr {$shared ? $W + 1.5 : $row_pitch}]
@@ -207,7 +207,7 @@ proc device {kind y0 rows n spine lower_band {bus_w 0.56} {shared 0} {reach_belo
         if {$lower} {
             rect metal3 $x1 [expr {$y0 - $reach_below}] $x2 [expr {$ytop + $W}]
         } else {
-            rect metal3 $x1 $y0 $x2 [expr {$ytop + $W + 1.5}]
+            rect metal3 $x1 $y0 $x2 [expr {$ytop + $W + $reach_above}]
         }
         # the lower net's band is the source band when lower_band is "source"
         set on_source [expr {$lower == ($lower_band eq "source")}]
@@ -224,17 +224,19 @@ proc device {kind y0 rows n spine lower_band {bus_w 0.56} {shared 0} {reach_belo
 set y_m1 0.0
 set y_m2 [expr {$y_m1 + $m1_rows*$row_pitch}]
 set y_m4 [expr {$y_m2 + $m2_rows*$row_pitch + $boundary_extra}]
-set y_m3 [expr {$y_m4 + $m4_rows*$row_pitch}]
+set y_m3 [expr {$y_m4 + $m4_rows*$row_pitch + $m3_lift}]
 set top_m1 [expr {$y_m2 - $row_pitch + $W}]
 set top_m2 [expr {$y_m4 - $boundary_extra - $row_pitch + $W}]
-set top_m4 [expr {$y_m3 - $row_pitch + $W}]
+set top_m4 [expr {$y_m4 + ($m4_rows - 1)*$row_pitch + $W}]
 set top_m3 [expr {$y_m3 + ($m3_rows - 1)*($W + 1.5) + $W}]
 set end_m1 [row_end $m1_per_row] ;  set end_m2 [row_end $m2_per_row]
 set end_m4 [row_end $m4_per_row] ;  set end_m3 [row_end $m3_per_row]
 
 lassign [device n $y_m1 $m1_rows $m1_per_row left source $m1_bus_w 0 1.5 2 -5.0] m1_spine m1_tie
 lassign [device n $y_m2 $m2_rows $m2_per_row right source $bus_w] m2_spine m2_tie
-lassign [device p $y_m4 $m4_rows $m4_per_row right drain $bus_w 0 [expr {$y_m4 - $top_m2 - 2.5}]] m4_spine m4_tie
+lassign [device p $y_m4 $m4_rows $m4_per_row right drain $bus_w 0 1.5 1 -2.6 [expr {$y_m3 - 2.5 - $top_m4}]] m4_spine m4_tie
+# M4w's tie bar climbs to M3w's lowest tap strip, its only way to vdd
+rect metal1 -2.6 [lindex $m4_tie 3] -1.6 [expr {$y_m3 - 1.8}]
 lassign [device p $y_m3 $m3_rows $m3_per_row left drain $bus_w 1] m3_spine m3_tie
 
 # tap strips in the gaps: p below the n-well, n inside it
@@ -256,7 +258,7 @@ rect nwell -3.0 $well_y1 [expr {$m3_tie_x2 + 0.5}] $well_y2
 set bar_x2 [expr {$m1_tie_x2 + 0.2}]
 set vss_bar [list -0.3 [expr {$y_m1 - 3.6}] $bar_x2 [expr {$y_m1 - 1.0}]]
 set drain_n_bar [list -0.3 [expr {$top_m1 + 1.0}] $bar_x2 [expr {$y_m2 - 1.0}]]
-set stage_bar [list -0.3 [expr {$top_m2 + 1.0}] 38.0 [expr {$top_m2 + 4.0}]]
+set stage_bar [list -0.3 [expr {$top_m2 + 1.0}] 38.0 [expr {$y_m4 - 1.0}]]
 set drain_p_bar [list -0.3 [expr {$top_m4 + 1.0}] [expr {$m3_tie_x2 + 0.2}] [expr {$y_m3 - 1.0}]]
 set vdd_bar [list -36.0 [expr {$top_m3 + 1.0}] 98.0 [expr {$top_m3 + 3.6}]]
 foreach b [list $vss_bar $drain_n_bar $stage_bar $drain_p_bar $vdd_bar] { rect metal3 {*}$b }
@@ -468,6 +470,8 @@ set cp_y [list [expr {$y_m4 + $row_pitch + 0.1}] [expr {$y_m4 + $row_pitch + 2.4
 rect metal1 [lindex $m4_spine 2] [lindex $cp_y 0] $rx2 [lindex $cp_y 1]
 lab cascode_p metal1 [expr {$rx1 - 3.0}] [lindex $cp_y 0] [expr {$rx1 - 1.0}] [lindex $cp_y 1]
 vias 1 4 [expr {$rx1 + 0.1}] [expr {[lindex $cp_y 0] + 0.1}] [expr {$rx2 - 0.1}] [expr {[lindex $cp_y 1] - 0.1}]
+rect metal4 $rx1 [lindex $cp_y 0] $rx2 [lindex $cp_y 1]
+rect metal4 $rx1 [lindex $cp_y 0] $rx2 [expr {[lindex $cpm4 1] + 1.0}]
 rect metal4 $rx1 [lindex $cp_y 1] $rx2 [expr {[lindex $cpm4 1] + 1.0}]
 rect metal4 $rx1 [expr {[lindex $cpm4 1] - 0.2}] [expr {[lindex $cpm4 0] + 2.0}] [expr {[lindex $cpm4 1] + 1.0}]
 
