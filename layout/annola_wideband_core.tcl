@@ -1,6 +1,6 @@
 # The four transistors are painted as rows of 2.5 um fingers stacked in one column: M1w (2 rows of 77), M2w (1 row
-# of 32), M4w (2 rows of 48) and M3w (6 rows of 64), from the bottom up. Every row has a poly gate bus on each
-# side, so every finger is fed from both ends, and the two buses of each row meet in a metal1 spine at one end.
+# of 32), M4w (2 rows of 48) and M3w (6 rows of 64), from the bottom up. Every finger meets a poly gate bus at
+# each end, and each device's buses meet in a metal1 spine at one end; M3w's rows share the bus between them.
 # The sources and drains leave each row on two metal2 bands over its diffusion, and combs of metal3 straps join
 # the bands to metal3 bars between the devices: vss, drain_n, stage, drain_p and vdd from the bottom up.
 #
@@ -165,10 +165,9 @@ proc mos_row {kind y n {contact_rows 1}} {
 # at the other end joins the tap strips of the gaps below, between and above the rows. Straps of the net below
 # (lower_net) reach up from the bar below to the top row, straps of the net above down to the bottom row; each
 # lands by via2 on the band of its own kind in every row. Returns the spine's box and the tie bar's box.
-set spine_w 1.0
 set strap_w 0.8 ;  set strap_pitch 6.4
 proc device {kind y0 rows n spine lower_band {bus_w 0.56} {shared 0} {reach_below 1.5} {contact_rows 1} {spine_x1 -2.6} {reach_above 1.5}} {
-    global W row_pitch band_w spine_w strap_w strap_pitch neck
+    global W row_pitch band_w strap_w strap_pitch neck
     set xend [row_end $n]
     set pitch_y [expr {$shared ? $W + 1.5 : $row_pitch}]
     set ytop [expr {$y0 + ($rows - 1)*$pitch_y}]
