@@ -11,8 +11,8 @@ xkick_n kick_drive normal_mode vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=
 xkick_p kick_drive normal_mode vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=2.26 ps=2.26 $ its own stage, so the kick capacitor does not slow the switches
 
 * buffer bias
-xbuffer_on buffer_reference pbias vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=1 nf=4 ad=3.19 as=3.19 pd=2.32 ps=7.82 $ 31 uA, follower at 0.3 mA in low power
-xbuffer_sw buffer_leg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=1 nf=4 ad=3.19 as=3.19 pd=2.32 ps=7.82 $ +30 uA, follower at 0.6 mA in normal
+xbuffer_on buffer_reference pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8.25 l=1 nf=3 ad=2.3925 as=2.3925 pd=1.74 ps=7.24 $ 23 uA, follower at 0.23 mA in low power
+xbuffer_sw buffer_leg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8.25 l=1 nf=3 ad=2.3925 as=2.3925 pd=1.74 ps=7.24 $ +23 uA, follower at 0.46 mA in normal
 xbuffer_switch buffer_reference switch_gate buffer_leg vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58 $ leg stays saturated at ss_cold
 xbuffer_diode buffer_reference buffer_reference vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58 $ one finger of the 10-finger sink
 
@@ -59,7 +59,7 @@ xcascode_p_switched2 cascode_switched_mid cascode_p vss sky130_fd_pr__res_high_p
 xcascode_p_short cascode_mid normal_mode_late cascode_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ 0.8 kohm on
 
 * core diode sink
-xsink cascode_p buffer_reference vss vss sky130_fd_pr__nfet_01v8 w=3.96 l=0.5 nf=2 ad=1.148 as=1.148 pd=1.16 ps=5.12 $ 42 uA from the buffer diode's 61 uA in normal, 21 uA from its 31 uA in low power, at its L
+xsink cascode_p buffer_reference vss vss sky130_fd_pr__nfet_01v8 w=5.7 l=0.5 nf=2 ad=1.653 as=1.653 pd=1.16 ps=6.86 $ 45 uA from the buffer diode's 46 uA in normal, 23 uA from its 23 uA in low power, at its L
 
 * core_bias kick
 * M3w's gate follows core_bias through the core's 5 kohm and the diode's 2 to

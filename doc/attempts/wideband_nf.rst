@@ -1,7 +1,7 @@
 Wideband noise figure
 =====================
 
-The variant's row nf_normal holds the normal-mode NF at 4.0 dB or less over 0.40 to 0.96 GHz at every corner. On the schematic, ``signoff sim signoff/annola_wideband.toml noise --samples 0`` reads 4.76 dB at ss_hot, 4.13 dB at ff_hot, 3.89 dB at tt, 3.55 dB at ss_cold and 3.00 dB at ff_cold, each the worst over the band. Every other row of the variant is met at every corner. The row stays open in signoff/pending with the ss_hot figure. ff_hot also misses.
+The variant's row nf_normal holds the normal-mode NF at 4.0 dB or less over 0.40 to 0.96 GHz at every corner. With the core and mirror drawn, ``signoff run signoff/annola_wideband.toml`` on their extractions reads 4.79 dB at ss_hot, 4.15 dB at ff_hot and 3.91 dB at tt (Drawn design below). On the schematic before the drawing, ``signoff sim signoff/annola_wideband.toml noise --samples 0`` reads 4.76 dB at ss_hot, 4.13 dB at ff_hot, 3.89 dB at tt, 3.55 dB at ss_cold and 3.00 dB at ff_cold, each the worst over the band. Every other row of the variant is met at every corner. The row stays open in signoff/pending with the ss_hot figure. ff_hot also misses.
 
 Analysis
 --------
@@ -41,4 +41,9 @@ Each figure below is the worst NF over the band at ss_hot on the schematic, from
 
 Four single changes were tried on the design and left out. A follower bias resistor of 1.5 kohm gained 0.04 dB and cost 2.6 degrees of phase margin. M1w at L 0.18 um cost 0.15 dB. M1w at 500 um gained 0.06 dB but leaves the width ratio that the feedback sweep chose. The switched part of RF at 160 ohm gained 0.05 dB and took gain_step to 4.99 dB at ss_cold.
 
-Attempt 7 read the lowest NF, 4.60 dB, but missed power_normal_mismatch. The best figure that keeps every other row met is that of the design, 4.76 dB at ss_hot.
+Attempt 7 read the lowest NF, 4.60 dB, but missed power_normal_mismatch. The best figure on the schematic that keeps every other row met is that of attempt 8, 4.76 dB at ss_hot.
+
+Drawn design
+------------
+
+The first extraction of the drawn core read 4.93 dB at ss_hot and 3.98 dB at tt, and s11_lowpower missed at ss_cold (doc/failures.rst, Wideband low-power match on the extraction). The mirror now runs the follower at three quarters of its current and the core at 8 % more, for the same supply power. With the core and mirror extracted, ``signoff run signoff/annola_wideband.toml`` reads 4.79 dB at ss_hot, 4.15 dB at ff_hot and 3.91 dB at tt, with every other row met. That is the best figure of the drawn design.
