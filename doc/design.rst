@@ -149,6 +149,8 @@ The table gives the results from ``make gate-resistance`` on the extracted block
 
 The two estimates in the top cost 0.23 to 0.29 dB of NF, almost all of it from M1's 3.6 ohm, which adds its thermal noise straight to the 50 ohm source. The worst NF with them is 3.58 dB at ss_hot, within the 4.0 dB limit but above the 3.3 dB aimed at, which stays open in signoff/pending. Without them ss_hot already reads 3.30 dB, so the aim needs a lower noise floor at the hot slow corner as well as less gate resistance. M2's 4.4 ohm adds at most 0.01 dB, since the noise of a cascode's gate barely reaches the output. It raises the least real part behind the cascode damping resistor by 0.7 to 1.1 ohm and leaves mu unchanged, so the estimate inside the core would only add damping. With both estimates in the top, mu_out rises by 0.01 to 0.36, since each adds damping at a gate.
 
+For annola_wideband the estimates come from the drawn core in the same way, with metal 1 at 0.125 ohm per square. Each M1w finger has 803 ohm of poly over the diffusion and is fed from both ends, so it counts a twelfth of that, 66.9 ohm. Each end adds its 0.34 um neck, a little bus and its share of two rows of contacts, 187.5 ohm, and the two ends in parallel 93.8 ohm, so a finger comes to 161 ohm and the 154 fingers to 1.04 ohm. The buses, fed from the spine, add 0.35 ohm and the spine 0.04 ohm, 1.43 ohm in all (rgate_core). M3w's fingers come to 185 ohm each, 0.48 ohm for 384, with 0.29 ohm of buses and 0.25 ohm of spine, 1.03 ohm in all (rgate_m3). Before the drawing the top carried 1.75 and 0.7 ohm. At tt NF moves by 0.07 dB per ohm of rgate_core and by 0.013 dB per ohm of rgate_m3, so M3w's buses are drawn narrow, which trades resistance for less capacitance on its gate.
+
 Input match and tank on the drawn core
 --------------------------------------
 
@@ -345,21 +347,21 @@ The replica's M1r is the largest term, since the core copies its Vgs at a gm/I n
 Wideband variant
 ----------------
 
-annola_wideband serves the sub-GHz body-area bands, 0.40 to 0.96 GHz, without coils. It has annola's pins and modes, reuses the drawn reference (annola_bias) and follower (annola_buffer) as they are, and adds a current-reuse resistive shunt-feedback core and its own mirror. The off-chip 100 pF DC block (0.3 ohm in series) and the pad are lumped models. The core and the mirror are simulated as schematics, and the reference and follower from their extractions.
+annola_wideband serves the sub-GHz body-area bands, 0.40 to 0.96 GHz, without coils. It has annola's pins and modes, reuses the drawn reference (annola_bias) and follower (annola_buffer) as they are, and adds a current-reuse resistive shunt-feedback core and its own mirror. The off-chip 100 pF DC block (0.3 ohm in series) and the pad are lumped models. All four blocks are drawn, and every row of the variant is judged on their extractions.
 
 +-------------------------+-------------------------------------------------------------+----------------------------------------------+
 | Block                   | Contents                                                    | Ports                                        |
 +=========================+=============================================================+==============================================+
 | annola_wideband         | blocks, DC block, pad, wire loads, gate-resistance          | rf_in rf_out low_power vdd vss               |
-|                         | estimates of M1w (1.75 ohm) and the follower (19.5 ohm),    |                                              |
-|                         | 0.5 ohm core supply wire                                    |                                              |
+|                         | estimates of M1w (1.43 ohm), M3w (1.03 ohm) and the         |                                              |
+|                         | follower (19.5 ohm), 0.5 ohm core supply wire, 0.3 ohm wire |                                              |
+|                         | that closes the feedback loop                               |                                              |
 +-------------------------+-------------------------------------------------------------+----------------------------------------------+
-| annola_wideband_core    | M1w 385 um and M3w 960 um at L 0.15 um in 2.5 um fingers,   | in out core_bias cascode_p cascode_n         |
-|                         | cascodes M2w 80 um and M4w 240 um, RF 730 ohm in three      | follower_level low_power vdd vss             |
-|                         | segments with a 0.33 pF lead MIM and a 100 um low-power     |                                              |
-|                         | switch, 5.9 pF coupling and 5 kohm bias for M3w with its    |                                              |
-|                         | 0.7 ohm gate estimate, 2 pF and 1.1 kohm follower coupling, |                                              |
-|                         | 7 pF supply decoupling                                      |                                              |
+| annola_wideband_core    | M1w 385 um and M3w 960 um at L 0.15 um in 2.5 um fingers,   | in gate_p gate_m3 stage feedback out         |
+|                         | cascodes M2w 80 um and M4w 240 um, RF 732 ohm in five       | core_bias cascode_p cascode_n follower_level |
+|                         | segments with a 0.33 pF lead MIM and a 100 um low-power     | low_power vdd vss                            |
+|                         | switch, 5.9 pF coupling and 5 kohm bias for M3w, 2 pF and   |                                              |
+|                         | 1.1 kohm follower coupling, 7 pF supply decoupling          |                                              |
 +-------------------------+-------------------------------------------------------------+----------------------------------------------+
 | annola_wideband_mirror  | mode inverters, buffer legs on pbias into the buffer diode  | pbias low_power core_bias cascode_p          |
 |                         | with a 39 kohm and 2 pF filter, cascoded core diode of 8 of | cascode_n follower_level buffer_bias vdd vss |
@@ -367,9 +369,11 @@ annola_wideband serves the sub-GHz body-area bands, 0.40 to 0.96 GHz, without co
 |                         | cascode_n stack, a 0.44 pF kick capacitor on core_bias      |                                              |
 +-------------------------+-------------------------------------------------------------+----------------------------------------------+
 
-M1w and M3w share one current and both take the input, M1w at its gate and M3w through the coupling MIM, whose ratio k is 0.85 at 0.915 GHz. RF runs from the output node to the input, so the output sits at M1w's Vgs and M1w biases itself at the current that M3w copies from the mirror's core diode. The diode's cascode shares cascode_p with M4w, so M3w copies the diode at a matched source-drain voltage. The follower's bias resistor from follower_level is also the output node's AC load, about 0.8 kohm with the cascodes, which lets Gm exceed 1/Rs at the match. At tt the core draws 2.07 mA in normal mode and 1.06 mA in low-power mode, where the switch shortens 110 ohm of RF. The low-power current is above the 0.8 mA of the first plan because S11 at ss_cold needs it, and the supply power there is 2.94 mW against 3 mW.
+The core's ports gate_p and gate_m3 are the two sides of M3w's gate-resistance estimate, which lies behind the coupling MIM, and stage and feedback are the cascode drains and RF's output end. The top joins each pair, the first through rgate_m3 and the second through rwire_feedback, so both elements survive the core's extraction.
 
-With rf_in open behind the DC block, RF and the input capacitance put a pole near 0.15 GHz inside the loop, and the first cut had as little as 31 degrees of phase margin. The 0.33 pF MIM across RF's middle segment adds a zero near 1.4 GHz and brings the margin to 48 degrees at worst. The stability bench breaks the loop inside RF's first segment with Middlebrook's double injection, since RF joins the input inside the core and the loop crosses no wire of the top.
+M1w and M3w share one current and both take the input, M1w at its gate and M3w through the coupling MIM, whose ratio k is 0.85 at 0.915 GHz. RF runs from the output node to the input, so the output sits at M1w's Vgs and M1w biases itself at the current that M3w copies from the mirror's core diode. The diode's cascode shares cascode_p with M4w, so M3w copies the diode at a matched source-drain voltage. The follower's bias resistor from follower_level is also the output node's AC load, about 0.8 kohm with the cascodes, which lets Gm exceed 1/Rs at the match. At tt the core draws 2.27 mA in normal mode and 1.16 mA in low-power mode, where the switch shortens 110 ohm of RF, and the follower 0.46 and 0.23 mA. The low-power current is above the 0.8 mA of the first plan because S11 at ss_cold needs it, and the follower runs below the plan's 0.6 and 0.3 mA to pay for it (doc/failures.rst, Wideband low-power match on the extraction). The low-power supply power is 2.98 mW against 3 mW.
+
+With rf_in open behind the DC block, RF and the input capacitance put a pole near 0.15 GHz inside the loop, and the first cut had as little as 31 degrees of phase margin. The 0.33 pF MIM across RF's middle segment adds a zero near 1.4 GHz and brings the margin to 48 degrees at worst. The stability bench breaks the loop at rwire_feedback in the top with Middlebrook's double injection. Breaking it there rather than inside RF's first segment, as the schematic bench first did, moved the margin at tt by 0.1 degree.
 
 Feedback sweep
 ^^^^^^^^^^^^^^
@@ -396,11 +400,17 @@ annola_mirror (5190 um2) puts the pfet units of the replica, buffer and cascode 
 
 annola_buffer (573 um2) holds the follower in 24 fingers of 2.5 um, its sink and the three gate damping units side by side.
 
+annola_wideband_core (26327 um2) draws M1w in two rows of 77 fingers and M3w in six rows of 64, with M2w in one row of 32 and M4w in two rows of 48 beside them. Every finger meets a poly gate bus at both ends and the buses join a metal 1 spine, so each finger is fed from both ends. Neighbouring rows of M3w share the bus between them, and M1w's buses carry two rows of contacts. Metal 3 combs and bars carry vss, M1w's drains, the output node, M3w's drains and vdd. RF is one row of five 5.73 um wide segments with a dummy at each end, and each bias resistor is two equal segments between dummies, every dummy with both ends on vss. The low-power switch sits beside RF in a p-well over deep n-well, because its body is tied to the input, with its body tap on the input and an n-well ring on vdd round the deep n-well. The 13 MIMs, the substrate taps and a vss guard ring complete the block.
+
+annola_wideband_mirror (3007 um2) puts the buffer legs on pbias in one row, with the fingers of the always-on and the switched leg alternating, a dummy at each end and the series switch beside them. An nfet row holds the core diode's sink and the buffer diode, then the 24 bottom fingers of the cascode_n stack with the stack's 4 diode fingers in their middle. A pfet row holds the core diode, its cascode and the cascode_n leg, with a leg finger at each end. Every finger of these tracking devices runs the same way, source on the left. The three resistors are arrays with a vss dummy at each end, and the hold and kick MIMs sit above the rows, inside a vss guard ring with an n-tap line on vdd.
+
 doc/figures/ holds a picture of each layout, drawn from the GDS by scripts/layout_picture.py through KLayout.
 
 Sign-off
 --------
 
 signoff/annola.toml (kind models) includes the locked limits, lists the four leaf blocks and gives each its layout key, so every row there runs on the extractions. signoff/annola_core.toml, signoff/annola_bias.toml, signoff/annola_mirror.toml and signoff/annola_buffer.toml (kind analog) each judge one block's own row with that block alone extracted, with DRC and LVS. annola_bias's row is the start-up row at both temperature ends. Unmet rows, parts not built yet and the review's open aims stand in signoff/pending, which CI prints. There is no logic, since the mode pin drives the mirror's switches through a transistor inverter, so no logic bench, reset test or OpenROAD flow applies. Three faults are planted. A swapped mode polarity in the mirror's netlist and layout fails gain_normal, and an open follower drain in the buffer's layout fails LVS. The third draws the buffer's bias diode at the kit's minimum length of 0.15 um in the mirror's netlist and layout alike, so the sink no longer mirrors it 10:1 and the follower loses part of its bias. DRC and LVS stay clean. In the clean-clone CI run of commit 6854f8c the fault takes the model's IIP3 to -9.18 dBm at tt, -11.18 dBm at ss_cold, -10.20 dBm at ss_hot, -12.11 dBm at ff_cold and -7.12 dBm at ff_hot, where ff_cold's sweep compresses past the first set of amplitudes in both modes and its second sweep fits. iip3_normal fails at ff_cold alone, by 0.11 dB. The two-row core's intercept is about 1.1 dB higher than the first drawing's at tt, so the same slip that failed three corners of the first drawing now fails one.
+
+signoff/annola_wideband.toml (kind models) holds the variant's own rows with its five corners and gives all four of its blocks their layout keys. signoff/annola_wideband_core.toml and signoff/annola_wideband_mirror.toml (kind analog) judge nf_normal with the core alone extracted and bias_settle with the mirror alone extracted, with DRC and LVS. The variant has two planted faults. switch_across_whole_feedback moves the low-power switch's drain to the output node in the core's netlist and drawing alike, so that low-power mode shorts all of RF, and fails gain_lowpower. wideband_mirror_switched_leg_on_reference gives the switched buffer leg's fingers the always-on leg's drain track in the mirror's drawing alone, which LVS finds.
 
 CI runs on 8 cores and aims at 30 minutes. On a clean clone with an empty HOME and with nothing else running, it took 29.8 minutes and 206 core-minutes at commit 50e3f5c, and 24.3 minutes and 172 core-minutes at commit 9b17dcf. In the longer run the rows of signoff/annola.toml took 15 minutes, mostly in the model bench, and the buffer diode fault, which runs after them, 13 minutes, since that fault runs the model bench again and ff_cold sweeps twice. The four block configurations take under a minute together, and signoff/annola_wideband.toml about 30 s. Each ngspice run has one thread, fixed seeds and counted limits, and the model bench holds its runs to one per core over all corners.
