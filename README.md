@@ -2,7 +2,7 @@
 
 ANNOLA is a 2.4 GHz low-noise amplifier for a Bluetooth Low Energy receiver on SKY130. It is an inductively degenerated cascode whose input device M1 and cascode M2 are one dual-gate device of 120 stacks, each stack a 2.25 um finger of M1 and one of M2 that share an uncontacted diffusion. A constant-gm reference feeds a switched current mirror that biases the core and the output follower in one of two ranges, chosen by the static pin `low_power`. A source follower drives the mixer input. The circuit uses only the PDK's nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, with Lg (7.1 nH, off chip), Ls (1.1 nH) and Ld (5.5 nH) as lumped coil models. All four blocks, the core, the reference, the mirror and the follower, are drawn in Magic. The extraction holds capacitance only, so the top netlist carries the gate-resistance estimates of M1 (3.6 ohm) and the follower (19.5 ohm) computed from the drawing.
 
-Its second variant, annola_wideband, covers the sub-GHz body-area bands from 0.40 to 0.96 GHz without coils. It is a current-reuse resistive shunt-feedback stage, an nfet M1w and a pfet M3w that share one current and both take the input, with a cascode on each side and RF from the output to the input. It has the same pins and modes, reuses the drawn reference and follower, and adds its own core and mirror, which are simulated as schematics and not drawn yet. An off-chip 100 pF DC block replaces Lg.
+Its second variant, annola_wideband, covers the sub-GHz body-area bands from 0.40 to 0.96 GHz without coils. It is a current-reuse resistive shunt-feedback stage, an nfet M1w and a pfet M3w that share one current and both take the input, with a cascode on each side and RF from the output to the input. It has the same pins and modes, reuses the drawn reference and follower, and adds its own core and mirror, both drawn in Magic. The top netlist carries the gate-resistance estimates of M1w (1.43 ohm) and M3w (1.03 ohm) from the drawing. An off-chip 100 pF DC block replaces Lg.
 
 The 2.4 GHz amplifier, annola:
 
@@ -136,12 +136,14 @@ CI on a clean clone with an empty HOME took 29.6 minutes on 8 cores in that run,
 | annola_bias | 2733 um2 | doc/figures/annola_bias_layout.png |
 | annola_mirror | 5190 um2 | doc/figures/annola_mirror_layout.png |
 | annola_buffer | 573 um2 | doc/figures/annola_buffer_layout.png |
+| annola_wideband_core | 26327 um2 | doc/figures/annola_wideband_core_layout.png |
+| annola_wideband_mirror | 3007 um2 | doc/figures/annola_wideband_mirror_layout.png |
 
 The areas are the bounding boxes that `signoff run` reports for each block. Each block passes Magic DRC and netgen LVS against its schematic. The coils are not drawn.
 
 ## Use
 
-`make` builds the layouts, runs each testbench at the typical corner on the extracted blocks and prints its figures and rows. `make layout` builds the four GDS files into build/layout/, and `make extracted` extracts them through `signoff extract`. `make model` compiles the model and its testbench in Icarus on tests/cases/annola_parameters.svh and runs it. `make test` builds the layouts, runs `make model` and the measurement's tests, then `signoff run` on every configuration in signoff/, and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR.
+`make` builds the layouts, runs each testbench at the typical corner on the extracted blocks and prints its figures and rows. `make layout` builds the six GDS files into build/layout/, and `make extracted` extracts them through `signoff extract`. `make model` compiles the model and its testbench in Icarus on tests/cases/annola_parameters.svh and runs it. `make test` builds the layouts, runs `make model` and the measurement's tests, then `signoff run` on every configuration in signoff/, and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR.
 
 The design sweeps run outside CI and write their results under doc/. The plots need matplotlib.
 
