@@ -283,7 +283,7 @@ Crossings
 
 The slow corner at low supply and low passives is the tightest point for gain, the hot slow corner for NF, and the fast corner with high passives for S11 and the gain step. gain_peak_normal is held at tt alone, where the tank is tuned. Across the crossings the peak moves from 2.38 GHz (ff, passives low, 1.62 V, -40 C) to 2.44 GHz (ss, passives high, 1.98 V, 85 C), and the gain and S11 rows hold the band at every crossing.
 
-For annola_wideband, on its schematic core and mirror, every row but nf_normal holds at every crossing. nf_normal reads 4.76 dB at worst (ss, passives high, 1.62 V, 85 C), as at ss_hot, and stands in signoff/pending. The least margins of the others are 0.54 dB for the gain step and 0.65 dB for s11_lowpower, both at ss with passives high, 1.62 V and -40 C.
+For annola_wideband, with its four blocks extracted (``make crossings`` on the circuit of commit 3f82929), every row but nf_normal holds at every crossing. nf_normal reads 4.79 dB at worst (ss, passives high, 1.62 V, 85 C), as at ss_hot, and stands in signoff/pending. The least margins of the others are 0.28 dB for the gain step and 0.35 dB for s11_lowpower, both at ss with passives high, 1.62 V and -40 C.
 
 Noise contributions
 -------------------

@@ -13,7 +13,7 @@ VARIANTS = {
                "cells": simulate.CELLS, "drawn": simulate.CELLS},
     "annola_wideband": {"configs": ["signoff/annola_wideband.toml"], "benches": "wideband/",
                         "cells": ["annola_wideband_core", "annola_bias", "annola_wideband_mirror", "annola_buffer"],
-                        "drawn": ["annola_bias", "annola_wideband_mirror", "annola_buffer"]},
+                        "drawn": ["annola_bias", "annola_wideband_core", "annola_wideband_mirror", "annola_buffer"]},
 }
 
 
