@@ -32,17 +32,22 @@ extracted: layout
 		signoff extract $$config $$cell || exit 1; \
 	done
 
+# The configurations run side by side, so that the short ones fill the cores
+# that the long model benches leave idle, and each log is printed after all.
 test: layout model
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		signoff run $$config > build/$$name.signoff.log 2>&1; \
-		cat build/$$name.signoff.log; \
-		tail -n 1 build/$$name.signoff.log | grep -Eq "^SIGNOFF (PASS|OPEN)" || exit 1; \
-	done
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+		signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		log=build/$$(basename $$config .toml).signoff.log; \
+		cat $$log; \
+		tail -n 1 $$log | grep -Eq "^SIGNOFF (PASS|OPEN)" || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
 
 # the model's testbench on the hand-written parameters in tests/cases
 model:
