@@ -2,10 +2,11 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := ac noise power mode startup stability stability_out impedance function
 LAYOUTS := annola_core annola_bias annola_mirror annola_buffer
+MODEL_CASES := annola_wideband_0g403 annola_wideband_0g915
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typical layout extracted test model model-record two-tone datasheet-sweeps datasheet qs-sweep feedback-sweep vdd-sweep crossings single-tone gate-resistance noise-summary operating-point mismatch-sensitivity clean
+.PHONY: all typical layout extracted test model model-record two-tone two-tone-wideband datasheet-sweeps datasheet-sweeps-wideband datasheet datasheet-wideband qs-sweep feedback-sweep vdd-sweep crossings single-tone gate-resistance noise-summary operating-point mismatch-sensitivity clean
 
 all: typical
 
@@ -41,13 +42,21 @@ test: layout model
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# the model's testbench on the hand-written parameters in tests/cases
+# the model's testbench on the hand-written parameters in tests/cases, the 2.4 GHz set first
 model:
 	@mkdir -p build/model
 	iverilog -g2012 -I tests/cases -o build/model/annola_tb.vvp model/annola.sv model/annola_tb.sv
 	@vvp -n build/model/annola_tb.vvp +sweep=build/model/two_tone_sweep.csv > build/model/annola_tb.log 2>&1; \
 		status=$$?; cat build/model/annola_tb.log; \
 		test $$status -eq 0 && tail -n 1 build/model/annola_tb.log | grep -qx "MODEL PASS"
+	@for case in $(MODEL_CASES); do \
+		echo "iverilog -g2012 -DPARAMETERS='\"tests/cases/$${case}_parameters.svh\"' -o build/model/$$case.vvp model/annola.sv model/annola_tb.sv"; \
+		iverilog -g2012 -DPARAMETERS="\"tests/cases/$${case}_parameters.svh\"" -o build/model/$$case.vvp \
+			model/annola.sv model/annola_tb.sv || exit 1; \
+		vvp -n build/model/$$case.vvp +sweep=build/model/$${case}_two_tone_sweep.csv > build/model/$$case.log 2>&1; \
+		status=$$?; cat build/model/$$case.log; \
+		test $$status -eq 0 && tail -n 1 build/model/$$case.log | grep -qx "MODEL PASS" || exit 1; \
+	done
 
 # the model bench at every corner, with the model's two-tone record against input level
 model-record: layout
@@ -57,11 +66,23 @@ model-record: layout
 two-tone: extracted
 	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/two_tone.py
 
+# The variant's drawn cells are those with a layout key in signoff/annola_wideband.toml; each needs its
+# extraction in build/extracted, and the model's figure comes from a model bench run at tt.
+two-tone-wideband: extracted
+	signoff sim signoff/annola_wideband.toml model --corner tt --samples 0 --out build/two_tone_wideband/model
+	PYTHONPATH=$(CURDIR) $(PYTHON) scripts/two_tone_wideband.py
+
 datasheet-sweeps: extracted
 	$(PYTHON) scripts/datasheet_sweeps.py
 
+datasheet-sweeps-wideband: extracted
+	$(PYTHON) scripts/datasheet_sweeps.py --variant annola_wideband
+
 datasheet:
 	$(PYTHON) scripts/datasheet.py
+
+datasheet-wideband:
+	$(PYTHON) scripts/datasheet.py --variant annola_wideband
 
 qs-sweep:
 	$(PYTHON) scripts/qs_sweep.py

@@ -107,8 +107,8 @@ class BenchError(RuntimeError):
     pass
 
 
-def deck(title, text):
-    includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]] + [str(ROOT / level) for level in LEVELS]
+def deck(title, text, levels=LEVELS):
+    includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]] + [str(ROOT / level) for level in levels]
     return f"{title}\n" + "".join(f".include {path}\n" for path in includes) + text + "\n.end\n"
 
 
@@ -235,8 +235,8 @@ def fit(mode, fundamentals):
                      + "; ".join(refusals))
 
 
-def parameters(corner, fits, small, taus):
-    lines = [f"// Written by benches/model.py from the transistors at corner {corner}.",
+def parameters(corner, fits, small, taus, source="benches/model.py"):
+    lines = [f"// Written by {source} from the transistors at corner {corner}.",
              f'localparam string CORNER = "{corner}";']
     for mode, result in fits.items():
         name = mode.upper()

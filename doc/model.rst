@@ -214,4 +214,30 @@ The testbench is compiled against the folder that holds annola_parameters.svh an
    iverilog -g2012 -I tests/cases -o build/model/annola_tb.vvp model/annola.sv model/annola_tb.sv
    vvp -n build/model/annola_tb.vvp +sweep=build/model/two_tone_sweep.csv
 
-Once the Makefile has its ``model`` target, ``make model`` runs these two steps on tests/cases/annola_parameters.svh into build/model/. A run takes a few seconds on one core. Icarus looks for an included file in the working directory before the ``-I`` folders, so an annola_parameters.svh left in the working directory would be read in place of the intended one.
+``make model`` runs these two steps on tests/cases/annola_parameters.svh into build/model/, and then the testbench on each wideband case, whose parameter file it names with a define instead of the include path:
+
+.. code-block:: sh
+
+   iverilog -g2012 -DPARAMETERS='"tests/cases/annola_wideband_0g915_parameters.svh"' \
+       -o build/model/annola_wideband_0g915.vvp model/annola.sv model/annola_tb.sv
+   vvp -n build/model/annola_wideband_0g915.vvp +sweep=build/model/annola_wideband_0g915_two_tone_sweep.csv
+
+The cases are listed in the Makefile's MODEL_CASES, and the target fails when any case fails. A run takes a few seconds on one core. Icarus looks for an included file in the working directory before the ``-I`` folders, so an annola_parameters.svh left in the working directory would be read in place of the intended one; a case named with PARAMETERS does not have this hazard.
+
+Wideband variant
+----------------
+
+The model serves annola_wideband unchanged, with a parameter set for each of two carriers, 0.915 GHz and 0.403 GHz. The envelope is then that of the chosen carrier, and every other convention above holds. The command bench benches/wideband/model.py (bench ``model`` of signoff/annola_wideband.toml) simulates the variant through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so it runs on whatever netlist the configuration lists, extractions included. Its circuits are those of benches/wideband/ac.sp and benches/wideband/mode.sp, with the source turned into a sine for the tone runs. It uses the functions of benches/model.py for the runs, the settling, the fit, the parameter file and the model's testbench, and the same machine-wide pool of one slot per core for its ngspice runs.
+
+At each corner it runs, in both modes:
+
+- a single-tone sweep of 4, 8, 12 and 16 mV at each carrier, on a fixed grid of 40 points a period at 0.915 GHz and 50 points a period at 0.403 GHz. The fundamental is taken over 10 ns windows (9 and 4 periods) that end at 30, 55 and 80 ns at 0.915 GHz, at 55, 80 and 105 ns in normal mode at 0.403 GHz and at 70, 100 and 130 ns in low-power mode at 0.403 GHz, and the first-order settling of the bias is extrapolated as in the 2.4 GHz bench. A mode and carrier whose sweep has no window of four amplitudes in the third-order region is swept again at half the amplitudes.
+- .ac and .noise at each carrier, with the source at 290 K.
+- the mode edges, with low_power rising at 0.2 us and falling at 1.2 us and the run ending at 2.2 us.
+
+It writes 0g915/annola_parameters.svh and 0g403/annola_parameters.svh in its run folder, each with the fits of its carrier, the noise figures at that carrier and the two time constants, and runs the model's testbench on each. It prints per carrier and mode the transistors' .ac gain, the model's gain and IIP3, the fit's IIP3, slope, a3 phase, settling ratio and amplitude span, and the noise figure, with names ending in ``_0g915`` or ``_0g403``; and the two time constants, ``iip3_normal_dbm`` and ``iip3_lowpower_dbm`` (the model at 0.915 GHz), and ``gain_error_db``, the greatest difference over both carriers and modes between the model's gain and the transistors' .ac gain. The model's gain comes from the fit of the transient runs, not from the .ac run it is compared with. The bench exits with status 1 when a simulation, a fit or the model's testbench fails.
+
+The rows iip3_normal (-10 dBm min) and model_gain (1.0 dB max) of signoff/annola_wideband.toml read these two figures at every corner. The step to low-power mode settles in about 3 ns, less than one sample of the model, because the mirror's kick capacitor delivers the bias network's charge at the edge.
+
+tests/cases/annola_wideband_0g915_parameters.svh and tests/cases/annola_wideband_0g403_parameters.svh are parameter files written by hand near the schematic at tt, for the testbench alone.
+

@@ -2,7 +2,12 @@
 
 module annola_tb;
 
+  // a case names its parameter file with -DPARAMETERS, a bench run leaves annola_parameters.svh in its folder
+`ifdef PARAMETERS
+  `include `PARAMETERS
+`else
   `include "annola_parameters.svh"
+`endif
 
   localparam real SAMPLE_PERIOD = 6.25e-9;
   localparam real SAMPLE_RATE = 1.0 / SAMPLE_PERIOD;

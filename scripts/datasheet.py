@@ -9,6 +9,7 @@ import csv
 import io
 import json
 import os
+import re
 import sys
 import textwrap
 import tomllib
@@ -24,6 +25,7 @@ import simulate
 from datasheet_sweeps import hardest_startups, worst_corners
 
 ROOT = simulate.ROOT
+WIDEBAND = "annola_wideband"
 LIMITS = "signoff/annola.limits.toml"
 PENDING = "signoff/pending"
 BAND_GHZ = (2.40, 2.48)
@@ -146,7 +148,8 @@ def flag(text, path):
 
 def configurations():
     """Every configuration in signoff/, the whole circuit's first, with the rows of the file it includes."""
-    paths = sorted(path for path in (ROOT / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml"))
+    paths = sorted(path for path in (ROOT / "signoff").glob("*.toml")
+                   if not path.name.endswith(".limits.toml") and path.stem != WIDEBAND)
     paths.sort(key=lambda path: path.stem != "annola")
     configs = []
     for path in paths:
@@ -602,20 +605,333 @@ def document(inputs, output, table, notes, definition_rows, area_rows, configs, 
     return "\n".join(sections)
 
 
+# the wideband variant's section
+
+WIDEBAND_BAND_GHZ = (0.40, 0.96)
+WIDEBAND_CONDITIONS = {
+    "ac.gain_normal_db": "normal mode, least in band",
+    "ac.gain_lowpower_db": "low-power mode, least in band",
+    "ac.s11_normal_db": "normal mode, greatest in band",
+    "ac.s11_lowpower_db": "low-power mode, greatest in band",
+    "ac.gain_step_db": "normal less low-power gain, farthest from the window in band",
+    "ac.input_cap_normal_pf": "input capacitance at 0.96 GHz, normal mode",
+    "ac.input_cap_lowpower_pf": "input capacitance at 0.96 GHz, low-power mode",
+    "noise.nf_normal_db": "normal mode, greatest in band, 290 K source",
+    "model.iip3_normal_dbm": "normal mode at 0.915 GHz, on the model",
+    "model.gain_error_db": "model against transistors at 0.403 and 0.915 GHz",
+    "mode.settle_us": "core current within 5 % after either mode edge",
+    "power.power_normal_mw": "supply power, normal mode",
+    "power.power_lowpower_mw": "supply power, low-power mode",
+    "stability.mu_out_min": "mu from rf_in to rf_out, 0.01 to 10 GHz, both modes",
+    "stability.phase_margin_deg": "feedback loop with rf_in open, both modes",
+    "startup.start_error_pct": "core current after the supply ramp against its operating point",
+    "function.gain_normal_db": "-40 dBm tone at 0.915 GHz after the supply ramp, normal mode",
+}
+
+WIDEBAND_FUNCTION = (
+    "annola_wideband is the sub-GHz variant of ANNOLA for the body-area bands of 0.40 to 0.96 GHz, from the "
+    "medical implant band at 402 to 405 MHz to the 950 to 958 MHz band. It has no coils. The core is a "
+    "current-reuse resistive shunt-feedback stage: an nfet M1w and a pfet M3w share one bias current, M1w's gate "
+    "driven from the input directly and M3w's through a MIM, each with a cascode, and the feedback resistor RF "
+    "sets the input match. The reference (annola_bias) and the follower (annola_buffer) are those of ANNOLA, "
+    "and a mirror of its own sets the core current in each mode. The pins and the two modes are ANNOLA's: "
+    "low_power drops the core current by half and shortens part of RF, so that the match holds as the gain "
+    "steps down."
+)
+
+WIDEBAND_PORTS = [
+    ("rf_in", "input", "RF input from the 50 ohm source, through the off-chip 100 pF DC block"),
+    ("rf_out", "output", "follower output to the mixer input"),
+    ("low_power", "input", "static CMOS pin, low for normal mode and high for low-power mode"),
+    ("vdd", "supply", "supply, 1.62 to 1.98 V"),
+    ("vss", "ground", "ground and substrate"),
+]
+
+
+def wideband_configuration():
+    path = need(f"signoff/{WIDEBAND}.toml", "the variant's configuration")
+    config = tomllib.loads(path.read_text())
+    cells = config["library"]["cells"]
+    drawn = [cell["name"] for cell in config.get("cell", []) if "layout" in cell and cell["name"] in cells]
+    return {"name": WIDEBAND, "path": relative(path), "specs": config.get("spec", []),
+            "corners": config.get("corner", []), "cells": cells, "drawn": drawn,
+            "benches": {bench["name"]: bench for bench in config.get("bench", [])}}
+
+
+def run_netlists(folder, config):
+    """Each bench's cells as the run simulated them, from its cells.spice files, by bench."""
+    found = {}
+    for bench in config["benches"]:
+        files = sorted((folder / "spec" / bench).glob("*/cells.spice"))
+        if not files:
+            raise InputError(f"{relative(folder)}/spec/{bench} holds no cells.spice; run signoff run {config['path']}")
+        extracted, listed_cells = set(), set()
+        for path in files:
+            for match in re.finditer(r"^\* (\w+)(, extracted by Magic)?$", path.read_text(), re.M):
+                if match[1] in config["cells"]:
+                    listed_cells.add(match[1])
+                    if match[2]:
+                        extracted.add(match[1])
+        if listed_cells != set(config["cells"]):
+            raise InputError(f"{relative(files[0])} lists {sorted(listed_cells)}, not the cells {config['cells']}")
+        if extracted != set(config["drawn"]):
+            raise InputError(f"bench {bench} ran {sorted(extracted) or 'no cell'} extracted, while "
+                             f"{config['path']} gives layout keys to {sorted(config['drawn']) or 'no cell'}")
+        found[bench] = sorted(extracted, key=config["cells"].index)
+    return found
+
+
+def netlist_source(config, extracted):
+    if len(extracted) == len(config["cells"]):
+        return "extracted"
+    if not extracted:
+        return "schematic"
+    return f"schematic, {sentence_list(extracted)} extracted"
+
+
+def wideband_results(config, values, netlists, open_items):
+    table, notes = [], []
+    for spec in config["specs"]:
+        found = values.get(spec["name"], [])
+        if found:
+            spread = [value for _, value in found]
+            nominal = [value for where, value in found if where == "tt"]
+            typical = number(nominal[0]) if nominal else number(sum(spread) / len(spread)) if "samples" in spec else ""
+            cells = [number(min(spread)), typical, number(max(spread))]
+        else:
+            cells = ["", "open", ""]
+        key = f"{WIDEBAND}:spec:{spec['name']}"
+        if key in open_items:
+            notes.append((spec["name"], "open" if not found else "misses its limit", open_items[key]))
+        elif not found:
+            raise InputError(f"{spec['name']} has no value in the run and no entry {key} in {PENDING}")
+        bench = spec["figure"].split(".")[0]
+        source = netlist_source(config, netlists[bench])
+        if bench == "model":
+            source = f"model, fitted on the transistors ({source})"
+        condition = WIDEBAND_CONDITIONS.get(spec["figure"]) or spec.get("about") or spec["name"]
+        if "samples" in spec:
+            condition += f", {spec['samples']} mismatch samples at tt"
+        elif spec.get("corners") == ["tt"]:
+            condition += ", tt only"
+        if "at" in spec:
+            condition += ", at the supply and temperature ends"
+        table.append([spec["name"], condition, *cells, limit_text(spec), spec.get("unit", ""), source])
+    return table, notes
+
+
+def wideband_definitions(config):
+    rows = []
+    for spec in config["specs"]:
+        about = spec.get("about")
+        if not about:
+            base = next((other for other in config["specs"] if other["figure"] == spec["figure"] and "samples" not in other), {})
+            about = f"as {base['name']}" if base else spec["figure"]
+            if "samples" in spec:
+                about += f", over {spec['samples']} fixed-seed mismatch samples at tt"
+        rows.append([spec["name"], about])
+    return rows
+
+
+def wideband_limit(config, name, key):
+    return next(spec[key] for spec in config["specs"] if spec["name"] == name)
+
+
+def plot_wideband_ac(rows, corners, config, path):
+    figure, (gain_axis, s11_axis) = pyplot.subplots(2, 1, sharex=True, figsize=(8, 5.6))
+    for corner in corners:
+        for mode, style in (("normal", "-"), ("lowpower", "--")):
+            curve = [row for row in rows if row["corner"] == corner and row["mode"] == mode]
+            frequency = [row["frequency_ghz"] for row in curve]
+            label = f"{corner}, {MODE_NAMES[mode]}"
+            gain_axis.plot(frequency, [row["gain_db"] for row in curve], style, color=COLORS[corner], label=label)
+            s11_axis.plot(frequency, [row["s11_db"] for row in curve], style, color=COLORS[corner], label=label)
+    limit_line(gain_axis, wideband_limit(config, "gain_normal", "min"), "gain_normal min")
+    limit_line(gain_axis, wideband_limit(config, "gain_lowpower", "min"), "gain_lowpower min")
+    limit_line(s11_axis, wideband_limit(config, "s11_normal", "max"), "s11_normal max")
+    limit_line(s11_axis, wideband_limit(config, "s11_lowpower", "max"), "s11_lowpower max")
+    for axis in (gain_axis, s11_axis):
+        axis.axvspan(*WIDEBAND_BAND_GHZ, color="0.85", zorder=0)
+        axis.grid(True, alpha=0.4)
+    gain_axis.set_ylabel("gain (dB)")
+    s11_axis.set_ylabel("S11 (dB)")
+    s11_axis.set_xlabel("frequency (GHz)")
+    gain_axis.legend(fontsize=7, ncol=3, loc="lower center")
+    save(figure, path)
+
+
+def plot_wideband_noise(rows, corners, config, path):
+    figure, axis = pyplot.subplots(figsize=(8, 4))
+    for corner, mode in [(corner, "normal") for corner in corners] + [("tt", "lowpower")]:
+        curve = [row for row in rows if row["corner"] == corner and row["mode"] == mode]
+        axis.plot([row["frequency_ghz"] for row in curve], [row["nf_db"] for row in curve],
+                  "-" if mode == "normal" else "--", color=COLORS[corner], label=f"{corner}, {MODE_NAMES[mode]}")
+    limit_line(axis, wideband_limit(config, "nf_normal", "max"), "nf_normal max", where=0.42, below=True)
+    axis.grid(True, alpha=0.4)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("NF (dB)")
+    axis.legend(fontsize=8)
+    save(figure, path)
+
+
+def sweep_netlist(rows, path):
+    """The one netlist statement that every row of a sweep carries."""
+    texts = {row["netlist"] for row in rows}
+    if len(texts) != 1:
+        raise InputError(f"{relative(path)} mixes netlists: {sorted(texts)}")
+    return texts.pop()
+
+
+def wideband_document(inputs, output, config, folder, run, table, notes, definition_rows, rf_corners, sweeps):
+    ac_netlist, noise_netlist, feedback_plot = sweeps
+    supplies = [corner["vdd"] for corner in config["corners"]]
+    temperatures = [corner["temp"] for corner in config["corners"]]
+    drawn = config["drawn"]
+    schematic = [cell for cell in config["cells"] if cell not in drawn]
+    sections = [".. Generated by scripts/datasheet.py --variant annola_wideband; edit the generator, not this file.\n"
+                + textwrap.fill("Inputs: " + ", ".join(inputs) + ".", 110, initial_indent="   ",
+                                subsequent_indent="   ") + "\n"]
+    sections.append(heading("annola_wideband datasheet", "="))
+    sections.append(heading("Function", "-") + "\n" + textwrap.fill(WIDEBAND_FUNCTION, 110) + "\n")
+    state = []
+    if drawn:
+        state.append(f"{sentence_list(drawn)} {'is' if len(drawn) == 1 else 'are'} drawn in Magic and simulated "
+                     f"from {'its' if len(drawn) == 1 else 'their'} extraction")
+    if schematic:
+        state.append(f"{sentence_list(schematic)} {'is' if len(schematic) == 1 else 'are'} simulated as "
+                     f"{'a schematic' if len(schematic) == 1 else 'schematics'}")
+    sections.append(textwrap.fill("In the run below, " + "; ".join(state) + ". The DC block and the pad are "
+                                  "lumped models.", 110) + "\n")
+    sections.append(heading("Ports", "-") + "\n" + grid(["Port", "Direction", "Function"], WIDEBAND_PORTS,
+                                                        [10, 10, 70]) + "\n")
+    corner_rows = [[corner["name"], corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C",
+                    corner.get("res", "typical"), corner.get("cap", "typical")] for corner in config["corners"]]
+    sections.append(heading("Operating conditions", "-") + "\n" + textwrap.fill(
+        f"The supply is {min(supplies):g} to {max(supplies):g} V and the temperature {min(temperatures):g} to "
+        f"{max(temperatures):g} C. The source is 50 ohm behind a 100 pF DC block, and the load is ANNOLA's mixer "
+        "input model. The band is 0.40 to 0.96 GHz. Each row below is simulated at the five corners of the table "
+        "unless its condition names fewer.", 110) + "\n\n"
+        + grid(["Corner", "Process", "Supply", "Temperature", "Resistors", "Capacitors"], corner_rows,
+               [8, 8, 8, 12, 10, 10]) + "\n")
+    sections.append(heading("Electrical characteristics", "-") + "\n" + textwrap.fill(
+        f"The values come from ``signoff run {config['path']}``{f', in {run}' if run else ''}, read from "
+        f"{relative(folder)}. Min and Max are taken over the corners, the supply and temperature points and the "
+        "mismatch samples of the row's run, and Typ is the value at tt, or the mean of the samples for a "
+        "mismatch row. The source column names the netlist that each row's bench simulated, as its cells.spice "
+        "shows it. A row marked model is judged on the real-number model, whose a1 and a3 come from a "
+        "single-tone sweep of that netlist at the same corner and carrier.", 110) + "\n\n"
+        + grid(["Row", "Condition", "Min", "Typ", "Max", "Limit", "Unit", "Source"], table,
+               [16, 36, 8, 8, 8, 10, 4, 30]) + "\n")
+    if notes:
+        sections.append(textwrap.fill(
+            "These rows are open or miss their limit. The reasons are those given in signoff/pending.", 110)
+            + "\n\n" + grid(["Row", "State", "Reason"], notes, [16, 16, 74]) + "\n")
+    sections.append(heading("Row definitions", "^") + "\n" + grid(["Row", "Definition"], definition_rows, [20, 86])
+                    + "\n")
+
+    figures = output / "figures"
+    sweeps_target = "``scripts/datasheet_sweeps.py --variant annola_wideband``"
+    sections.append(heading("Characteristic curves", "-") + "\n" + textwrap.fill(
+        f"The gain, S11 and NF curves are made by {sweeps_target} through the variant's testbench circuits. In the "
+        f"run above, {rf_corners[1]} has the least in-band normal-mode gain and {rf_corners[2]} the highest in-band "
+        "normal-mode S11, so the curves are drawn there besides tt. The shaded band is 0.40 to 0.96 GHz, and the "
+        "dotted lines are the rows' limits.", 110) + "\n")
+    sections.append(heading("Gain and input match", "^") + "\n" + figure_block(
+        figures / "datasheet_wideband_gain_s11.png", output,
+        "Gain from half the source's open-circuit voltage to the mixer input (top) and S11 (bottom) from 0.1 to "
+        f"2 GHz in normal mode (solid) and low-power mode (dashed), at {sentence_list(rf_corners)}; "
+        f"{ac_netlist} (doc/wideband_ac_sweep.csv)."))
+    sections.append(heading("Noise figure", "^") + "\n" + figure_block(
+        figures / "datasheet_wideband_noise.png", output,
+        f"Noise figure over the band with a 290 K source, in normal mode at {sentence_list(rf_corners)} (solid) "
+        f"and in low-power mode at tt (dashed); {noise_netlist} (doc/wideband_noise_sweep.csv)."))
+    sections.append(heading("Feedback sweep", "^") + "\n" + figure_block(
+        feedback_plot, output,
+        "The sweep that chose M1w's share of the pair's width, from ``make feedback-sweep`` on the core's "
+        "schematic (doc/feedback_sweep.csv): the open-loop stage's a2 over a1, the closed loop's two-tone IIP3 "
+        "beside the shunt-feedback formula's, and NF, against the width ratio at each bias current and corner. "
+        "The star marks the chosen ratio."))
+    return "\n".join(sections)
+
+
+def wideband_main(arguments, output):
+    folder = Path(arguments.run_folder or f"build/signoff/{WIDEBAND}")
+    folder = (folder if folder.is_absolute() else ROOT / folder).resolve()
+    try:
+        config = wideband_configuration()
+        hint = f"run signoff run {config['path']}"
+        path = need(folder / "spec/values.csv", hint)
+        values = {}
+        for row in read_csv(path, hint, ["row", "where", "value"]):
+            if row["value"].strip():
+                values.setdefault(row["row"], []).append((row["where"], float(row["value"])))
+        netlists = run_netlists(folder, config)
+        table, notes = wideband_results(config, values, netlists, pending())
+        definition_rows = wideband_definitions(config)
+        flat = [{"row": row, "where": where, "value": value} for row, entries in values.items() for where, value in entries]
+        gain_worst, s11_worst = worst_corners(flat)
+        rf_corners = ["tt", gain_worst, s11_worst]
+
+        sweeps_hint = "run scripts/datasheet_sweeps.py --variant annola_wideband"
+        ac = numbers(read_csv(arguments.ac, sweeps_hint,
+                              ["corner", "mode", "frequency_ghz", "gain_db", "s11_db", "netlist"]),
+                     arguments.ac, "frequency_ghz", "gain_db", "s11_db")
+        noise = numbers(read_csv(arguments.noise, sweeps_hint, ["corner", "mode", "frequency_ghz", "nf_db", "netlist"]),
+                        arguments.noise, "frequency_ghz", "nf_db")
+        for source, rows, wanted in ((arguments.ac, ac, {(corner, mode) for corner in rf_corners
+                                                         for mode in ("normal", "lowpower")}),
+                                     (arguments.noise, noise, {(corner, "normal") for corner in rf_corners}
+                                      | {("tt", "lowpower")})):
+            found = {(row["corner"], row["mode"]) for row in rows}
+            if found != wanted:
+                raise InputError(f"{source} holds {sorted(found)}, not the corners of the run {sorted(wanted)}; "
+                                 f"{sweeps_hint}")
+        netlist = simulate.netlist_text(config["cells"], config["drawn"])
+        for source, rows in ((arguments.ac, ac), (arguments.noise, noise)):
+            if sweep_netlist(rows, source) != netlist:
+                raise InputError(f"{source} was simulated on {sweep_netlist(rows, source)}, not on {netlist}; "
+                                 f"{sweeps_hint}")
+        feedback_plot = need(arguments.feedback_plot, "run make feedback-sweep")
+    except InputError as error:
+        sys.exit(f"datasheet: {error}")
+
+    inputs = [config["path"], PENDING, relative(path),
+              *(relative(next((folder / "spec" / bench).glob("*/cells.spice"))) for bench in config["benches"]),
+              relative(need(arguments.ac, "")), relative(need(arguments.noise, "")), relative(feedback_plot)]
+    figures = output / "figures"
+    figures.mkdir(parents=True, exist_ok=True)
+    plot_wideband_ac(ac, rf_corners, config, figures / "datasheet_wideband_gain_s11.png")
+    plot_wideband_noise(noise, rf_corners, config, figures / "datasheet_wideband_noise.png")
+    text = wideband_document(inputs, output, config, folder, arguments.run, table, notes, definition_rows, rf_corners,
+                             (sweep_netlist(ac, arguments.ac), sweep_netlist(noise, arguments.noise), feedback_plot))
+    (output / "datasheet_wideband.rst").write_text(text)
+    print(f"wrote {relative(output / 'datasheet_wideband.rst')} and two figures in {relative(figures)}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--output", default="doc", help="folder for datasheet.rst and figures/")
-    parser.add_argument("--ac", default="doc/ac_sweep.csv")
-    parser.add_argument("--noise", default="doc/noise_sweep.csv")
+    parser.add_argument("--ac", help="doc/ac_sweep.csv, or doc/wideband_ac_sweep.csv for the variant")
+    parser.add_argument("--noise", help="doc/noise_sweep.csv, or doc/wideband_noise_sweep.csv for the variant")
     parser.add_argument("--mode-edges", default="doc/mode_edges.csv")
     parser.add_argument("--startup", default="doc/startup_ramp.csv")
     parser.add_argument("--two-tone", default="doc/two_tone.csv")
     parser.add_argument("--model-two-tone", default="doc/model_two_tone.csv")
     parser.add_argument("--run", help="the sign-off run that build/signoff holds, as the datasheet names it")
     parser.add_argument("--two-tone-run", help="the design that doc/two_tone.csv was simulated on, where it is not the present one")
+    parser.add_argument("--variant", default="annola", choices=["annola", WIDEBAND],
+                        help="annola_wideband writes the variant's own section, datasheet_wideband.rst")
+    parser.add_argument("--run-folder", help="the variant's sign-off run folder, build/signoff/annola_wideband unless given")
+    parser.add_argument("--feedback-plot", default="doc/figures/feedback_sweep.png")
     arguments = parser.parse_args()
     output = Path(arguments.output)
     output = (output if output.is_absolute() else ROOT / output).resolve()
+    prefix = "wideband_" if arguments.variant == WIDEBAND else ""
+    arguments.ac = arguments.ac or f"doc/{prefix}ac_sweep.csv"
+    arguments.noise = arguments.noise or f"doc/{prefix}noise_sweep.csv"
+    if arguments.variant == WIDEBAND:
+        wideband_main(arguments, output)
+        return
 
     # every input before anything is written
     try:

@@ -2,6 +2,9 @@
 
 Writes doc/ac_sweep.csv, doc/noise_sweep.csv, doc/mode_edges.csv and doc/startup_ramp.csv, which
 scripts/datasheet.py plots. The corners beside tt are read from the last signoff run of signoff/annola.toml.
+With --variant annola_wideband it writes doc/wideband_ac_sweep.csv and doc/wideband_noise_sweep.csv
+instead, from the variant's last run, with each cell that has a layout key in signoff/annola_wideband.toml
+extracted and the others as schematics; both files name which.
 """
 
 import argparse
@@ -18,25 +21,32 @@ BAND_MHZ = (2400, 2480)
 MODES = ["normal", "lowpower"]
 START_RETURN = "@r.xdut.rwire_start_return[resistance]"
 
-AC_CONTROL = f"""
+WIDEBAND = "annola_wideband"
+WIDEBAND_CONFIG = "signoff/annola_wideband.toml"
+WIDEBAND_VALUES = "build/signoff/annola_wideband/spec/values.csv"
+WIDEBAND_AC_SWEEP = "lin 191 0.1g 2g"
+WIDEBAND_NOISE_SWEEP = "lin 57 0.40g 0.96g"
+
+AC_TEMPLATE = """
 .control
 optran 1 1 1 0 0 0
 set wr_singlescale
 set wr_vecnames
 
-ac {SWEEP}
+ac {sweep}
 let gain_db = db(v(mixer)/0.5)
 let s11_db = db(2*v(rf_in) - 1)
 wrdata ac_normal.txt gain_db s11_db
 
 alterparam lowpower=1
 reset
-ac {SWEEP}
+ac {sweep}
 let gain_db = db(v(mixer)/0.5)
 let s11_db = db(2*v(rf_in) - 1)
 wrdata ac_lowpower.txt gain_db s11_db
 .endc
 """
+AC_CONTROL = AC_TEMPLATE.format(sweep=SWEEP)
 
 NOISE_CONTROL = """
 .control
@@ -101,10 +111,10 @@ wrdata startup_off.txt core_ma supply_v pbias_v
 """
 
 
-def signoff_values():
-    path = simulate.ROOT / VALUES
+def signoff_values(values=VALUES, config="signoff/annola.toml"):
+    path = simulate.ROOT / values
     if not path.is_file():
-        raise RuntimeError(f"{path} is missing; run signoff run signoff/annola.toml")
+        raise RuntimeError(f"{path} is missing; run signoff run {config}")
     with open(path, newline="") as handle:
         return list(csv.DictReader(handle))
 
@@ -114,7 +124,7 @@ def row_values(values, row):
     found = {entry["where"]: float(entry["value"]) for entry in values if entry["row"] == row}
     missing = set(simulate.corners()) - set(found)
     if missing:
-        raise RuntimeError(f"{VALUES} has no {row} at {', '.join(sorted(missing))}")
+        raise RuntimeError(f"the sign-off values have no {row} at {', '.join(sorted(missing))}")
     return found
 
 
@@ -210,9 +220,33 @@ def startup_run(corner_name, folder):
     return rows
 
 
+def wideband_ac_run(corner_name, folder, cells, drawn):
+    simulate.run(folder, f"ANNOLA wideband ac sweep at {corner_name}", simulate.corners()[corner_name],
+                 simulate.circuit("wideband/ac") + AC_TEMPLATE.format(sweep=WIDEBAND_AC_SWEEP),
+                 simulate.extracted(drawn), cells=cells, top=WIDEBAND)
+    return [{"corner": corner_name, "mode": mode, "frequency_ghz": number(point["frequency"] / 1e9, 3),
+             "gain_db": number(point["gain_db"], 4), "s11_db": number(point["s11_db"], 4),
+             "netlist": simulate.netlist_text(cells, drawn)}
+            for mode in MODES for point in table(Path(folder) / f"ac_{mode}.txt")]
+
+
+def wideband_noise_run(corner_name, mode, folder, cells, drawn):
+    corner = simulate.corners()[corner_name]
+    body = simulate.circuit("wideband/noise")
+    if mode == "lowpower":
+        body = simulate.substitute(body, r"^vmode mode_drive 0 0$", "vmode mode_drive 0 {vdd}")
+    control = NOISE_CONTROL.format(offset=f"{16.85 - corner['temp']:g}", sweep=WIDEBAND_NOISE_SWEEP)
+    simulate.run(folder, f"ANNOLA wideband noise sweep at {corner_name}, {mode} mode", corner, body + control,
+                 simulate.extracted(drawn), cells=cells, top=WIDEBAND)
+    return [{"corner": corner_name, "mode": mode, "frequency_ghz": number(point["frequency"] / 1e9, 3),
+             "nf_db": number(point["nf_db"], 4), "netlist": simulate.netlist_text(cells, drawn)}
+            for point in table(Path(folder) / "noise.txt")]
+
+
 def job(task):
     kind, arguments = task
-    return {"ac": ac_run, "noise": noise_run, "mode": mode_run, "startup": startup_run}[kind](*arguments)
+    return {"ac": ac_run, "noise": noise_run, "mode": mode_run, "startup": startup_run,
+            "wideband_ac": wideband_ac_run, "wideband_noise": wideband_noise_run}[kind](*arguments)
 
 
 def write(path, rows):
@@ -227,12 +261,39 @@ def band_worst(rows, key, pick):
     return pick(float(row[key]) for row in rows if BAND_MHZ[0] <= round(float(row["frequency_ghz"]) * 1000) <= BAND_MHZ[1])
 
 
+def wideband(folder, jobs):
+    """The variant's gain, S11 and NF curves at tt and its corners of least gain and highest S11."""
+    started = time.monotonic()
+    values = signoff_values(WIDEBAND_VALUES, WIDEBAND_CONFIG)
+    gain_worst, s11_worst = worst_corners(values)
+    print(f"least gain_normal at {gain_worst}, highest s11_normal at {s11_worst}")
+    rf_corners = ["tt", gain_worst, s11_worst]
+    cells, drawn = simulate.blocks(WIDEBAND_CONFIG)
+    print(f"netlist: {simulate.netlist_text(cells, drawn)}")
+
+    tasks = [("wideband_ac", (corner, folder / f"ac_{corner}", cells, drawn)) for corner in rf_corners]
+    tasks += [("wideband_noise", (corner, "normal", folder / f"noise_{corner}_normal", cells, drawn))
+              for corner in rf_corners]
+    tasks.append(("wideband_noise", ("tt", "lowpower", folder / "noise_tt_lowpower", cells, drawn)))
+    with ProcessPoolExecutor(jobs) as pool:
+        results = list(pool.map(job, tasks))
+    by_kind = {kind: [row for (task_kind, _), rows in zip(tasks, results) if task_kind == kind for row in rows]
+               for kind in ("wideband_ac", "wideband_noise")}
+    write("doc/wideband_ac_sweep.csv", by_kind["wideband_ac"])
+    write("doc/wideband_noise_sweep.csv", by_kind["wideband_noise"])
+    print(f"{len(tasks)} runs in {time.monotonic() - started:.0f} s")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--folder", default="build/datasheet_sweeps")
     parser.add_argument("--jobs", type=int, default=2, choices=[1, 2])
+    parser.add_argument("--variant", default="annola", choices=["annola", WIDEBAND])
     arguments = parser.parse_args()
     folder = Path(arguments.folder).resolve()
+    if arguments.variant == WIDEBAND:
+        wideband(folder / WIDEBAND, arguments.jobs)
+        return
     started = time.monotonic()
 
     # corners from the last sign-off run

@@ -97,6 +97,23 @@ def extracted(cells=("annola_core", "annola_bias", "annola_mirror", "annola_buff
     return sources
 
 
+def blocks(config):
+    """A configuration's cells, and those of them that have a layout key and so run as extractions in it."""
+    text = tomllib.loads((ROOT / config).read_text())
+    cells = text["library"]["cells"]
+    drawn = [cell["name"] for cell in text.get("cell", []) if "layout" in cell and cell["name"] in cells]
+    return cells, drawn
+
+
+def netlist_text(cells, drawn):
+    """Which cells of a netlist are extracted and which are schematics, as a record states it."""
+    parts = [", ".join(drawn) + " extracted"] if drawn else []
+    schematic = [cell for cell in cells if cell not in drawn]
+    if schematic:
+        parts.append(", ".join(schematic) + " schematic")
+    return "; ".join(parts)
+
+
 def write_rows(path, rows):
     """Writes rows of one shape as a CSV file under the project and prints each row."""
     with open(ROOT / path, "w", newline="") as handle:
