@@ -188,9 +188,10 @@ def main():
         except bench.BenchError as error:
             refusals[carrier, mode] = error
 
-    # again at half the amplitudes, as in the 2.4 GHz bench
+    # again at half the amplitudes, as in the 2.4 GHz bench, reusing those that were swept already
     if refusals:
-        results.update(bench.run_all(tone_jobs(folder, HALF_AMPLITUDES_MV, refusals)))
+        jobs = tone_jobs(folder, HALF_AMPLITUDES_MV, refusals)
+        results.update(bench.run_all({key: job for key, job in jobs.items() if key not in results}))
         for (carrier, mode), error in refusals.items():
             try:
                 outcomes[carrier, mode] = bench.sweep_fit(f"{mode} at {carrier}",
