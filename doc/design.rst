@@ -381,7 +381,7 @@ a2 cancels only at ff_hot, near a ratio of 0.7 at 2.0 mA and between 0.55 and 0.
 Results
 ^^^^^^^
 
-``signoff run signoff/annola_wideband.toml`` (kind models, its own corners and rows) ends SIGNOFF OPEN in the clean-clone CI run of commit 50e3f5c, on the schematic core and mirror with the reference and follower extracted. The figures in this section come from that run unless a make target or an attempt is named. Every row is met at every corner and over the 20 fixed-seed samples except nf_normal, which reads 4.76 dB at ss_hot and 4.13 dB at ff_hot against 4.0 dB and stands in signoff/pending with its attempts (doc/attempts/wideband_nf.rst). In the kit's models the input pair's channel noise per mS is about 2.5 times what the plan assumed, and the constant-gm reference leaves the hot slow corner with too little current. The planted fault switch_across_whole_feedback moves the low-power switch's drain to the output node, so that low-power mode shorts all of RF, and fails gain_lowpower. The variant's model rows and the drawing of its core and mirror are not built yet and stand in signoff/pending.
+``signoff run signoff/annola_wideband.toml`` (kind models, its own corners and rows) ends SIGNOFF OPEN in the clean-clone CI run of commit 50e3f5c, on the schematic core and mirror with the reference and follower extracted. The figures in this section come from that run unless a make target or an attempt is named. Every row is met at every corner and over the 20 fixed-seed samples except nf_normal, which reads 4.76 dB at ss_hot and 4.13 dB at ff_hot against 4.0 dB and stands in signoff/pending with its attempts (doc/attempts/wideband_nf.rst). In the kit's models the input pair's channel noise per mS is about 2.5 times what the plan assumed, and the constant-gm reference leaves the hot slow corner with too little current. The planted fault switch_across_whole_feedback moves the low-power switch's drain to the output node, so that low-power mode shorts all of RF, and fails gain_lowpower. The variant's model rows came later (doc/model.rst, Wideband variant). In ``signoff run signoff/annola_wideband.toml -j 1`` at commit 48a8c50, on the same netlists, the model's normal-mode IIP3 at 0.915 GHz reads -7.24 dBm at tt, -9.15 dBm at ss_hot, -5.65 dBm at ff_cold and -4.33 dBm at ff_hot, and -10.80 dBm at ss_cold against -10 dBm, which stands in signoff/pending; the model's gain is within 0.038 dB of the transistors' at both carriers, modes and every corner. The drawing of the core and mirror is not built yet and stands in signoff/pending.
 
 Layout
 ------

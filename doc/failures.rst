@@ -155,3 +155,16 @@ Wideband noise from the buffer bias
 
 The wideband mirror first drove the follower's sink straight from its buffer diode. The diode's and its legs' channel noise reached the sink ten times over and made about 15 % of the output noise at 0.4 GHz, and NF at ss_hot read 5.01 dB. buffer_bias now leaves the diode through 39 kohm with 2 pF to vss, a corner near 2 MHz, and NF at ss_hot fell to 4.72 dB (doc/attempts/wideband_nf.rst, attempt 1).
 
+
+Wideband model bench cost
+-------------------------
+
+The variant's model bench must run on the drawn core, whose 686 fingers each become a device of the simulated netlist and make a transient about 30 times slower than on the schematic. Its cost was measured on the schematic core split finger by finger (one device a finger, a scratch netlist outside signoff), where a 110 ns tone at 0.915 GHz on a fixed 13.66 ps grid took 51 s of CPU and 24176 Newton iterations at tt. The aim is about 240 s a corner. The accuracy figures below come from scratch runs of the bench's own functions on the schematic core and mirror, with the reference and follower either as schematics or extracted as signoff runs them, at tt unless a corner is named, against sweeps on 160 points a period that ran for 800 ns and so needed no extrapolation.
+
+- Settling. The fundamental settles with 80 to 110 ns at tt and about 125 ns in low-power mode at ss_hot, not the 34 ns of the core's bias resistor on its own node: M3w's gate and the pad settle together, through the mirror's diode as well, on the coupling MIM that the input's swing multiplies. In 70 ns runs the last window still held 2 to 24 % of the cubic departure, and three windows ending by 70 ns extrapolated the low-power fundamental at 0.403 GHz with up to 30 % of it. Windows of 10 ns ending at 30, 55 and 80 ns read the normal intercept at 0.915 GHz 0.00 dB from the settled sweep at tt and 0.08 dB at ss_cold (0.04 dB and 0.06 dB ending at 90 and 100 ns). In low-power mode at 0.403 GHz, windows ending at 55, 80 and 105 ns stopped the bench at ss_hot (a ratio of 0.908 between windows, and 1.008 at half the amplitudes), because that sweep settles as one first-order step only after about 70 ns; windows ending at 70, 100 and 130 ns pass and read 0.04 dB (tt), 0.19 dB (ss_cold) and 0.20 dB (ss_hot) from the settled sweep.
+- Points a period. At 0.915 GHz, 40 points a period read the normal intercept within 0.01 dB of 160 and the gain within 0.014 dB; 30 points moved the intercept by 0.18 dB. At 0.403 GHz, 40 points a period (62 ps) left the normal sweep with no window of four amplitudes within the fit's 0.3 dB test, 60 points read 0.05 dB from 160 and 80 points 0.001 dB; 50 points read 0.13 dB from 60 at tt and 0.07 dB at ss_cold, and the bench uses 50.
+- Amplitudes. With the eight amplitudes of 4 to 32 mV, normal mode at 0.403 GHz passed the fit's test only up to 16 mV (its fifth-order term is some 30 % of the cubic one at 16 mV), and the sets of 8 to 20 mV and 8 to 32 mV were refused. The bench sweeps 4, 8, 12 and 16 mV in each mode, the fewest the fit takes; five amplitudes would cost a quarter more.
+- Mode edges. Edges at 0.2 and 1.2 us in a 2.2 us run gave the time constants of edges at 1 and 4 us in a 7 us run to four digits (81.90 ns and 2.818 ns at tt).
+- Tolerances and runs. reltol at 1e-5 gave the same figures and the same number of iterations as at 1e-6. Reading the kit's models and the netlist takes 1.9 s of CPU a run on the split netlist, 38 s a corner over its 20 runs. Running the four amplitudes of a mode in one ngspice run with alterparam and reset, to read them once, moved the fundamentals at 16 mV by 0.2 % against separate runs and took the normal sweep at 0.915 GHz out of the fit's test, so each amplitude keeps its own run.
+
+The bench of commit e626d0a, run on each corner's signoff netlist with the core split finger by finger, took 335, 325, 314, 442 and 410 s of CPU at tt, ss_cold, ss_hot, ff_cold and ff_hot, 1826 s in all, on the shared machine while the 110 ns reference tone above took 51 s. Its tone runs hold 42496 time points and about 128000 iterations a corner. At both ff corners the normal sweep at 0.403 GHz was refused at 4 to 16 mV and swept again at half the amplitudes, and the two amplitudes that both sweeps share were run twice; the bench now reuses them, which saves about 25 s at each of those corners. This is above the aim of about 240 s a corner by about half. No further cut of points, windows or amplitudes among those above kept the normal intercept at 0.915 GHz within 0.1 dB and every sweep within the bench's settling and fit tests at the slow corners. The lever left is the settling itself, which takes 30 to 70 ns of every run before its first window: starting each run with the coupling MIM and the DC block charged to their settled state would shorten the runs to about 40 ns.

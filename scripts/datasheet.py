@@ -756,7 +756,7 @@ def plot_wideband_ac(rows, corners, config, path):
     gain_axis.set_ylabel("gain (dB)")
     s11_axis.set_ylabel("S11 (dB)")
     s11_axis.set_xlabel("frequency (GHz)")
-    gain_axis.legend(fontsize=7, ncol=3, loc="lower center")
+    gain_axis.legend(fontsize=7, ncol=3, loc="lower left")
     save(figure, path)
 
 
