@@ -2,7 +2,7 @@
 # Row n holds the nfets on vss, row p the pfets on vdd; a dummy has every
 # terminal on its row's rail.
 set kinds {
-    sink {2.85 0.5 vss cascode_p buffer_reference}
+    sink {1.98 0.5 vss cascode_p buffer_reference}
     buffer_diode {5 0.5 vss buffer_reference buffer_reference}
     cascode_n_diode {2.5 0.15 cascode_n_level cascode_n cascode_n}
     cascode_n_bottom {2.5 0.15 vss cascode_n_level cascode_n_level}
@@ -13,7 +13,7 @@ set kinds {
     buffer_on {2.75 1 vdd buffer_reference pbias}
     buffer_sw {2.75 1 vdd buffer_leg pbias}
     buffer_switch {5 0.15 buffer_leg buffer_reference switch_gate}
-    dummy_sink {2.85 0.5}
+    dummy_sink {1.98 0.5}
     dummy_diode {5 0.5}
     dummy_short {2.5 0.15}
     dummy_long {2.75 1}
@@ -34,7 +34,7 @@ set n_runs {
 set p_runs {
     {2.0 1.0 {dummy_short cascode_n_leg core_diode core_diode core_diode core_diode core_cascode core_cascode
         core_diode core_diode core_diode core_diode cascode_n_leg dummy_short}}
-    {16.6 1.85 {dummy_long buffer_on buffer_sw buffer_on buffer_sw buffer_on buffer_sw dummy_long}}
+    {16.6 1.85 {dummy_long buffer_on buffer_sw buffer_on buffer_sw buffer_on buffer_sw buffer_on buffer_sw dummy_long}}
     {34.75 1.0 {buffer_switch}}
 }
 

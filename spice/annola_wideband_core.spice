@@ -1,7 +1,7 @@
 .subckt annola_wideband_core in gate_p gate_m3 stage feedback out core_bias cascode_p cascode_n follower_level low_power vdd vss
 
 * input pair
-xm1 drain_n in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=385 nf=154 ad=111.6 as=111.6 pd=89.32 ps=94.32 $ M1w, 0.4 of M3w's width by the feedback sweep's two-tone runs, gm 35 mS at 2.27 mA; 2.5 um fingers
+xm1 drain_n in vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=385 nf=154 ad=111.6 as=111.6 pd=89.32 ps=94.32 $ M1w, 0.4 of M3w's width by the feedback sweep's two-tone runs, gm 33 mS at 2.07 mA; 2.5 um fingers
 xm3 drain_p gate_m3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=960 nf=384 ad=278.4 as=278.4 pd=222.7 ps=227.7 $ M3w, gm 27 mS near weak inversion; its lower channel noise per mS than M1w's sets the larger share
 xcouple1 in gate_p sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 5.9 pF in three units against 0.8 pF of M3w's gate, k 0.85 at 0.915 GHz; the third unit gains 0.1 dB of NF
 xcouple2 in gate_p sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ coupling unit 2 of 3, bottom plates on M3w's side
@@ -13,7 +13,7 @@ xbias2 bias_joint gate_p vss sky130_fd_pr__res_high_po w=0.35 l=1.54 $ bias segm
 * Narrower than the input pair, since their drains load the output node and
 * its capacitance makes the input impedance inductive at the top of the band.
 xm2 stage cascode_n drain_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=80 nf=32 ad=23.2 as=23.2 pd=18.56 ps=23.56 $ M2w, keeps M1w's drain near 0.38 V with cascode_n at 1.32 V at tt
-xm4 stage cascode_p drain_p vdd sky130_fd_pr__pfet_01v8 l=0.15 w=240 nf=96 ad=69.6 as=69.6 pd=55.68 ps=60.68 $ M4w, Vsg about 1 V, leaves M3w 0.27 V at tt
+xm4 stage cascode_p drain_p vdd sky130_fd_pr__pfet_01v8 l=0.15 w=240 nf=96 ad=69.6 as=69.6 pd=55.68 ps=60.68 $ M4w, Vsg about 1 V, leaves M3w 0.25 V at tt
 xcascode_n cascode_n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds M2w's gate at AC ground
 xcascode_p cascode_p vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF, holds M4w's gate at AC ground
 
