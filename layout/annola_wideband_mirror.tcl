@@ -3,10 +3,12 @@
 # terminal on its row's rail.
 set kinds {
     sink {1.98 0.5 vss cascode_p buffer_reference}
+    sink_lowpower {1.95 0.5 vss sink_switched buffer_reference}
     buffer_diode {5 0.5 vss buffer_reference buffer_reference}
     cascode_n_diode {2.5 0.15 cascode_n_level cascode_n cascode_n}
     cascode_n_bottom {2.5 0.15 vss cascode_n_level cascode_n_level}
     cascode_p_short {2 0.15 cascode_p cascode_mid normal_mode_late}
+    sink_switch {2 0.15 sink_switched cascode_p switch_gate}
     core_diode {2.5 0.15 vdd follower_level core_bias}
     core_cascode {2.5 0.15 follower_level core_bias cascode_p}
     cascode_n_leg {2.5 0.15 vdd cascode_n core_bias}
@@ -21,20 +23,20 @@ set kinds {
 
 # rows, as runs of fingers at one pitch: first centre, pitch, kinds
 set n_runs {
-    {2.0 1.4 {dummy_sink sink sink buffer_diode dummy_diode}}
-    {9.0 1.0 {dummy_short
+    {2.0 1.4 {dummy_sink sink_lowpower sink sink buffer_diode dummy_diode}}
+    {10.4 1.0 {dummy_short
         cascode_n_bottom cascode_n_bottom cascode_n_bottom cascode_n_bottom cascode_n_bottom cascode_n_bottom
         cascode_n_bottom cascode_n_bottom cascode_n_bottom cascode_n_bottom cascode_n_bottom cascode_n_bottom
         cascode_n_diode cascode_n_diode cascode_n_diode cascode_n_diode
         cascode_n_bottom cascode_n_bottom cascode_n_bottom cascode_n_bottom cascode_n_bottom cascode_n_bottom
         cascode_n_bottom cascode_n_bottom cascode_n_bottom cascode_n_bottom cascode_n_bottom cascode_n_bottom
         dummy_short}}
-    {39.5 1.0 {cascode_p_short}}
+    {40.9 1.0 {sink_switch cascode_p_short}}
 }
 set p_runs {
     {2.0 1.0 {dummy_short cascode_n_leg core_diode core_diode core_diode core_diode core_cascode core_cascode
         core_diode core_diode core_diode core_diode cascode_n_leg dummy_short}}
-    {16.6 1.85 {dummy_long buffer_on buffer_sw buffer_on buffer_sw buffer_on buffer_sw buffer_on buffer_sw dummy_long}}
+    {16.6 1.85 {dummy_long buffer_sw buffer_on buffer_sw buffer_sw buffer_on buffer_sw buffer_on buffer_sw dummy_long}}
     {34.75 1.0 {buffer_switch}}
 }
 
@@ -46,8 +48,8 @@ set p_y 12.1
 set tap_y 15.35
 set well_bottom 9.2
 set well_top 15.9
-set n_tracks {cascode_n 2.78 buffer_reference 3.24 cascode_p 3.7 cascode_mid 4.16 cascode_n_level 4.62}
-set n_gate_tracks {buffer_reference 6.9 cascode_n 7.35 cascode_n_level 7.8 normal_mode_late 8.25}
+set n_tracks {cascode_n 2.78 buffer_reference 3.24 cascode_p 3.7 sink_switched 4.16 cascode_mid 4.16 cascode_n_level 4.62}
+set n_gate_tracks {buffer_reference 6.9 cascode_n 7.35 cascode_n_level 7.8 normal_mode_late 8.25 switch_gate 8.75}
 set p_gate_tracks {switch_gate 8.75 pbias 9.2 cascode_p 9.65 core_bias 10.1}
 set p_tracks {follower_level 11.18 core_bias 11.64 cascode_n 12.1 buffer_reference 12.56 buffer_leg 13.02}
 
@@ -71,7 +73,7 @@ set kick_side 14.5
 set mim_y 17.8
 
 # straps
-set strap_x 41.5
+set strap_x 43.9
 set strap_pitch 0.8
 set nets {follower_level cascode_n cascode_n_level buffer_leg pbias cascode_p cascode_mid buffer_reference buffer_bias core_bias normal_mode_late switch_gate}
 
@@ -167,11 +169,13 @@ proc high_wire {net x y} {
     lappend ::reach($net) $y
 }
 
-# each track is one m2 wire from its leftmost via to the strap
+# each track is one m2 wire from its leftmost via to the strap; a net
+# without a strap joins its own vias only
 proc track_via {net x y} {
     via1 $x $y
     set key [list $net $y]
     if {![info exists ::track_start($key)] || $x < $::track_start($key)} {set ::track_start($key) $x}
+    if {![info exists ::track_end($key)] || $x > $::track_end($key)} {set ::track_end($key) $x}
 }
 
 cellname rename (UNNAMED) annola_wideband_mirror
@@ -246,7 +250,11 @@ foreach row {n p} {
 }
 foreach key [array names track_start] {
     lassign $key net y
-    wire $net [expr {$track_start($key) - 0.16}] $y
+    if {$net in $nets} {
+        wire $net [expr {$track_start($key) - 0.16}] $y
+    } else {
+        rect m2 [expr {$track_start($key) - 0.16}] [expr {$y - 0.13}] [expr {$track_end($key) + 0.16}] [expr {$y + 0.13}]
+    }
 }
 
 # mode inverters, pfet over nfet on one poly line, in signal order from the

@@ -11,8 +11,8 @@ xkick_n kick_drive normal_mode vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=
 xkick_p kick_drive normal_mode vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=2.26 ps=2.26 $ its own stage, so the kick capacitor does not slow the switches
 
 * buffer bias
-xbuffer_on buffer_reference pbias vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=1 nf=4 ad=3.19 as=3.19 pd=2.32 ps=7.82 $ 31 uA, follower at 0.3 mA in low power
-xbuffer_sw buffer_leg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=11 l=1 nf=4 ad=3.19 as=3.19 pd=2.32 ps=7.82 $ +30 uA, follower at 0.6 mA in normal
+xbuffer_on buffer_reference pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8.25 l=1 nf=3 ad=2.3925 as=2.3925 pd=1.74 ps=7.24 $ 23 uA, follower at 0.23 mA in low power
+xbuffer_sw buffer_leg pbias vdd vdd sky130_fd_pr__pfet_01v8 w=13.75 l=1 nf=5 ad=3.9875 as=3.9875 pd=2.9 ps=8.4 $ +38 uA, follower at 0.61 mA in normal
 xbuffer_switch buffer_reference switch_gate buffer_leg vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58 $ leg stays saturated at ss_cold
 xbuffer_diode buffer_reference buffer_reference vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58 $ one finger of the 10-finger sink
 
@@ -50,16 +50,18 @@ xcascode_n_bottom cascode_n_level cascode_n_level vss vss sky130_fd_pr__nfet_01v
 * The diode's drain sits a few tenths below vdd at every corner and carries
 * no RF current of its own, so it serves as follower_level; the core's MIM
 * there returns the follower bias resistor's RF current.
-xcore_diode follower_level core_bias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=8 ad=5.8 as=5.8 pd=4.64 ps=9.64 $ 8 of M3w's 384 fingers, 42 uA for 2.07 mA in normal and 21 uA for 1.05 mA in low power
+xcore_diode follower_level core_bias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=8 ad=5.8 as=5.8 pd=4.64 ps=9.64 $ 8 of M3w's 384 fingers, 42 uA for 2.07 mA in normal and 24 uA for 1.16 mA in low power
 xcore_cascode core_bias cascode_p follower_level vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=1.16 ps=6.16 $ 2 of M4w's 96 fingers, same density and body as M4w
 xcascode_p_fixed1 core_bias cascode_fixed_mid vss sky130_fd_pr__res_high_po w=0.35 l=2.95 $ 7.8 kohm in two segments, 0.36 V at 42 uA with the switch
 xcascode_p_fixed2 cascode_fixed_mid cascode_mid vss sky130_fd_pr__res_high_po w=0.35 l=2.95 $ fixed segment 2 of 2
-xcascode_p_switched1 cascode_mid cascode_switched_mid vss sky130_fd_pr__res_high_po w=0.35 l=3.75 $ 9.4 kohm in two segments, 0.36 V at 21 uA in low power
+xcascode_p_switched1 cascode_mid cascode_switched_mid vss sky130_fd_pr__res_high_po w=0.35 l=3.75 $ 9.4 kohm in two segments, 0.40 V at 24 uA in low power
 xcascode_p_switched2 cascode_switched_mid cascode_p vss sky130_fd_pr__res_high_po w=0.35 l=3.75 $ switched segment 2 of 2
 xcascode_p_short cascode_mid normal_mode_late cascode_p vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ 0.8 kohm on
 
 * core diode sink
-xsink cascode_p buffer_reference vss vss sky130_fd_pr__nfet_01v8 w=3.96 l=0.5 nf=2 ad=1.148 as=1.148 pd=1.16 ps=5.12 $ 42 uA from the buffer diode's 61 uA in normal, 21 uA from its 31 uA in low power, at its L
+xsink cascode_p buffer_reference vss vss sky130_fd_pr__nfet_01v8 w=3.96 l=0.5 nf=2 ad=1.148 as=1.148 pd=1.16 ps=5.12 $ 42 uA from the buffer diode's 61 uA in normal; with xsink_lowpower 24 uA from its 23 uA in low power, at its L
+xsink_lowpower sink_switched buffer_reference vss vss sky130_fd_pr__nfet_01v8 w=1.95 l=0.5 nf=1 ad=0.5655 as=0.5655 pd=2.53 ps=2.53 $ adds about 8 uA in low power, so that the core runs at 1.16 mA there
+xsink_switch cascode_p switch_gate sink_switched vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ on in low-power mode only
 
 * core_bias kick
 * M3w's gate follows core_bias through the core's 5 kohm and the diode's 2 to
