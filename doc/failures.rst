@@ -184,7 +184,7 @@ The kit's Magic generator for cap_mim_m3_1 clamps a side above 30 um to 30 um wi
 Wideband low-power match on the extraction
 ------------------------------------------
 
-With the core and mirror drawn, s11_lowpower read -6.51 dB at ss_cold against -7 dB (-7.65 dB on the schematics), and NF at tt rose from 3.89 to 3.98 dB. The drawing adds capacitance at the cascode sources, the output node and the follower coupling's bottom plate, and at ss_cold the low-power input sat near 95 - j46 ohm at 0.96 GHz, too resistive for the low-power Gm there. Trial runs on a copy of the extracted netlist at ss_cold showed the levers. A 0.47 pF lead MIM gave -7.09 dB but took NF at tt to 4.09 dB. Moving 40 or 70 ohm of RF into its switched segment gave -6.67 and -6.83 dB and took the gain step to 4.88 and 5.07 dB. 10 % more core current gave -7.30 dB but about 0.2 mW more supply power in each mode. The mirror now gives the buffer legs three fingers each instead of four, so the follower runs at 0.46 and 0.23 mA, and widens the core diode's sink from 3.96 to 5.7 um, so the core runs 8 % higher for about the same power. s11_lowpower reads -7.35 dB at ss_cold, NF 3.91 dB at tt, and power 5.48 and 2.98 mW at tt.
+With the core and mirror drawn, s11_lowpower read -6.51 dB at ss_cold against -7 dB (-7.65 dB on the schematics), and NF at tt rose from 3.89 to 3.98 dB. The drawing adds capacitance at the cascode sources, the output node and the follower coupling's bottom plate, and at ss_cold the low-power input sat near 95 - j46 ohm at 0.96 GHz, too resistive for the low-power Gm there. Trial runs on a copy of the extracted netlist at ss_cold showed the levers. A 0.47 pF lead MIM gave -7.09 dB but took NF at tt to 4.09 dB. Moving 40 or 70 ohm of RF into its switched segment gave -6.67 and -6.83 dB and took the gain step to 4.88 and 5.07 dB. 10 % more core current gave -7.30 dB but about 0.2 mW more supply power in each mode. Moving a quarter of the follower's current into the core in both modes gave -7.35 dB at the same power, and the model bench then read the normal-mode intercept at -13.47 dBm at ss_cold, so that change was taken back. The mirror now adds a sink leg of 1.95 um, switched on in low-power mode only, beside the core diode's sink, and its buffer legs have three always-on and five switched fingers instead of four and four. Normal mode is unchanged, and in low-power mode the core runs at 1.16 mA and the follower at 0.23 mA. s11_lowpower reads -7.19 dB at ss_cold, the gain step 4.53 dB and the low-power power 2.99 mW at tt (``signoff sim signoff/annola_wideband.toml ac --corner ss_cold`` and ``power --corner tt`` on the extractions at commit 435de2b).
 
 Wideband model bench cost
 -------------------------
