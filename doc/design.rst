@@ -371,7 +371,7 @@ annola_wideband serves the sub-GHz body-area bands, 0.40 to 0.96 GHz, without co
 
 The core's ports gate_p and gate_m3 are the two sides of M3w's gate-resistance estimate, which lies behind the coupling MIM, and stage and feedback are the cascode drains and RF's output end. The top joins each pair, the first through rgate_m3 and the second through rwire_feedback, so both elements survive the core's extraction.
 
-M1w and M3w share one current and both take the input, M1w at its gate and M3w through the coupling MIM, whose ratio k is 0.85 at 0.915 GHz. RF runs from the output node to the input, so the output sits at M1w's Vgs and M1w biases itself at the current that M3w copies from the mirror's core diode. The diode's cascode shares cascode_p with M4w, so M3w copies the diode at a matched source-drain voltage. The follower's bias resistor from follower_level is also the output node's AC load, about 0.8 kohm with the cascodes, which lets Gm exceed 1/Rs at the match. At tt the core draws 2.27 mA in normal mode and 1.16 mA in low-power mode, where the switch shortens 110 ohm of RF, and the follower 0.46 and 0.23 mA. The low-power current is above the 0.8 mA of the first plan because S11 at ss_cold needs it, and the follower runs below the plan's 0.6 and 0.3 mA to pay for it (doc/failures.rst, Wideband low-power match on the extraction). The low-power supply power is 2.98 mW against 3 mW.
+M1w and M3w share one current and both take the input, M1w at its gate and M3w through the coupling MIM, whose ratio k is 0.85 at 0.915 GHz. RF runs from the output node to the input, so the output sits at M1w's Vgs and M1w biases itself at the current that M3w copies from the mirror's core diode. The diode's cascode shares cascode_p with M4w, so M3w copies the diode at a matched source-drain voltage. The follower's bias resistor from follower_level is also the output node's AC load, about 0.8 kohm with the cascodes, which lets Gm exceed 1/Rs at the match. At tt the core draws 2.07 mA in normal mode and 1.16 mA in low-power mode, where the switch shortens 110 ohm of RF, and the follower 0.61 and 0.23 mA. The low-power core current is above the 0.8 mA of the first plan because S11 at ss_cold needs it. A sink leg that the mirror switches on in low-power mode alone provides it, and the follower runs below the plan's 0.3 mA in that mode to pay for it (doc/failures.rst, Wideband low-power match on the extraction). The low-power supply power is 2.99 mW against 3 mW.
 
 With rf_in open behind the DC block, RF and the input capacitance put a pole near 0.15 GHz inside the loop, and the first cut had as little as 31 degrees of phase margin. The 0.33 pF MIM across RF's middle segment adds a zero near 1.4 GHz and brings the margin to 48 degrees at worst. The stability bench breaks the loop at rwire_feedback in the top with Middlebrook's double injection. Breaking it there rather than inside RF's first segment, as the schematic bench first did, moved the margin at tt by 0.1 degree.
 
@@ -402,7 +402,7 @@ annola_buffer (573 um2) holds the follower in 24 fingers of 2.5 um, its sink and
 
 annola_wideband_core (26327 um2) draws M1w in two rows of 77 fingers and M3w in six rows of 64, with M2w in one row of 32 and M4w in two rows of 48 beside them. Every finger meets a poly gate bus at both ends and the buses join a metal 1 spine, so each finger is fed from both ends. Neighbouring rows of M3w share the bus between them, and M1w's buses carry two rows of contacts. Metal 3 combs and bars carry vss, M1w's drains, the output node, M3w's drains and vdd. RF is one row of five 5.73 um wide segments with a dummy at each end, and each bias resistor is two equal segments between dummies, every dummy with both ends on vss. The low-power switch sits beside RF in a p-well over deep n-well, because its body is tied to the input, with its body tap on the input and an n-well ring on vdd round the deep n-well. The 13 MIMs, the substrate taps and a vss guard ring complete the block.
 
-annola_wideband_mirror (3007 um2) puts the buffer legs on pbias in one row, with the fingers of the always-on and the switched leg alternating, a dummy at each end and the series switch beside them. An nfet row holds the core diode's sink and the buffer diode, then the 24 bottom fingers of the cascode_n stack with the stack's 4 diode fingers in their middle. A pfet row holds the core diode, its cascode and the cascode_n leg, with a leg finger at each end. Every finger of these tracking devices runs the same way, source on the left. The three resistors are arrays with a vss dummy at each end, and the hold and kick MIMs sit above the rows, inside a vss guard ring with an n-tap line on vdd.
+annola_wideband_mirror (3107 um2) puts the buffer legs on pbias in one row, three always-on fingers spread among five switched ones, with a dummy at each end and the series switch beside them. An nfet row holds the core diode's sink with its low-power leg beside it, the buffer diode, then the 24 bottom fingers of the cascode_n stack with the stack's 4 diode fingers in their middle. A pfet row holds the core diode, its cascode and the cascode_n leg, with a leg finger at each end. Every finger of these tracking devices runs the same way, source on the left. The three resistors are arrays with a vss dummy at each end, and the hold and kick MIMs sit above the rows, inside a vss guard ring with an n-tap line on vdd.
 
 doc/figures/ holds a picture of each layout, drawn from the GDS by scripts/layout_picture.py through KLayout.
 

@@ -24,4 +24,4 @@ Attempts
 |    |                                                                  | amplitude), so no figure was read                |
 +----+------------------------------------------------------------------+--------------------------------------------------+
 
-The first attempt confirms that the follower's current sets the intercept, at about 1.1 dB of IIP3 per dB of current. The second would be worth about 1.2 dB at ss_cold by that slope, which would meet the row, and costs 0.12 mW at tt. It needs a model bench whose sweep keeps four amplitudes in the third-order region when the follower is more linear, which is not built yet.
+The first attempt shows the follower's current setting the intercept, at about 1.1 dB of IIP3 per dB of follower current with the core's own change included. By that slope the second would bring ss_cold to about -9.5 dBm, for 0.12 mW more at tt, but no run has confirmed it. It needs a model bench whose sweep keeps four amplitudes in the third-order region when the follower is more linear, which is not built yet.

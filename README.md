@@ -137,7 +137,7 @@ CI on a clean clone with an empty HOME took 29.6 minutes on 8 cores in that run,
 | annola_mirror | 5190 um2 | doc/figures/annola_mirror_layout.png |
 | annola_buffer | 573 um2 | doc/figures/annola_buffer_layout.png |
 | annola_wideband_core | 26327 um2 | doc/figures/annola_wideband_core_layout.png |
-| annola_wideband_mirror | 3007 um2 | doc/figures/annola_wideband_mirror_layout.png |
+| annola_wideband_mirror | 3107 um2 | doc/figures/annola_wideband_mirror_layout.png |
 
 The areas are the bounding boxes that `signoff run` reports for each block. Each block passes Magic DRC and netgen LVS against its schematic. The coils are not drawn.
 
