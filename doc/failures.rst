@@ -193,7 +193,7 @@ The variant's model bench must run on the drawn core, whose 686 fingers each bec
 
 - Settling. The fundamental settles with 80 to 110 ns at tt and about 125 ns in low-power mode at ss_hot, not the 34 ns of the core's bias resistor on its own node: M3w's gate and the pad settle together, through the mirror's diode as well, on the coupling MIM that the input's swing multiplies. In 70 ns runs the last window still held 2 to 24 % of the cubic departure, and three windows ending by 70 ns extrapolated the low-power fundamental at 0.403 GHz with up to 30 % of it. Windows of 10 ns ending at 30, 55 and 80 ns read the normal intercept at 0.915 GHz 0.00 dB from the settled sweep at tt and 0.08 dB at ss_cold (0.04 dB and 0.06 dB ending at 90 and 100 ns). In low-power mode at 0.403 GHz, windows ending at 55, 80 and 105 ns stopped the bench at ss_hot (a ratio of 0.908 between windows, and 1.008 at half the amplitudes), because that sweep settles as one first-order step only after about 70 ns; windows ending at 70, 100 and 130 ns pass and read 0.04 dB (tt), 0.19 dB (ss_cold) and 0.20 dB (ss_hot) from the settled sweep.
 - Points a period. At 0.915 GHz, 40 points a period read the normal intercept within 0.01 dB of 160 and the gain within 0.014 dB; 30 points moved the intercept by 0.18 dB. At 0.403 GHz, 40 points a period (62 ps) left the normal sweep with no window of four amplitudes within the fit's 0.3 dB test, 60 points read 0.05 dB from 160 and 80 points 0.001 dB; 50 points read 0.13 dB from 60 at tt and 0.07 dB at ss_cold, and the bench uses 50.
-- Amplitudes. With the eight amplitudes of 4 to 32 mV, normal mode at 0.403 GHz passed the fit's test only up to 16 mV (its fifth-order term is some 30 % of the cubic one at 16 mV), and the sets of 8 to 20 mV and 8 to 32 mV were refused. The bench sweeps 4, 8, 12 and 16 mV in each mode, the fewest the fit takes; five amplitudes would cost a quarter more.
+- Amplitudes. With the eight amplitudes of 4 to 32 mV, normal mode at 0.403 GHz passed the fit's test only up to 16 mV (its fifth-order term is some 30 % of the cubic one at 16 mV), and the sets of 8 to 20 mV and 8 to 32 mV were refused. The bench first swept 4, 8, 12 and 16 mV in each mode, the fewest the fit takes. On the extractions with the low-power leg (commit 435de2b) the low-power sweep at 0.915 GHz then failed at ss_hot: 4 to 16 mV moved by 0.38 dB without its largest amplitude, and 2 to 8 mV by 2.42 dB, where the cubic departure is small against the grid's own error. With four points the fifth-order fit has none to spare. The bench now sweeps 4, 7, 10, 13 and 16 mV, which costs a quarter more.
 - Mode edges. Edges at 0.2 and 1.2 us in a 2.2 us run gave the time constants of edges at 1 and 4 us in a 7 us run to four digits (81.90 ns and 2.818 ns at tt).
 - Tolerances and runs. reltol at 1e-5 gave the same figures and the same number of iterations as at 1e-6. Reading the kit's models and the netlist takes 1.9 s of CPU a run on the split netlist, 38 s a corner over its 20 runs. Running the four amplitudes of a mode in one ngspice run with alterparam and reset, to read them once, moved the fundamentals at 16 mV by 0.2 % against separate runs and took the normal sweep at 0.915 GHz out of the fit's test, so each amplitude keeps its own run.
 

@@ -231,7 +231,7 @@ The model serves annola_wideband unchanged, with a parameter set for each of two
 
 At each corner it runs, in both modes:
 
-- a single-tone sweep of 4, 8, 12 and 16 mV at each carrier, on a fixed grid of 40 points a period at 0.915 GHz and 50 points a period at 0.403 GHz. The fundamental is taken over 10 ns windows (9 and 4 periods) that end at 30, 55 and 80 ns at 0.915 GHz, at 55, 80 and 105 ns in normal mode at 0.403 GHz and at 70, 100 and 130 ns in low-power mode at 0.403 GHz, and the first-order settling of the bias is extrapolated as in the 2.4 GHz bench. A mode and carrier whose sweep has no window of four amplitudes in the third-order region is swept again at half the amplitudes.
+- a single-tone sweep of 4, 7, 10, 13 and 16 mV at each carrier, on a fixed grid of 40 points a period at 0.915 GHz and 50 points a period at 0.403 GHz. The fundamental is taken over 10 ns windows (9 and 4 periods) that end at 30, 55 and 80 ns at 0.915 GHz, at 55, 80 and 105 ns in normal mode at 0.403 GHz and at 70, 100 and 130 ns in low-power mode at 0.403 GHz, and the first-order settling of the bias is extrapolated as in the 2.4 GHz bench. A mode and carrier whose sweep has no window of four amplitudes in the third-order region is swept again at half the amplitudes.
 - .ac and .noise at each carrier, with the source at 290 K.
 - the mode edges, with low_power rising at 0.2 us and falling at 1.2 us and the run ending at 2.2 us.
 

@@ -30,7 +30,7 @@ POINTS_PER_PERIOD = {"0g915": 40, "0g403": 50}
 WINDOW_NS = 10
 WINDOW_ENDS_NS = {("0g915", "normal"): [30, 55, 80], ("0g915", "lowpower"): [30, 55, 80],
                   ("0g403", "normal"): [55, 80, 105], ("0g403", "lowpower"): [70, 100, 130]}
-AMPLITUDES_MV = {"normal": [4, 8, 12, 16], "lowpower": [4, 8, 12, 16]}
+AMPLITUDES_MV = {"normal": [4, 7, 10, 13, 16], "lowpower": [4, 7, 10, 13, 16]}
 HALF_AMPLITUDES_MV = {mode: [amplitude // 2 for amplitude in amplitudes] for mode, amplitudes in AMPLITUDES_MV.items()}
 EDGES_US = (0.2, 1.2, 2.2)
 CORE = "@r.xdut.rwire_core_supply[i]"
