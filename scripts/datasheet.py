@@ -602,6 +602,9 @@ def document(inputs, output, table, notes, definition_rows, area_rows, configs, 
             ROOT / "doc/figures" / f"{block}_layout.png", output,
             f"Layout of {block}, drawn by scripts/layout_picture.py from the GDS that ``make layout`` builds.")
     sections.append(layouts)
+
+    # the variant's section comes from its own run, so it is generated apart and included here
+    sections.append(".. include:: datasheet_wideband.rst\n")
     return "\n".join(sections)
 
 

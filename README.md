@@ -143,7 +143,7 @@ The areas are the bounding boxes that `signoff run` reports for each block. Each
 
 ## Use
 
-`make` builds the layouts, runs each testbench at the typical corner on the extracted blocks and prints its figures and rows. `make layout` builds the six GDS files into build/layout/, and `make extracted` extracts them through `signoff extract`. `make model` compiles the model and its testbench in Icarus on tests/cases/annola_parameters.svh and runs it. `make test` builds the layouts, runs `make model` and the measurement's tests, then `signoff run` on every configuration in signoff/, and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR.
+`make` builds the layouts, runs each testbench at the typical corner on the extracted blocks and prints its figures and rows. `make layout` builds the six GDS files into build/layout/, and `make extracted` extracts them through `signoff extract`. `make model` compiles the model and its testbench in Icarus and runs it on each hand-written parameter set in tests/cases/, the 2.4 GHz one and one for each carrier of the wideband variant. `make test` builds the layouts, runs `make model` and the measurement's tests, then `signoff run` on every configuration in signoff/, and prints `signoff/pending`. It fails on SIGNOFF FAIL or ERROR.
 
 The design sweeps run outside CI and write their results under doc/. The plots need matplotlib.
 
@@ -155,6 +155,9 @@ The design sweeps run outside CI and write their results under doc/. The plots n
 | `make model-record` | doc/model_two_tone.csv | model, from the extracted blocks |
 | `make datasheet-sweeps` | doc/ac_sweep.csv, doc/noise_sweep.csv, doc/mode_edges.csv, doc/startup_ramp.csv | extracted |
 | `make datasheet` | doc/datasheet.rst, doc/figures/datasheet_*.png | from the files above and the last `signoff run` |
+| `make two-tone-wideband` | doc/two_tone_wideband.csv, doc/two_tone_wideband_levels.csv | extracted, with the model's figure beside |
+| `make datasheet-sweeps-wideband` | doc/wideband_ac_sweep.csv, doc/wideband_noise_sweep.csv | extracted |
+| `make datasheet-wideband` | doc/datasheet_wideband.rst, doc/figures/datasheet_wideband_*.png, included at the end of doc/datasheet.rst | from the files above and the last `signoff run` of the variant |
 | `make crossings` | doc/crossings.csv | extracted |
 | `make gate-resistance` | doc/gate_resistance.csv | extracted, with and without the gate-resistance estimates |
 | `make operating-point` | doc/operating_point.csv | schematic |
