@@ -146,27 +146,30 @@ def flag(text, path):
 
 # configurations and their runs
 
+def read_configuration(path):
+    """One configuration with the rows and corners of the file it includes."""
+    config = tomllib.loads(path.read_text())
+    specs, corners = [], []
+    if "include" in config:
+        included = tomllib.loads(need(config["include"], "the configuration includes it").read_text())
+        specs += included.get("spec", [])
+        corners += included.get("corner", [])
+    specs += config.get("spec", [])
+    corners += config.get("corner", [])
+    library = config.get("library", {})
+    drawn = [cell["name"] for cell in config.get("cell", []) if "layout" in cell]
+    if "layout" in library:
+        drawn += library.get("cells", [])
+    return {"name": path.stem, "path": relative(path), "include": config.get("include"),
+            "specs": specs, "corners": corners, "drawn": drawn, "cells": library.get("cells", [])}
+
+
 def configurations():
-    """Every configuration in signoff/, the whole circuit's first, with the rows of the file it includes."""
+    """Every configuration of the 2.4 GHz amplifier in signoff/, the whole circuit's first."""
     paths = sorted(path for path in (ROOT / "signoff").glob("*.toml")
-                   if not path.name.endswith(".limits.toml") and path.stem != WIDEBAND)
+                   if not path.name.endswith(".limits.toml") and not path.stem.startswith(WIDEBAND))
     paths.sort(key=lambda path: path.stem != "annola")
-    configs = []
-    for path in paths:
-        config = tomllib.loads(path.read_text())
-        specs, corners = [], []
-        if "include" in config:
-            included = tomllib.loads(need(config["include"], "the configuration includes it").read_text())
-            specs += included.get("spec", [])
-            corners += included.get("corner", [])
-        specs += config.get("spec", [])
-        corners += config.get("corner", [])
-        library = config.get("library", {})
-        drawn = [cell["name"] for cell in config.get("cell", []) if "layout" in cell]
-        if "layout" in library:
-            drawn += library.get("cells", [])
-        configs.append({"name": path.stem, "path": relative(path), "include": config.get("include"),
-                        "specs": specs, "corners": corners, "drawn": drawn, "cells": library.get("cells", [])})
+    configs = [read_configuration(path) for path in paths]
     if not configs or configs[0]["name"] != "annola":
         raise InputError("signoff/annola.toml is missing")
 
@@ -638,7 +641,7 @@ WIDEBAND_FUNCTION = (
     "driven from the input directly and M3w's through a MIM, each with a cascode, and the feedback resistor RF "
     "sets the input match. The reference (annola_bias) and the follower (annola_buffer) are those of ANNOLA, "
     "and a mirror of its own sets the core current in each mode. The pins and the two modes are ANNOLA's: "
-    "low_power drops the core current by half and shortens part of RF, so that the match holds as the gain "
+    "low_power drops the core current to a little over half and shortens part of RF, so that the match holds as the gain "
     "steps down."
 )
 
@@ -649,6 +652,33 @@ WIDEBAND_PORTS = [
     ("vdd", "supply", "supply, 1.62 to 1.98 V"),
     ("vss", "ground", "ground and substrate"),
 ]
+
+
+def wideband_blocks():
+    """The variant's block configurations, each with its rows' worst values and its block's area."""
+    rows, layouts = [], []
+    for path in sorted((ROOT / "signoff").glob(f"{WIDEBAND}_*.toml")):
+        config = read_configuration(path)
+        values, report = signoff_run(config)
+        figures = report.get("figures", {})
+        for cell in config["drawn"]:
+            key = f"{cell}.area_um2"
+            if key not in figures:
+                raise InputError(f"build/signoff/{config['name']}/report.json has no figure {key}")
+            layouts.append(cell)
+            for spec in config["specs"]:
+                if spec["name"] not in values:
+                    raise InputError(f"build/signoff/{config['name']}/spec/values.csv has no row {spec['name']}")
+                entries = values[spec["name"]]
+                where, value = (max if "max" in spec else min)(entries, key=lambda entry: entry[1])
+                limit = f"{spec['max']:g} max" if "max" in spec else f"{spec['min']:g} min"
+                met = value <= spec["max"] if "max" in spec else value >= spec["min"]
+                worst = f"{value:.4g} {spec.get('unit', '')} at {where}".replace("  ", " ")
+                rows.append([cell, f"``signoff run {config['path']}``", spec["name"],
+                             worst if met else f"{worst}, missed", limit, f"{figures[key]:.0f}"])
+    if not rows:
+        raise InputError(f"no configuration signoff/{WIDEBAND}_*.toml has a run")
+    return rows, layouts
 
 
 def wideband_configuration():
@@ -785,7 +815,7 @@ def sweep_netlist(rows, path):
     return texts.pop()
 
 
-def wideband_document(inputs, output, config, folder, run, table, notes, definition_rows, rf_corners, sweeps):
+def wideband_document(inputs, output, config, folder, run, table, notes, definition_rows, rf_corners, sweeps, blocks):
     ac_netlist, noise_netlist, feedback_plot = sweeps
     supplies = [corner["vdd"] for corner in config["corners"]]
     temperatures = [corner["temp"] for corner in config["corners"]]
@@ -854,6 +884,18 @@ def wideband_document(inputs, output, config, folder, run, table, notes, definit
         "schematic (doc/feedback_sweep.csv): the open-loop stage's a2 over a1, the closed loop's two-tone IIP3 "
         "beside the shunt-feedback formula's, and NF, against the width ratio at each bias current and corner. "
         "The star marks the chosen ratio."))
+
+    block_rows, layouts = blocks
+    text = heading("Blocks and layout", "-") + "\n" + textwrap.fill(
+        "Each drawn block of the variant has a configuration of its own, which judges one row with that block "
+        f"alone extracted and checks its DRC and LVS{f', in {run}' if run else ''}. The worst value is taken over "
+        "the five corners, and the area is the bounding box that the run reports.", 110) + "\n\n" + grid(
+        ["Block", "Run", "Row", "Worst", "Limit", "Area (um2)"], block_rows, [22, 36, 12, 22, 8, 10]) + "\n"
+    for cell in layouts:
+        text += "\n" + figure_block(ROOT / "doc/figures" / f"{cell}_layout.png", output,
+                                    f"Layout of {cell}, drawn by scripts/layout_picture.py from the GDS that "
+                                    "``make layout`` builds.")
+    sections.append(text)
     return "\n".join(sections)
 
 
@@ -895,6 +937,7 @@ def wideband_main(arguments, output):
                 raise InputError(f"{source} was simulated on {sweep_netlist(rows, source)}, not on {netlist}; "
                                  f"{sweeps_hint}")
         feedback_plot = need(arguments.feedback_plot, "run make feedback-sweep")
+        blocks = wideband_blocks()
     except InputError as error:
         sys.exit(f"datasheet: {error}")
 
@@ -906,7 +949,8 @@ def wideband_main(arguments, output):
     plot_wideband_ac(ac, rf_corners, config, figures / "datasheet_wideband_gain_s11.png")
     plot_wideband_noise(noise, rf_corners, config, figures / "datasheet_wideband_noise.png")
     text = wideband_document(inputs, output, config, folder, arguments.run, table, notes, definition_rows, rf_corners,
-                             (sweep_netlist(ac, arguments.ac), sweep_netlist(noise, arguments.noise), feedback_plot))
+                             (sweep_netlist(ac, arguments.ac), sweep_netlist(noise, arguments.noise), feedback_plot),
+                             blocks)
     (output / "datasheet_wideband.rst").write_text(text)
     print(f"wrote {relative(output / 'datasheet_wideband.rst')} and two figures in {relative(figures)}")
 

@@ -1,7 +1,7 @@
 Wideband noise figure
 =====================
 
-The variant's row nf_normal holds the normal-mode NF at 4.0 dB or less over 0.40 to 0.96 GHz at every corner. With the core and mirror drawn, ``signoff run signoff/annola_wideband.toml`` on their extractions reads 4.93 dB at ss_hot, 4.19 dB at ff_hot and 3.98 dB at tt (Drawn design below). On the schematic before the drawing, ``signoff sim signoff/annola_wideband.toml noise --samples 0`` reads 4.76 dB at ss_hot, 4.13 dB at ff_hot, 3.89 dB at tt, 3.55 dB at ss_cold and 3.00 dB at ff_cold, each the worst over the band. Every other row of the variant is met at every corner. The row stays open in signoff/pending with the ss_hot figure. ff_hot also misses.
+The variant's row nf_normal holds the normal-mode NF at 4.0 dB or less over 0.40 to 0.96 GHz at every corner. With the core and mirror drawn, ``signoff run signoff/annola_wideband.toml`` on their extractions reads 4.93 dB at ss_hot, 4.19 dB at ff_hot and 3.99 dB at tt (Drawn design below). On the schematic before the drawing, ``signoff sim signoff/annola_wideband.toml noise --samples 0`` reads 4.76 dB at ss_hot, 4.13 dB at ff_hot, 3.89 dB at tt, 3.55 dB at ss_cold and 3.00 dB at ff_cold, each the worst over the band. Every other row of the variant is met at every corner. The row stays open in signoff/pending with the ss_hot figure. ff_hot also misses.
 
 Analysis
 --------
@@ -46,4 +46,4 @@ Attempt 7 read the lowest NF, 4.60 dB, but missed power_normal_mismatch. The bes
 Drawn design
 ------------
 
-The extraction of the drawn core and mirror reads 4.93 dB at ss_hot, 4.19 dB at ff_hot and 3.98 dB at tt, 0.17 dB above the schematic at ss_hot. The drawing adds capacitance on M3w's gate and at the output node (doc/failures.rst, Wideband low-power match on the extraction). Moving a quarter of the follower's current into the core brought ss_hot to 4.79 dB and tt to 3.91 dB at the same power, but took the normal-mode intercept at ss_cold from -10.68 to -13.47 dBm, so it was taken back. The best figure of the drawn design that keeps the intercept where it was is 4.93 dB at ss_hot.
+The extraction of the drawn core and mirror reads 4.93 dB at ss_hot, 4.19 dB at ff_hot and 3.99 dB at tt, 0.17 dB above the schematic at ss_hot. The drawing adds capacitance on M3w's gate and at the output node (doc/failures.rst, Wideband low-power match on the extraction). Moving a quarter of the follower's current into the core brought ss_hot to 4.79 dB and tt to 3.91 dB at the same power, but took the normal-mode intercept at ss_cold from -10.68 to -13.47 dBm, so it was taken back. The best figure of the drawn design that keeps the intercept where it was is 4.93 dB at ss_hot.

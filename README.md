@@ -56,7 +56,7 @@ The wideband variant, annola_wideband:
 
 ### annola
 
-The table gives the worst value of each row over the five corners of the specification, with 20 fixed-seed mismatch samples at tt where a row asks for them. The extracted column comes from `signoff run signoff/annola.toml` in the clean-clone CI run of commit 6854f8c, which simulates all four blocks from their Magic extractions (capacitance only), with the coils attached in the testbenches and the gate-resistance estimates in the top. The schematic column comes from `signoff sim signoff/annola.toml ac noise power mode startup stability stability_out impedance function --schematic` at the same commit. The four block rows come from `signoff run signoff/<block>.toml` in the same CI run, with that block alone extracted. Gain is the voltage from half the source's open-circuit voltage to the mixer input.
+The table gives the worst value of each row over the five corners of the specification, with 20 fixed-seed mismatch samples at tt where a row asks for them. The extracted column comes from `signoff run signoff/annola.toml` in the clean-clone CI run of commit 6854f8c, which simulates all four blocks from their Magic extractions (capacitance only), with the coils attached in the testbenches and the gate-resistance estimates in the top. The clean-clone CI run of commit 16c48bb gave the same value for every row. The schematic column comes from `signoff sim signoff/annola.toml ac noise power mode startup stability stability_out impedance function --schematic` at commit 6854f8c. The four block rows come from `signoff run signoff/<block>.toml` in the CI run of 6854f8c, with that block alone extracted. Gain is the voltage from half the source's open-circuit voltage to the mixer input.
 
 | Row | Limit | Schematic | Extracted |
 |---|---|---|---|
@@ -100,33 +100,35 @@ iip3_normal and model_gain are judged on the real-number SystemVerilog model (do
 
 ### annola_wideband
 
-The variant's rows are the project's own, from the plan's budget table, and are judged over 0.40 to 0.96 GHz at the same five corners, with the same 20 fixed-seed mismatch samples at tt. The table comes from `signoff run signoff/annola_wideband.toml` in the clean-clone CI run of commit 50e3f5c, which simulates the variant's core and mirror as schematics and the reference and follower from their extractions, with the DC block and pad attached and the gate-resistance estimates in the top and the core.
+The variant's rows are the project's own, from the plan's budget table, and are judged over 0.40 to 0.96 GHz at the same five corners, with the same 20 fixed-seed mismatch samples at tt. The table comes from `signoff run signoff/annola_wideband.toml` in the clean-clone CI run of commit 16c48bb, which simulates all four of the variant's blocks from their extractions, with the DC block and pad attached and the gate-resistance estimates in the top. iip3_normal and model_gain are judged on the real-number model, whose parameter set for each carrier the command bench `model` fits at each corner from single-tone sweeps of the extracted blocks at 0.915 and 0.403 GHz.
 
 | Row | Limit | Worst |
 |---|---|---|
-| gain_normal | 13 dB min | 18.74 dB, ss_cold |
-| nf_normal | 4.0 dB max | 4.76 dB, ss_hot, missed (4.13 dB at ff_hot, 3.89 dB at tt) |
-| s11_normal | -10 dB max | -14.48 dB, ss_cold |
-| gain_lowpower | 9 dB min | 14.28 dB, ss_cold |
-| s11_lowpower | -7 dB max | -7.65 dB, ss_cold |
-| gain_step | 1 to 5 dB | 4.46 dB, ss_cold (from 3.22 dB) |
-| input_cap_normal | 2.2 pF max, at 0.96 GHz | 0.18 pF, ff_cold |
-| input_cap_lowpower | 2.2 pF max, at 0.96 GHz | 0.55 pF, ss_cold |
+| gain_normal | 13 dB min | 18.39 dB, ss_cold |
+| nf_normal | 4.0 dB max | 4.93 dB, ss_hot, missed (4.19 dB at ff_hot, 3.99 dB at tt) |
+| s11_normal | -10 dB max | -12.30 dB, ss_cold |
+| gain_lowpower | 9 dB min | 13.87 dB, ss_cold |
+| s11_lowpower | -7 dB max | -7.19 dB, ss_cold |
+| gain_step | 1 to 5 dB | 4.53 dB, ss_cold (from 2.50 dB) |
+| input_cap_normal | 2.2 pF max, at 0.96 GHz | 0.40 pF, ss_cold |
+| input_cap_lowpower | 2.2 pF max, at 0.96 GHz | 0.77 pF, ss_cold |
+| iip3_normal | -10 dBm min, model at 0.915 GHz | -10.69 dBm, ss_cold, missed (-9.04 dBm at ss_hot, -7.22 dBm at tt) |
+| model_gain | 1.0 dB max, at 0.403 and 0.915 GHz | 0.050 dB, ss_cold |
 | bias_settle | 1 us max | 0.25 us, ss_hot |
-| power_normal | 6 mW max, tt | 5.41 mW |
-| power_lowpower | 3 mW max, tt | 2.94 mW |
-| stability_out | 1.05 min, 0.01 to 10 GHz | 2.98, ff_cold |
-| phase_margin | 45 degrees min, rf_in open | 48.4 degrees, ss_hot |
-| startup | 5 % max | 0.041 %, ss at 1.62 V, 85 C |
-| function_typical | 13 dB min, tt | 19.22 dB |
-| function_corners | 13 dB min | 18.74 dB, ss_cold |
-| gain_normal_mismatch | 13 dB min | 19.12 dB, sample 15 |
-| s11_normal_mismatch | -10 dB max | -21.44 dB, sample 10 |
-| power_normal_mismatch | 6 mW max | 5.71 mW, sample 16 |
+| power_normal | 6 mW max, tt | 5.40 mW |
+| power_lowpower | 3 mW max, tt | 2.99 mW |
+| stability_out | 1.05 min, 0.01 to 10 GHz | 2.99, ff_cold |
+| phase_margin | 45 degrees min, rf_in open | 50.8 degrees, ss_hot |
+| startup | 5 % max | 0.017 %, tt at 1.62 V, 85 C |
+| function_typical | 13 dB min, tt | 19.03 dB |
+| function_corners | 13 dB min | 18.40 dB, ss_cold |
+| gain_normal_mismatch | 13 dB min | 18.64 dB, sample 16 |
+| s11_normal_mismatch | -10 dB max | -16.26 dB, sample 5 |
+| power_normal_mismatch | 6 mW max | 5.69 mW, sample 3 |
 
-The configuration ends SIGNOFF OPEN. nf_normal misses at ss_hot and ff_hot and stands in `signoff/pending` with its attempts (doc/attempts/wideband_nf.rst): in the kit's models the input pair's channel noise per mS is well above the plan's figure, and the reference leaves the hot slow corner with too little core current. The variant's model rows (IIP3 at 0.915 GHz and the model's gain) and the drawing of its core and mirror are not built yet and are listed there too. The design and the feedback sweep that chose M1w's width are in doc/design.rst, Wideband variant.
+The configuration ends SIGNOFF OPEN, with two rows in `signoff/pending`. nf_normal misses at ss_hot and ff_hot and is out of reach after the attempts in doc/attempts/wideband_nf.rst: in the kit's models the input pair's channel noise per mS is well above the plan's figure, and the reference leaves the hot slow corner with too little core current. iip3_normal misses at ss_cold, where the follower's current sets the intercept, and stays open with its attempts in doc/attempts/wideband_iip3.rst. signoff/annola_wideband_core.toml judges nf_normal with the core alone extracted and ends SIGNOFF OPEN on the same row (4.95 dB at ss_hot), and signoff/annola_wideband_mirror.toml judges bias_settle with the mirror alone extracted and ends SIGNOFF PASS (0.23 us at worst). The design, the feedback sweep that chose M1w's width and the drawn blocks are in doc/design.rst, Wideband variant, and the model's parameter sets in doc/model.rst.
 
-CI on a clean clone with an empty HOME took 29.6 minutes on 8 cores in that run, with other simulations sharing the machine. With the wideband variant added, the clean-clone CI runs of commits 50e3f5c and 9b17dcf took 29.8 and 24.3 minutes with nothing else running, gave the same figures for annola, and ended SIGNOFF PASS in every configuration of the 2.4 GHz amplifier and SIGNOFF OPEN in signoff/annola_wideband.toml. The run time varies by several minutes from one run to the next on the same machine.
+That CI run, on a clean clone with an empty HOME and nothing else running, ended green but took 41.7 minutes and 307 core-minutes on 8 cores, against the 30 minutes aimed at. The wideband variant's transients run on an extracted core of 686 fingers, each a device of its own, and its model bench alone takes about 57 core-minutes. doc/design.rst, Sign-off, gives the breakdown.
 
 ## Layout
 
