@@ -385,7 +385,7 @@ a2 cancels only at ff_hot, near a ratio of 0.7 at 2.0 mA and between 0.55 and 0.
 Results
 ^^^^^^^
 
-``signoff run signoff/annola_wideband.toml`` (kind models, its own corners and rows) ends SIGNOFF OPEN in the clean-clone CI run of commit 50e3f5c, on the schematic core and mirror with the reference and follower extracted. The figures in this section come from that run unless a make target or an attempt is named. Every row is met at every corner and over the 20 fixed-seed samples except nf_normal, which reads 4.76 dB at ss_hot and 4.13 dB at ff_hot against 4.0 dB and stands in signoff/pending with its attempts (doc/attempts/wideband_nf.rst). In the kit's models the input pair's channel noise per mS is about 2.5 times what the plan assumed, and the constant-gm reference leaves the hot slow corner with too little current. The planted fault switch_across_whole_feedback moves the low-power switch's drain to the output node, so that low-power mode shorts all of RF, and fails gain_lowpower. The variant's model rows came later (doc/model.rst, Wideband variant). In ``signoff run signoff/annola_wideband.toml -j 1`` at commit 48a8c50, on the same netlists, the model's normal-mode IIP3 at 0.915 GHz reads -7.24 dBm at tt, -9.15 dBm at ss_hot, -5.65 dBm at ff_cold and -4.33 dBm at ff_hot, and -10.80 dBm at ss_cold against -10 dBm, which stands in signoff/pending; the model's gain is within 0.038 dB of the transistors' at both carriers, modes and every corner. The drawing of the core and mirror is not built yet and stands in signoff/pending.
+``signoff run signoff/annola_wideband.toml`` (kind models, its own corners and rows) ends SIGNOFF OPEN in the clean-clone CI run of commit 16c48bb, with all four of the variant's blocks extracted. The figures in this section come from that run unless a make target or an attempt is named. Every row is met at every corner and over the 20 fixed-seed samples except two. nf_normal reads 4.93 dB at ss_hot and 4.19 dB at ff_hot against 4.0 dB and stands in signoff/pending with its attempts (doc/attempts/wideband_nf.rst). In the kit's models the input pair's channel noise per mS is about 2.5 times what the plan assumed, and the constant-gm reference leaves the hot slow corner with too little current. iip3_normal, the model's normal-mode intercept at 0.915 GHz, reads -10.69 dBm at ss_cold against -10 dBm, -9.04 dBm at ss_hot and -7.22 dBm at tt, and stands open in signoff/pending (doc/attempts/wideband_iip3.rst). The follower sets it, and ss_cold runs the follower at about 0.6 times its typical current. The model's gain agrees with the transistors' .ac gain within 0.050 dB at both carriers, in both modes and at every corner (doc/model.rst, Wideband variant). The tightest rows that are met are s11_lowpower, -7.19 dB at ss_cold, and power_lowpower, 2.99 mW at tt, which the low-power leg trades against each other. The planted fault switch_across_whole_feedback moves the low-power switch's drain to the output node in the core's netlist and drawing, so that low-power mode shorts all of RF, and fails gain_lowpower.
 
 Layout
 ------
@@ -413,4 +413,4 @@ signoff/annola.toml (kind models) includes the locked limits, lists the four lea
 
 signoff/annola_wideband.toml (kind models) holds the variant's own rows with its five corners and gives all four of its blocks their layout keys. signoff/annola_wideband_core.toml and signoff/annola_wideband_mirror.toml (kind analog) judge nf_normal with the core alone extracted and bias_settle with the mirror alone extracted, with DRC and LVS. The variant has two planted faults. switch_across_whole_feedback moves the low-power switch's drain to the output node in the core's netlist and drawing alike, so that low-power mode shorts all of RF, and fails gain_lowpower. wideband_mirror_switched_leg_on_reference gives the switched buffer leg's fingers the always-on leg's drain track in the mirror's drawing alone, which LVS finds.
 
-CI runs on 8 cores and aims at 30 minutes. On a clean clone with an empty HOME and with nothing else running, it took 29.8 minutes and 206 core-minutes at commit 50e3f5c, and 24.3 minutes and 172 core-minutes at commit 9b17dcf. In the longer run the rows of signoff/annola.toml took 15 minutes, mostly in the model bench, and the buffer diode fault, which runs after them, 13 minutes, since that fault runs the model bench again and ff_cold sweeps twice. The four block configurations take under a minute together, and signoff/annola_wideband.toml about 30 s. Each ngspice run has one thread, fixed seeds and counted limits, and the model bench holds its runs to one per core over all corners.
+CI runs on 8 cores and aims at 30 minutes, which it misses. On a clean clone with an empty HOME and with nothing else running, it took 41.7 minutes and 307 core-minutes at commit 16c48bb, against 24.3 minutes and 172 core-minutes at commit 9b17dcf, before the variant's core and mirror were drawn. ``make test`` starts every configuration at once and prints their logs when all have ended. The rows of signoff/annola.toml and of signoff/annola_wideband.toml then ran side by side for about 26 minutes, and the buffer diode fault, which runs the 2.4 GHz model bench again at every corner and sweeps ff_cold twice, took 14 minutes after them. Run alone, signoff/annola_wideband.toml takes about 76 core-minutes, of which its model bench takes about 57, because every one of the drawn core's 686 fingers is a device of its own and a transient runs about 30 times slower than on the schematic. The four 2.4 GHz block configurations and the variant's two take a few minutes together. Saving only the vectors that each transient reads cut a 2.4 GHz tone run by a fifth with the same figures. Further cuts that this run points to, none of them made yet, are fewer and wider fingers in M3w and its cascode, whose gate resistance barely moves NF, a shorter mode-edge run in the 2.4 GHz model bench, and a model bench that starts its tones with the bias networks already charged. Each ngspice run has one thread, fixed seeds and counted limits, and both model benches hold their runs to one per core over all corners.
