@@ -198,3 +198,23 @@ The variant's model bench must run on the drawn core, whose 686 fingers each bec
 - Tolerances and runs. reltol at 1e-5 gave the same figures and the same number of iterations as at 1e-6. Reading the kit's models and the netlist takes 1.9 s of CPU a run on the split netlist, 38 s a corner over its 20 runs. Running the four amplitudes of a mode in one ngspice run with alterparam and reset, to read them once, moved the fundamentals at 16 mV by 0.2 % against separate runs and took the normal sweep at 0.915 GHz out of the fit's test, so each amplitude keeps its own run.
 
 The bench of commit e626d0a, run on each corner's signoff netlist with the core split finger by finger, took 335, 325, 314, 442 and 410 s of CPU at tt, ss_cold, ss_hot, ff_cold and ff_hot, 1826 s in all, on the shared machine while the 110 ns reference tone above took 51 s. Its tone runs hold 42496 time points and about 128000 iterations a corner. At both ff corners the normal sweep at 0.403 GHz was refused at 4 to 16 mV and swept again at half the amplitudes, and the two amplitudes that both sweeps share were run twice; the bench now reuses them, which saves about 25 s at each of those corners. This is above the aim of about 240 s a corner by about half. No further cut of points, windows or amplitudes among those above kept the normal intercept at 0.915 GHz within 0.1 dB and every sweep within the bench's settling and fit tests at the slow corners. The lever left is the settling itself, which takes 30 to 70 ns of every run before its first window: starting each run with the coupling MIM and the DC block charged to their settled state would shorten the runs to about 40 ns.
+
+Empty generated cells in the wideband core
+------------------------------------------
+
+A procedure in the first wideband core script was named snap, which hid Magic's own snap command, so every MIM and resistor that the kit's generators drew came out empty. DRC stayed clean, and LVS found no MIMs and no resistors. The procedure was renamed.
+
+Wideband core gate capacitance on the extraction
+------------------------------------------------
+
+The first extraction of the drawn core read NF at tt 4.08 dB against 3.89 dB on the schematic. Dropping one extracted capacitance pair at a time in a copy of the netlist found the cause at M3w's gate, which loads its coupling MIM: 169 fF to vdd from the poly buses and necks over the n-well and beside the tap strips, and 45 fF to M3w's drains, with 286 fF between M3w's drains and vdd and 77 fF from the input to vss. The taps between M3w's rows went, the comb straps moved from 1.6 to 6.4 um pitch, the bars were pulled back from the gate buses, M3w's buses were narrowed and shared between neighbouring rows, and M1w's buses got a second row of contacts. NF at tt came to 3.98 dB. Metal 2 over the gate buses (+0.06 dB) and wider M3w strips (+0.03 dB) were tried and left out.
+
+Wideband core latch-up and notch rules
+--------------------------------------
+
+With the taps between M3w's rows gone, Magic's LU.3 rule found diffusion too far from a tap. A middle tap cured it at first, and the shorter shared-bus drawing of M3w later made it unneeded. The 3.4 um metal 1 spine of M1w also broke the wide-metal notch rule met1.3a where the input's extension met it, and the extension moved to the spine's far edge.
+
+Wideband core strips across the other net's bands
+-------------------------------------------------
+
+The first drawing ran each source and drain strip's metal 1 across the other net's metal 3 band, and neighbouring strips faced each other, which gave 233 fF between M3w's drains and vdd and 111 fF between M1w's drains and vss. s11_lowpower read -5.92 dB at ss_cold. Each strip's metal 1 now stays under its own band, which cut those to 121 and 47 fF and gave -6.36 dB there with the mirror as a schematic. The rest came from the low-power leg in the mirror (Wideband low-power match on the extraction).
