@@ -322,8 +322,8 @@ def areas(configs, runs):
 
 # curves
 
-def band(axis):
-    axis.axvspan(*BAND_GHZ, color="0.85", zorder=0)
+def band(axis, span=BAND_GHZ):
+    axis.axvspan(*span, color="0.85", zorder=0)
 
 
 def limit_line(axis, value, text, where=0.64, below=False):
@@ -346,7 +346,8 @@ def spec_of(configs, name):
     return next(spec for spec in configs[0]["specs"] if spec["name"] == name)
 
 
-def plot_ac(rows, corners, configs, path):
+def plot_ac(rows, corners, limits, path, span=BAND_GHZ, peak=False, legend="lower center"):
+    """Gain and S11 against frequency in both modes, with each limit as (row, "min" or "max", value, label)."""
     figure, (gain_axis, s11_axis) = pyplot.subplots(2, 1, sharex=True, figsize=(8, 5.6))
     for corner in corners:
         for mode, style in (("normal", "-"), ("lowpower", "--")):
@@ -355,33 +356,32 @@ def plot_ac(rows, corners, configs, path):
             label = f"{corner}, {MODE_NAMES[mode]}"
             gain_axis.plot(frequency, [row["gain_db"] for row in curve], style, color=COLORS[corner], label=label)
             s11_axis.plot(frequency, [row["s11_db"] for row in curve], style, color=COLORS[corner], label=label)
-    peak_rows = [row for row in rows if row["corner"] == "tt" and row["mode"] == "normal"]
-    peak = max(peak_rows, key=lambda row: row["gain_db"])
-    gain_axis.plot(peak["frequency_ghz"], peak["gain_db"], "v", color=COLORS["tt"])
-    gain_axis.annotate(f"tt normal peak {peak['frequency_ghz']:.2f} GHz", (peak["frequency_ghz"], peak["gain_db"]),
-                       xytext=(6, 4), textcoords="offset points", fontsize=7, color=COLORS["tt"])
-    limit_line(gain_axis, spec_of(configs, "gain_normal")["min"], "gain_normal min")
-    limit_line(gain_axis, spec_of(configs, "gain_lowpower")["min"], "gain_lowpower min")
-    limit_line(s11_axis, spec_of(configs, "s11_normal")["max"], "s11_normal max")
-    limit_line(s11_axis, spec_of(configs, "s11_lowpower")["max"], "s11_lowpower max (stretch)")
+    if peak:
+        peak_rows = [row for row in rows if row["corner"] == "tt" and row["mode"] == "normal"]
+        top = max(peak_rows, key=lambda row: row["gain_db"])
+        gain_axis.plot(top["frequency_ghz"], top["gain_db"], "v", color=COLORS["tt"])
+        gain_axis.annotate(f"tt normal peak {top['frequency_ghz']:.2f} GHz", (top["frequency_ghz"], top["gain_db"]),
+                           xytext=(6, 4), textcoords="offset points", fontsize=7, color=COLORS["tt"])
+    for name, value, label in limits:
+        limit_line(gain_axis if name.startswith("gain") else s11_axis, value, label)
     for axis in (gain_axis, s11_axis):
-        band(axis)
+        band(axis, span)
         axis.grid(True, alpha=0.4)
     gain_axis.set_ylabel("gain (dB)")
     s11_axis.set_ylabel("S11 (dB)")
     s11_axis.set_xlabel("frequency (GHz)")
-    gain_axis.legend(fontsize=7, ncol=3, loc="lower center")
+    gain_axis.legend(fontsize=7, ncol=3, loc=legend)
     save(figure, path)
 
 
-def plot_noise(rows, corners, configs, path):
+def plot_noise(rows, corners, limit, path, span=BAND_GHZ):
     figure, axis = pyplot.subplots(figsize=(8, 4))
     for corner, mode in [(corner, "normal") for corner in corners] + [("tt", "lowpower")]:
         curve = [row for row in rows if row["corner"] == corner and row["mode"] == mode]
         axis.plot([row["frequency_ghz"] for row in curve], [row["nf_db"] for row in curve],
                   "-" if mode == "normal" else "--", color=COLORS[corner], label=f"{corner}, {MODE_NAMES[mode]}")
-    limit_line(axis, spec_of(configs, "nf_normal")["max"], "nf_normal max", where=0.42, below=True)
-    band(axis)
+    limit_line(axis, limit, "nf_normal max", where=0.42, below=True)
+    band(axis, span)
     axis.grid(True, alpha=0.4)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("NF (dB)")
@@ -770,41 +770,7 @@ def wideband_limit(config, name, key):
     return next(spec[key] for spec in config["specs"] if spec["name"] == name)
 
 
-def plot_wideband_ac(rows, corners, config, path):
-    figure, (gain_axis, s11_axis) = pyplot.subplots(2, 1, sharex=True, figsize=(8, 5.6))
-    for corner in corners:
-        for mode, style in (("normal", "-"), ("lowpower", "--")):
-            curve = [row for row in rows if row["corner"] == corner and row["mode"] == mode]
-            frequency = [row["frequency_ghz"] for row in curve]
-            label = f"{corner}, {MODE_NAMES[mode]}"
-            gain_axis.plot(frequency, [row["gain_db"] for row in curve], style, color=COLORS[corner], label=label)
-            s11_axis.plot(frequency, [row["s11_db"] for row in curve], style, color=COLORS[corner], label=label)
-    limit_line(gain_axis, wideband_limit(config, "gain_normal", "min"), "gain_normal min")
-    limit_line(gain_axis, wideband_limit(config, "gain_lowpower", "min"), "gain_lowpower min")
-    limit_line(s11_axis, wideband_limit(config, "s11_normal", "max"), "s11_normal max")
-    limit_line(s11_axis, wideband_limit(config, "s11_lowpower", "max"), "s11_lowpower max")
-    for axis in (gain_axis, s11_axis):
-        axis.axvspan(*WIDEBAND_BAND_GHZ, color="0.85", zorder=0)
-        axis.grid(True, alpha=0.4)
-    gain_axis.set_ylabel("gain (dB)")
-    s11_axis.set_ylabel("S11 (dB)")
-    s11_axis.set_xlabel("frequency (GHz)")
-    gain_axis.legend(fontsize=7, ncol=3, loc="lower left")
-    save(figure, path)
 
-
-def plot_wideband_noise(rows, corners, config, path):
-    figure, axis = pyplot.subplots(figsize=(8, 4))
-    for corner, mode in [(corner, "normal") for corner in corners] + [("tt", "lowpower")]:
-        curve = [row for row in rows if row["corner"] == corner and row["mode"] == mode]
-        axis.plot([row["frequency_ghz"] for row in curve], [row["nf_db"] for row in curve],
-                  "-" if mode == "normal" else "--", color=COLORS[corner], label=f"{corner}, {MODE_NAMES[mode]}")
-    limit_line(axis, wideband_limit(config, "nf_normal", "max"), "nf_normal max", where=0.42, below=True)
-    axis.grid(True, alpha=0.4)
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("NF (dB)")
-    axis.legend(fontsize=8)
-    save(figure, path)
 
 
 def sweep_netlist(rows, path):
@@ -946,8 +912,11 @@ def wideband_main(arguments, output):
               relative(need(arguments.ac, "")), relative(need(arguments.noise, "")), relative(feedback_plot)]
     figures = output / "figures"
     figures.mkdir(parents=True, exist_ok=True)
-    plot_wideband_ac(ac, rf_corners, config, figures / "datasheet_wideband_gain_s11.png")
-    plot_wideband_noise(noise, rf_corners, config, figures / "datasheet_wideband_noise.png")
+    limits = [(name, wideband_limit(config, name, key), f"{name} {key}") for name, key in
+              (("gain_normal", "min"), ("gain_lowpower", "min"), ("s11_normal", "max"), ("s11_lowpower", "max"))]
+    plot_ac(ac, rf_corners, limits, figures / "datasheet_wideband_gain_s11.png", WIDEBAND_BAND_GHZ, legend="lower left")
+    plot_noise(noise, rf_corners, wideband_limit(config, "nf_normal", "max"), figures / "datasheet_wideband_noise.png",
+               WIDEBAND_BAND_GHZ)
     text = wideband_document(inputs, output, config, folder, arguments.run, table, notes, definition_rows, rf_corners,
                              (sweep_netlist(ac, arguments.ac), sweep_netlist(noise, arguments.noise), feedback_plot),
                              blocks)
@@ -1055,8 +1024,12 @@ def main():
 
     figures = output / "figures"
     figures.mkdir(parents=True, exist_ok=True)
-    plot_ac(ac, rf_corners, configs, figures / "datasheet_gain_s11.png")
-    plot_noise(noise, rf_corners, configs, figures / "datasheet_noise.png")
+    limits = [("gain_normal", spec_of(configs, "gain_normal")["min"], "gain_normal min"),
+              ("gain_lowpower", spec_of(configs, "gain_lowpower")["min"], "gain_lowpower min"),
+              ("s11_normal", spec_of(configs, "s11_normal")["max"], "s11_normal max"),
+              ("s11_lowpower", spec_of(configs, "s11_lowpower")["max"], "s11_lowpower max (stretch)")]
+    plot_ac(ac, rf_corners, limits, figures / "datasheet_gain_s11.png", peak=True)
+    plot_noise(noise, rf_corners, spec_of(configs, "nf_normal")["max"], figures / "datasheet_noise.png")
     plot_two_tone(two_tone, model, configs, figures / "datasheet_two_tone.png")
     plot_mode(mode, figures / "datasheet_mode_edges.png")
     plot_startup(startup, figures / "datasheet_startup.png")
