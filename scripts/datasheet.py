@@ -22,7 +22,7 @@ import matplotlib.pyplot as pyplot
 from PIL import Image
 
 import simulate
-from datasheet_sweeps import hardest_startups, worst_corners
+from datasheet_sweeps import hardest_startups, noise_corners, worst_corners
 
 ROOT = simulate.ROOT
 WIDEBAND = "annola_wideband"
@@ -781,7 +781,8 @@ def sweep_netlist(rows, path):
     return texts.pop()
 
 
-def wideband_document(inputs, output, config, folder, run, table, notes, definition_rows, rf_corners, sweeps, blocks):
+def wideband_document(inputs, output, config, folder, run, table, notes, definition_rows, rf_corners, nf_corners, sweeps,
+                      blocks):
     ac_netlist, noise_netlist, feedback_plot = sweeps
     supplies = [corner["vdd"] for corner in config["corners"]]
     temperatures = [corner["temp"] for corner in config["corners"]]
@@ -842,7 +843,7 @@ def wideband_document(inputs, output, config, folder, run, table, notes, definit
         f"{ac_netlist} (doc/wideband_ac_sweep.csv)."))
     sections.append(heading("Noise figure", "^") + "\n" + figure_block(
         figures / "datasheet_wideband_noise.png", output,
-        f"Noise figure over the band with a 290 K source, in normal mode at {sentence_list(rf_corners)} (solid) "
+        f"Noise figure over the band with a 290 K source, in normal mode at {sentence_list(nf_corners)} (solid) "
         f"and in low-power mode at tt (dashed); {noise_netlist} (doc/wideband_noise_sweep.csv)."))
     sections.append(heading("Feedback sweep", "^") + "\n" + figure_block(
         feedback_plot, output,
@@ -882,6 +883,7 @@ def wideband_main(arguments, output):
         flat = [{"row": row, "where": where, "value": value} for row, entries in values.items() for where, value in entries]
         gain_worst, s11_worst = worst_corners(flat)
         rf_corners = ["tt", gain_worst, s11_worst]
+        nf_corners = noise_corners(flat, rf_corners)
 
         sweeps_hint = "run scripts/datasheet_sweeps.py --variant annola_wideband"
         ac = numbers(read_csv(arguments.ac, sweeps_hint,
@@ -891,7 +893,7 @@ def wideband_main(arguments, output):
                         arguments.noise, "frequency_ghz", "nf_db")
         for source, rows, wanted in ((arguments.ac, ac, {(corner, mode) for corner in rf_corners
                                                          for mode in ("normal", "lowpower")}),
-                                     (arguments.noise, noise, {(corner, "normal") for corner in rf_corners}
+                                     (arguments.noise, noise, {(corner, "normal") for corner in nf_corners}
                                       | {("tt", "lowpower")})):
             found = {(row["corner"], row["mode"]) for row in rows}
             if found != wanted:
@@ -915,9 +917,10 @@ def wideband_main(arguments, output):
     limits = [(name, wideband_limit(config, name, key), f"{name} {key}") for name, key in
               (("gain_normal", "min"), ("gain_lowpower", "min"), ("s11_normal", "max"), ("s11_lowpower", "max"))]
     plot_ac(ac, rf_corners, limits, figures / "datasheet_wideband_gain_s11.png", WIDEBAND_BAND_GHZ, legend="lower left")
-    plot_noise(noise, rf_corners, wideband_limit(config, "nf_normal", "max"), figures / "datasheet_wideband_noise.png",
+    plot_noise(noise, nf_corners, wideband_limit(config, "nf_normal", "max"), figures / "datasheet_wideband_noise.png",
                WIDEBAND_BAND_GHZ)
     text = wideband_document(inputs, output, config, folder, arguments.run, table, notes, definition_rows, rf_corners,
+                             nf_corners,
                              (sweep_netlist(ac, arguments.ac), sweep_netlist(noise, arguments.noise), feedback_plot),
                              blocks)
     (output / "datasheet_wideband.rst").write_text(text)

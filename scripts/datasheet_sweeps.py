@@ -139,6 +139,12 @@ def worst_corners(values):
     return gain_worst, s11_worst
 
 
+def noise_corners(values, corners):
+    """The given corners and, where it is not among them, the corner of highest nf_normal."""
+    nf = row_values(values, "nf_normal")
+    return corners + [corner for corner in [max(nf, key=nf.get)] if corner not in corners]
+
+
 def hardest_startups(values, count=2):
     """The corners whose start-up at their own supply and temperature ends farthest from the operating point."""
     corners = simulate.corners()
@@ -262,7 +268,7 @@ def band_worst(rows, key, pick):
 
 
 def wideband(folder, jobs):
-    """The variant's gain, S11 and NF curves at tt and its corners of least gain and highest S11."""
+    """The variant's gain, S11 and NF curves at tt and its corners of least gain and highest S11, and NF at its corner of highest NF."""
     started = time.monotonic()
     values = signoff_values(WIDEBAND_VALUES, WIDEBAND_CONFIG)
     gain_worst, s11_worst = worst_corners(values)
@@ -273,7 +279,7 @@ def wideband(folder, jobs):
 
     tasks = [("wideband_ac", (corner, folder / f"ac_{corner}", cells, drawn)) for corner in rf_corners]
     tasks += [("wideband_noise", (corner, "normal", folder / f"noise_{corner}_normal", cells, drawn))
-              for corner in rf_corners]
+              for corner in noise_corners(values, rf_corners)]
     tasks.append(("wideband_noise", ("tt", "lowpower", folder / "noise_tt_lowpower", cells, drawn)))
     with ProcessPoolExecutor(jobs) as pool:
         results = list(pool.map(job, tasks))
