@@ -132,20 +132,20 @@ The second review also found that the start-up leg is needed only at -40 C. With
 Review of the wideband plan
 ---------------------------
 
-The wideband variant's plan was reviewed by reading and hand calculation against its own rows, with the reused reference and follower read from their netlists, before its circuit was built. The last column names the run that covers each finding, from ``signoff run signoff/annola_wideband.toml`` on the variant's schematic core and mirror unless a make target is named.
+The wideband variant's plan was reviewed by reading and hand calculation against its own rows, with the reused reference and follower read from their netlists, before its circuit was built. The last column names the run that covers each finding, from ``signoff run signoff/annola_wideband.toml`` on the variant's extracted blocks in the clean-clone CI run of commit 16c48bb unless a make target is named.
 
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | Id   | Severity | Failing case                              | Fix                                       | Covered by                                |
 +======+==========+===========================================+===========================================+===========================================+
 | WR1  | high     | A Gm of 50 mS at 2 mA in long input       | Cascodes M2w and M4w take the Miller part | ac at every corner: input capacitance     |
-|      |          | devices puts 0.8 to 1.4 pF each and the   | off the input, M1w and M3w run at L 0.15  | 0.18 pF normal and 0.55 pF low power at   |
-|      |          | Miller part of RF's overlap on the input, | um, and the low-power current is raised.  | most, s11_normal -14.5 dB and             |
-|      |          | so S11 at 0.96 GHz reads -7.9 to -9.6 dB, | The input holds at most 2.2 pF at 0.96    | s11_lowpower -7.65 dB at worst (ss_cold); |
+|      |          | devices puts 0.8 to 1.4 pF each and the   | off the input, M1w and M3w run at L 0.15  | 0.40 pF normal and 0.77 pF low power at   |
+|      |          | Miller part of RF's overlap on the input, | um, and the low-power current is raised.  | most, s11_normal -12.3 dB and             |
+|      |          | so S11 at 0.96 GHz reads -7.9 to -9.6 dB, | The input holds at most 2.2 pF at 0.96    | s11_lowpower -7.19 dB at worst (ss_cold); |
 |      |          | and at 0.5 mA no RF meets both low-power  | GHz.                                      | nf_normal misses at ss_hot and ff_hot,    |
 |      |          | rows.                                     |                                           | listed in signoff/pending.                |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
-| WR2  | high     | M3w at about 1.2 V of source-drain        | A cascoded core diode whose cascode       | power_normal 5.41 mW at tt;               |
-|      |          | voltage against its diode's 0.65 to 0.7 V | shares cascode_p with M4w, so M3w copies  | power_normal_mismatch 5.71 mW worst of    |
+| WR2  | high     | M3w at about 1.2 V of source-drain        | A cascoded core diode whose cascode       | power_normal 5.40 mW at tt;               |
+|      |          | voltage against its diode's 0.65 to 0.7 V | shares cascode_p with M4w, so M3w copies  | power_normal_mismatch 5.69 mW worst of    |
 |      |          | adds about 0.55 mA and takes normal power | it at a matched source-drain voltage.     | 20.                                       |
 |      |          | to 6.3 mW at tt.                          |                                           |                                           |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
@@ -154,10 +154,10 @@ The wideband variant's plan was reviewed by reading and hand calculation against
 |      |          | after a mode edge.                        | kohm on the follower's coupling (2.3 ns). |                                           |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | WR4  | medium   | With the 50 ohm source attached the       | The loop is probed with rf_in open behind | stability bench at every corner:          |
-|      |          | matched loop gain stays below one, so the | the DC block, by double injection inside  | phase_margin 48.4 degrees at worst        |
-|      |          | phase-margin row has nothing to read.     | RF's first segment, and a 0.33 pF lead    | (ss_hot), stability_out 2.98 at least.    |
-|      |          |                                           | MIM across RF's middle segment sets the   |                                           |
-|      |          |                                           | margin.                                   |                                           |
+|      |          | matched loop gain stays below one, so the | the DC block, by double injection at the  | phase_margin 50.8 degrees at worst        |
+|      |          | phase-margin row has nothing to read.     | wire in the top that closes it, and a     | (ss_hot), stability_out 2.99 at least.    |
+|      |          |                                           | 0.33 pF lead MIM across RF's middle       |                                           |
+|      |          |                                           | segment sets the margin.                  |                                           |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | WR5  | medium   | A DC transfer sweep sees M1w alone, since | The sweep drives M3w's gate with k times  | make feedback-sweep at tt, ss_cold and    |
 |      |          | the coupling MIM is open at DC, and M3w's | the input, k from an ac run at 0.915 GHz, | ff_hot (doc/feedback_sweep.csv, at commit |
