@@ -19,7 +19,7 @@ Attempts
 |    | low-power match                                                  |                                                  |
 +----+------------------------------------------------------------------+--------------------------------------------------+
 | 2  | follower at 0.69 mA in normal mode, with a sixth switched buffer | supply power 5.52 mW at tt; at ss_cold the model |
-|    | finger and a narrower core sink so that the core current holds, | bench refused the normal-mode fit at 0.915 GHz   |
+|    | finger and a narrower core sink so that the core current holds,  | bench refused the normal-mode fit at 0.915 GHz   |
 |    | on a copy of the extracted netlist                               | (4 to 16 mV moved 0.54 dB without its largest    |
 |    |                                                                  | amplitude), so no figure was read                |
 +----+------------------------------------------------------------------+--------------------------------------------------+
