@@ -36,7 +36,7 @@ xbuffer_hold2 buffer_bias vss sky130_fd_pr__cap_mim_m3_1 w=22.23 l=22.23 $ hold 
 * The leg copies the core diode rather than pbias: it follows the mode without
 * a switch, and it stays saturated under cascode_n at ss_cold, where a leg on
 * pbias, with its 0.21 V of Vov, would not.
-xcascode_n_leg cascode_n core_bias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=1.16 ps=6.16 $ 2 of M3w's fingers, 16 uA in normal and 9 uA in low power
+xcascode_n_leg cascode_n core_bias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=1.45 as=1.45 pd=1.16 ps=6.16 $ 2 of M3w's fingers, 16 uA in normal and 10 uA in low power
 xcascode_n_diode cascode_n cascode_n cascode_n_level vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=2.9 as=2.9 pd=2.32 ps=7.32 $ stands for M2w, a sixth of xcascode_n_bottom as M2w is of M1w
 xcascode_n_bottom cascode_n_level cascode_n_level vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=24 ad=17.4 as=17.4 pd=13.92 ps=18.92 $ stands for M1w, in its 2.5 um fingers
 
