@@ -385,7 +385,7 @@ a2 cancels only at ff_hot, near a ratio of 0.7 at 2.0 mA and between 0.55 and 0.
 Results
 ^^^^^^^
 
-``signoff run signoff/annola_wideband.toml`` (kind models, its own corners and rows) ends SIGNOFF OPEN in the clean-clone CI run of commit 16c48bb, with all four of the variant's blocks extracted. The figures in this section come from that run unless a make target or an attempt is named. Every row is met at every corner and over the 20 fixed-seed samples except two. nf_normal reads 4.93 dB at ss_hot and 4.19 dB at ff_hot against 4.0 dB and stands in signoff/pending with its attempts (doc/attempts/wideband_nf.rst). In the kit's models the input pair's channel noise per mS is about 2.5 times what the plan assumed, and the constant-gm reference leaves the hot slow corner with too little current. iip3_normal, the model's normal-mode intercept at 0.915 GHz, reads -10.69 dBm at ss_cold against -10 dBm, -9.04 dBm at ss_hot and -7.22 dBm at tt, and stands open in signoff/pending (doc/attempts/wideband_iip3.rst). The follower sets it, and ss_cold runs the follower at about 0.6 times its typical current. The model's gain agrees with the transistors' .ac gain within 0.050 dB at both carriers, in both modes and at every corner (doc/model.rst, Wideband variant). The tightest rows that are met are s11_lowpower, -7.19 dB at ss_cold, and power_lowpower, 2.99 mW at tt, which the low-power leg trades against each other. The planted fault switch_across_whole_feedback moves the low-power switch's drain to the output node in the core's netlist and drawing, so that low-power mode shorts all of RF, and fails gain_lowpower.
+``signoff run signoff/annola_wideband.toml`` (kind models, its own corners and rows) ends SIGNOFF OPEN in the clean-clone CI run of commit 16c48bb, with all four of the variant's blocks extracted. The figures in this section come from that run unless a make target or an attempt is named. Every row is met at every corner and over the 20 fixed-seed samples except two. nf_normal reads 4.93 dB at ss_hot and 4.19 dB at ff_hot against 4.0 dB and stands in signoff/pending with its attempts (doc/attempts/wideband_nf.rst). In the kit's models the input pair's channel noise per mS is about 2.5 times what the plan assumed, and the constant-gm reference leaves the hot slow corner with too little current. iip3_normal, the model's normal-mode intercept at 0.915 GHz, reads -10.69 dBm at ss_cold against -10 dBm, -9.04 dBm at ss_hot and -7.22 dBm at tt, and stands open in signoff/pending (doc/attempts/wideband_iip3.rst). The follower sets it, and ss_cold runs the follower at about 0.6 times its typical current. The model's gain agrees with the transistors' .ac gain within 0.050 dB at both carriers, in both modes and at every corner, and a two-tone run of the extracted blocks at tt reads -6.95 dBm at 0.915 GHz and -3.60 dBm at 0.403 GHz, 0.27 and 0.70 dB above the model (doc/model.rst, Wideband variant). The tightest rows that are met are s11_lowpower, -7.19 dB at ss_cold, and power_lowpower, 2.99 mW at tt, which the low-power leg trades against each other. The planted fault switch_across_whole_feedback moves the low-power switch's drain to the output node in the core's netlist and drawing, so that low-power mode shorts all of RF, and fails gain_lowpower.
 
 Layout
 ------

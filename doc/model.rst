@@ -241,5 +241,15 @@ The rows iip3_normal (-10 dBm min) and model_gain (1.0 dB max) of signoff/annola
 
 tests/cases/annola_wideband_0g915_parameters.svh and tests/cases/annola_wideband_0g403_parameters.svh are parameter files written by hand near the schematic at tt, for the testbench alone.
 
-``make two-tone-wideband`` checks the model against a two-tone run of the transistors in normal mode at tt. It runs the model bench at tt into build/two_tone_wideband/model and then scripts/two_tone_wideband.py, which applies two tones 15 MHz either side of 0.915 GHz and 13 MHz either side of 0.403 GHz at -46 to -31 dBm each, after 400 ns of settling and on 128 points a period of the carrier, and fits the intercept by the rule of scripts/two_tone.py. It writes doc/two_tone_wideband_levels.csv and doc/two_tone_wideband.csv, the latter with the model's intercept at the same corner and carrier beside the transistors' and a column that names which cells ran extracted. Every cell with a layout key in signoff/annola_wideband.toml runs from its extraction in build/extracted/. On the schematic core and mirror, with the reference and follower extracted, ``PYTHONPATH=. python3 scripts/two_tone_wideband.py --jobs 2 --model-run build/signoff/annola_wideband --csv build/two_tone_wideband_schematic.csv`` at commit 48a8c50 read -7.04 dBm at 0.915 GHz against the model's -7.24 dBm, and -3.57 dBm at 0.403 GHz against the model's -4.42 dBm, where the products' slope rises above 3.3 from -34 dBm on and the fifth-order part of the single-tone sweep is large. That record is a schematic one and is not kept under doc/.
+``make two-tone-wideband`` checks the model against a two-tone run of the transistors in normal mode at tt. It runs the model bench at tt into build/two_tone_wideband/model and then scripts/two_tone_wideband.py, which applies two tones 15 MHz either side of 0.915 GHz and 13 MHz either side of 0.403 GHz at -46 to -31 dBm each, after 400 ns of settling and on 128 points a period of the carrier, and fits the intercept by the rule of scripts/two_tone.py. It writes doc/two_tone_wideband_levels.csv and doc/two_tone_wideband.csv, the latter with the model's intercept at the same corner and carrier beside the transistors' and a column that names which cells ran extracted. Every cell with a layout key in signoff/annola_wideband.toml runs from its extraction in build/extracted/. doc/two_tone_wideband.csv comes from ``PYTHONPATH=. python3 scripts/two_tone_wideband.py --jobs 6 --model-run build/signoff/annola_wideband`` in the checkout of the clean-clone CI run of commit 16c48bb, on all four blocks extracted and with the model's figures from that run's model bench at tt.
+
++-------------+--------------------+-----------------+-----------------+------------------------+
+| Carrier     | Levels in the fit  | Two-tone IIP3   | Model IIP3      | Model less two-tone    |
++=============+====================+=================+=================+========================+
+| 0.915 GHz   | -46 to -34 dBm     | -6.95 dBm       | -7.22 dBm       | -0.27 dB               |
++-------------+--------------------+-----------------+-----------------+------------------------+
+| 0.403 GHz   | -46 to -37 dBm     | -3.60 dBm       | -4.30 dBm       | -0.70 dB               |
++-------------+--------------------+-----------------+-----------------+------------------------+
+
+The model reads below the two-tone runs at both carriers, within the 1 dB that would need an explanation. At 0.403 GHz the products' slope rises above 3.3 from -34 dBm on, so terms above the third order, which the model leaves out, already count there.
 
