@@ -179,7 +179,7 @@ With annola_wideband_mirror extracted and the core still a schematic, the core c
 MIM generator clamps its side
 -----------------------------
 
-The kit's Magic generator for cap_mim_m3_1 clamps a side above 30 um to 30 um without a message, so the mirror's 2 pF hold capacitor, 31.5 by 31.5 um in the schematic, came out about 10 % small. It is now two units of 22.23 by 22.23 um in both the schematic and the drawing (2.003 pF).
+Placed through magic::gencell, which applies the generator's parameter checks, the kit's cap_mim_m3_1 clamps a side above 30 um to 30 um without a message, so the mirror's 2 pF hold capacitor, 31.5 by 31.5 um in the schematic, came out about 10 % small. The core's script calls magic::gencell_makecell, which skips those checks, and its 31 and 31.5 um units are drawn and extracted at size. It is now two units of 22.23 by 22.23 um in both the schematic and the drawing (2.003 pF).
 
 Wideband low-power match on the extraction
 ------------------------------------------
