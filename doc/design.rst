@@ -413,4 +413,4 @@ signoff/annola.toml (kind models) includes the locked limits, lists the four lea
 
 signoff/annola_wideband.toml (kind models) holds the variant's own rows with its five corners and gives all four of its blocks their layout keys. signoff/annola_wideband_core.toml and signoff/annola_wideband_mirror.toml (kind analog) judge nf_normal with the core alone extracted and bias_settle with the mirror alone extracted, with DRC and LVS. The variant has two planted faults. switch_across_whole_feedback moves the low-power switch's drain to the output node in the core's netlist and drawing alike, so that low-power mode shorts all of RF, and fails gain_lowpower. wideband_mirror_switched_leg_on_reference gives the switched buffer leg's fingers the always-on leg's drain track in the mirror's drawing alone, which LVS finds.
 
-CI runs on 8 cores and aims at 30 minutes, which it misses. On a clean clone with an empty HOME and with nothing else running, it took 41.7 minutes and 307 core-minutes at commit 16c48bb, against 24.3 minutes and 172 core-minutes at commit 9b17dcf, before the variant's core and mirror were drawn. ``make test`` starts every configuration at once and prints their logs when all have ended. The rows of signoff/annola.toml and of signoff/annola_wideband.toml then ran side by side for about 26 minutes, and the buffer diode fault, which runs the 2.4 GHz model bench again at every corner and sweeps ff_cold twice, took 14 minutes after them. Run alone, signoff/annola_wideband.toml takes about 76 core-minutes, of which its model bench takes about 57, because every one of the drawn core's 686 fingers is a device of its own and a transient runs about 30 times slower than on the schematic. The four 2.4 GHz block configurations and the variant's two take a few minutes together. Saving only the vectors that each transient reads cut a 2.4 GHz tone run by a fifth with the same figures. Further cuts that this run points to, none of them made yet, are fewer and wider fingers in M3w and its cascode, whose gate resistance barely moves NF, a shorter mode-edge run in the 2.4 GHz model bench, and a model bench that starts its tones with the bias networks already charged. Each ngspice run has one thread, fixed seeds and counted limits, and both model benches hold their runs to one per core over all corners.
+CI runs on 8 cores and aims at 30 minutes, which it misses. On a clean clone with an empty HOME and with nothing else running, it took 41.7 minutes and 307 core-minutes at commit 16c48bb and 45.9 minutes and 338 core-minutes at commit 495ca17, against 24.3 minutes and 172 core-minutes at commit 9b17dcf, before the variant's core and mirror were drawn. ``make test`` starts every configuration at once and prints their logs when all have ended. The rows of signoff/annola.toml and of signoff/annola_wideband.toml then ran side by side for about 26 minutes, and the buffer diode fault, which runs the 2.4 GHz model bench again at every corner and sweeps ff_cold twice, took 14 minutes after them. Run alone, signoff/annola_wideband.toml takes about 76 core-minutes, of which its model bench takes about 57, because every one of the drawn core's 686 fingers is a device of its own and a transient runs about 30 times slower than on the schematic. The four 2.4 GHz block configurations and the variant's two take a few minutes together. Saving only the vectors that each transient reads cut a 2.4 GHz tone run by a fifth with the same figures. Further cuts that this run points to, none of them made yet, are fewer and wider fingers in M3w and its cascode, whose gate resistance barely moves NF, a shorter mode-edge run in the 2.4 GHz model bench, and a model bench that starts its tones with the bias networks already charged. Each ngspice run has one thread, fixed seeds and counted limits, and both model benches hold their runs to one per core over all corners.

@@ -128,7 +128,7 @@ The variant's rows are the project's own, from the plan's budget table, and are 
 
 The configuration ends SIGNOFF OPEN, with two rows in `signoff/pending`. nf_normal misses at ss_hot and ff_hot and is out of reach after the attempts in doc/attempts/wideband_nf.rst: in the kit's models the input pair's channel noise per mS is well above the plan's figure, and the reference leaves the hot slow corner with too little core current. iip3_normal misses at ss_cold, where the follower's current sets the intercept, and stays open with its attempts in doc/attempts/wideband_iip3.rst. signoff/annola_wideband_core.toml judges nf_normal with the core alone extracted and ends SIGNOFF OPEN on the same row (4.95 dB at ss_hot), and signoff/annola_wideband_mirror.toml judges bias_settle with the mirror alone extracted and ends SIGNOFF PASS (0.23 us at worst). The design, the feedback sweep that chose M1w's width and the drawn blocks are in doc/design.rst, Wideband variant, and the model's parameter sets in doc/model.rst.
 
-That CI run, on a clean clone with an empty HOME and nothing else running, ended green but took 41.7 minutes and 307 core-minutes on 8 cores, against the 30 minutes aimed at. The wideband variant's transients run on an extracted core of 686 fingers, each a device of its own, and its model bench alone takes about 57 core-minutes. doc/design.rst, Sign-off, gives the breakdown.
+That CI run, on a clean clone with an empty HOME and nothing else running, ended green but took 41.7 minutes and 307 core-minutes on 8 cores, against the 30 minutes aimed at. The clean-clone run of commit 495ca17, with the same circuits, took 45.9 minutes and 338 core-minutes. The wideband variant's transients run on an extracted core of 686 fingers, each a device of its own, and its model bench alone takes about 57 core-minutes. doc/design.rst, Sign-off, gives the breakdown.
 
 ## Layout
 
