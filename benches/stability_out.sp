@@ -15,7 +15,8 @@ vmode mode_drive 0 {lowpower*vdd}
 rmode mode_drive low_power 500
 
 * The second port sits on rf_out itself, so the mixer input's 2 pF series
-* capacitor no longer sets mu and the follower's own margin shows.
+* capacitor no longer sets mu. It is DC-coupled, so its 50 ohm also carries
+* the follower's bias current to vss.
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 

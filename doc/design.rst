@@ -130,7 +130,7 @@ M1's fingers hang from one poly bus that runs between the two rows of 60 stacks,
 
 spice/annola.spice carries the M1 and follower estimates as rgate_core, in series with the core's input, and rgate_follower, in series with the follower's input, so every bench runs with them, the model bench and the block configurations included. The follower's damping resistor went from 51 to 34 ohm when its gate estimate went into the top, so that the two together, 53.5 ohm, stay near the 51 ohm that set its stability margin. M2's gate sits inside the extracted core, where no element of the top can reach it. ``make gate-resistance`` (scripts/gate_resistance.py) therefore runs the noise, stability and impedance benches on the extracted blocks at every corner three times, with the top's estimates removed, with the top as it is, and with M2's 4.4 ohm added inside a copy of the extracted core between cascode_gate and M2's gates. It writes doc/gate_resistance.csv.
 
-The table gives the results from ``make gate-resistance`` on the extracted blocks, run at commit d804b34. NF is the worst normal-mode figure over the band, mu_out the least mu with the second port at rf_out, and the last column the least real part behind the cascode gate's damping resistor in either mode.
+The table gives the results from ``make gate-resistance`` on the extracted blocks, run at commit d804b34. NF is the worst normal-mode figure over the band, mu_out the least mu with the second port DC-coupled at rf_out, whose 50 ohm also carries the follower's bias current, and the last column the least real part behind the cascode gate's damping resistor in either mode.
 
 +----------+-------------+-------------+--------------+---------------+---------------+-----------------+
 | Corner   | NF without  | NF with     | NF with M2's | mu_out        | mu_out with   | cascode real    |
@@ -226,7 +226,8 @@ Each testbench under benches/ is a plain ngspice deck. It includes the four bloc
 | stability      | sp from rf_in to the mixer input, 0.1 to 20 GHz, both modes, with the frequency  |
 |                | of the minimum and the minimum above 1 GHz                                       |
 +----------------+----------------------------------------------------------------------------------+
-| stability_out  | the same with the second port at rf_out and the mixer input model removed        |
+| stability_out  | the same with the second port DC-coupled at rf_out, whose 50 ohm also carries    |
+|                | the follower's bias current, and the mixer input model removed                   |
 +----------------+----------------------------------------------------------------------------------+
 | impedance      | a 1 A ac probe current into the drain node and into the cascode-gate node,       |
 |                | everything attached, the least real part of the voltage over 0.1 to 20 GHz in    |
@@ -243,7 +244,7 @@ The function bench's tone comes from two pairs of sine sources in series, each p
 Stability and inner nodes
 -------------------------
 
-The locked stability row reads mu from rf_in to the mixer input, which the mixer model's 2 pF series capacitor holds near 1.02 at 0.1 GHz whatever the core does. Three rows of the project's own look inside. In ``signoff run signoff/annola.toml``, on the extracted blocks in the clean-clone CI run of commit 6854f8c, mu with the second port at rf_out is at least 2.84 (ff_cold). The least real part of the impedance at the drain node is 3.61 ohm (ff_cold), and behind the cascode gate's damping resistor 9.65 ohm (ss_hot), both over 0.1 to 20 GHz in both modes. The follower's input has the negative real part of a capacitively loaded follower, and its 34 ohm damping with the 19.5 ohm gate estimate in series, with 51 ohm between the cascode decoupling and M2's gates, gives that margin. Above 1 GHz the locked row's mu is 1.19 to 1.38 in normal mode and 1.13 to 1.26 in low-power mode.
+The locked stability row reads mu from rf_in to the mixer input, which the mixer model's 2 pF series capacitor holds near 1.02 at 0.1 GHz whatever the core does. Three rows of the project's own look inside. In ``signoff run signoff/annola.toml``, on the extracted blocks in the clean-clone CI run of commit 6854f8c, mu with the second port DC-coupled at rf_out, whose 50 ohm also carries the follower's bias current to vss and so runs the follower above its own bias, is at least 2.84 (ff_cold). The least real part of the impedance at the drain node is 3.61 ohm (ff_cold), and behind the cascode gate's damping resistor 9.65 ohm (ss_hot), both over 0.1 to 20 GHz in both modes. The follower's input has the negative real part of a capacitively loaded follower, and its 34 ohm damping with the 19.5 ohm gate estimate in series, with 51 ohm between the cascode decoupling and M2's gates, gives that margin. Above 1 GHz the locked row's mu is 1.19 to 1.38 in normal mode and 1.13 to 1.26 in low-power mode.
 
 Start-up
 --------

@@ -80,10 +80,10 @@ The plan was reviewed before design work by reading and hand calculation against
 |      |          |                                           |                                           | doc/attempts/core_current_sigma.rst;      |
 |      |          |                                           |                                           | listed in signoff/pending.                |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
-| DR14 | medium   | mu_min equals 1/max abs(S22) of the mixer | Locked row kept. 34 ohm of damping with   | stability_out 2.84 at least; drain_real   |
-|      |          | model's series capacitor, so the figure   | the 19.5 ohm gate estimate in series with | 3.61 ohm and cascode_real 9.65 ohm at     |
-|      |          | cannot show a lost margin.                | the follower's gate, and 51 ohm between   | least, both modes.                        |
-|      |          |                                           | the cascode decoupling and M2's gates.    |                                           |
+| DR14 | medium   | mu_min equals 1/max abs(S22) of the mixer | Locked row kept. 34 ohm of damping with   | stability_out 2.84 at least, with the     |
+|      |          | model's series capacitor, so the figure   | the 19.5 ohm gate estimate in series with | second port DC-coupled at rf_out;         |
+|      |          | cannot show a lost margin.                | the follower's gate, and 51 ohm between   | drain_real 3.61 ohm and cascode_real 9.65 |
+|      |          |                                           | the cascode decoupling and M2's gates.    | ohm at least, both modes.                 |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | DR15 | medium   | Low-power gain above normal gain at tt    | Part of the shunt stays in low-power mode | gain_step 2.30 to 4.41 dB at every        |
 |      |          | and a spread of 8.5 dB over the corners.  | (200 ohm), and 260 ohm is switched.       | corner; gain_lowpower 9.98 dB at least.   |
@@ -126,6 +126,11 @@ The plan was reviewed before design work by reading and hand calculation against
 |      |          | on a fresh clone, since the typical       | first.                                    | test on its clean checkout.               |
 |      |          | target did not build the layouts.         |                                           |                                           |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
+| DR23 | low      | The stability_out figures did not say     | Every figure states that condition.       | No run, documents only.                   |
+|      |          | that the second port is DC-coupled at     |                                           |                                           |
+|      |          | rf_out, so its 50 ohm carries the         |                                           |                                           |
+|      |          | follower's bias current.                  |                                           |                                           |
++------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 
 The second review also found that the start-up leg is needed only at -40 C. With the reference grown for DR13, the startup bench's second ramp shows it needed at 85 C too, at every corner but ff at 1.98 V. None of the 18 crossings of ``make crossings`` misses a limit on the extracted blocks. The smallest margins are 1.54 dB on normal gain, 0.79 dB on NF and 0.40 dB on the gain step.
 
@@ -155,9 +160,9 @@ The wideband variant's plan was reviewed by reading and hand calculation against
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | WR4  | medium   | With the 50 ohm source attached the       | The loop is probed with rf_in open behind | stability bench at every corner:          |
 |      |          | matched loop gain stays below one, so the | the DC block, by double injection at the  | phase_margin 50.8 degrees at worst        |
-|      |          | phase-margin row has nothing to read.     | wire in the top that closes it, and a     | (ss_hot), stability_out 2.99 at least.    |
-|      |          |                                           | 0.33 pF lead MIM across RF's middle       |                                           |
-|      |          |                                           | segment sets the margin.                  |                                           |
+|      |          | phase-margin row has nothing to read.     | wire in the top that closes it, and a     | (ss_hot), stability_out 2.99 at least     |
+|      |          |                                           | 0.33 pF lead MIM across RF's middle       | with the second port DC-coupled at        |
+|      |          |                                           | segment sets the margin.                  | rf_out.                                   |
 +------+----------+-------------------------------------------+-------------------------------------------+-------------------------------------------+
 | WR5  | medium   | A DC transfer sweep sees M1w alone, since | The sweep drives M3w's gate with k times  | make feedback-sweep at tt, ss_cold and    |
 |      |          | the coupling MIM is open at DC, and M3w's | the input, k from an ac run at 0.915 GHz, | ff_hot (doc/feedback_sweep.csv, at commit |

@@ -85,7 +85,7 @@ The table gives the worst value of each row over the five corners of the specifi
 | mode_current_ratio | 3.6 to 4.4 | 3.76, ff_cold | 3.89, ff_hot |
 | startup_supply | 5 % max | 0.034 %, ss at 1.62 V, 85 C | 0.033 %, ss at 1.62 V, 85 C |
 | startup_leg_off | 10 nA max | 0.003 nA, ff at 1.98 V, 85 C | 0.003 nA, ff at 1.98 V, 85 C |
-| stability_out | 1.05 min | 2.82, ff_cold | 2.84, ff_cold |
+| stability_out | 1.05 min, second port DC-coupled at rf_out, whose 50 ohm also carries the follower's bias current | 2.82, ff_cold | 2.84, ff_cold |
 | drain_real_normal | 0 ohm min | 6.30 ohm, ss_hot | 3.61 ohm, ff_cold |
 | drain_real_lowpower | 0 ohm min | 6.26 ohm, ss_hot | 4.09 ohm, ss_hot |
 | cascode_real_normal | 0 ohm min | 14.88 ohm, ss_hot | 9.65 ohm, ss_hot |
@@ -117,7 +117,7 @@ The variant's rows are the project's own, from the plan's budget table, and are 
 | bias_settle | 1 us max | 0.25 us, ss_hot |
 | power_normal | 6 mW max, tt | 5.40 mW |
 | power_lowpower | 3 mW max, tt | 2.99 mW |
-| stability_out | 1.05 min, 0.01 to 10 GHz | 2.99, ff_cold |
+| stability_out | 1.05 min, 0.01 to 10 GHz, second port DC-coupled at rf_out, whose 50 ohm also carries the follower's bias current | 2.99, ff_cold |
 | phase_margin | 45 degrees min, rf_in open | 50.8 degrees, ss_hot |
 | startup | 5 % max | 0.017 %, tt at 1.62 V, 85 C |
 | function_typical | 13 dB min, tt | 19.03 dB |
