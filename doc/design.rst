@@ -244,7 +244,7 @@ The function bench's tone comes from two pairs of sine sources in series, each p
 Stability and inner nodes
 -------------------------
 
-The locked stability row reads mu from rf_in to the mixer input, which the mixer model's 2 pF series capacitor holds near 1.02 at 0.1 GHz whatever the core does. Three rows of the project's own look inside. In ``signoff run signoff/annola.toml``, on the extracted blocks in the clean-clone CI run of commit 6854f8c, mu with the second port DC-coupled at rf_out, whose 50 ohm also carries the follower's bias current to vss and so runs the follower above its own bias, is at least 2.84 (ff_cold). The least real part of the impedance at the drain node is 3.61 ohm (ff_cold), and behind the cascode gate's damping resistor 9.65 ohm (ss_hot), both over 0.1 to 20 GHz in both modes. The follower's input has the negative real part of a capacitively loaded follower, and its 34 ohm damping with the 19.5 ohm gate estimate in series, with 51 ohm between the cascode decoupling and M2's gates, gives that margin. Above 1 GHz the locked row's mu is 1.19 to 1.38 in normal mode and 1.13 to 1.26 in low-power mode.
+The locked stability row reads mu from rf_in to the mixer input, which the mixer model's 2 pF series capacitor holds near 1.02 at 0.1 GHz whatever the core does. Three rows of the project's own look inside. In ``signoff run signoff/annola.toml``, on the extracted blocks in the clean-clone CI run of commit 6854f8c, mu with the second port at rf_out is at least 2.84 (ff_cold). That port is DC-coupled, so its 50 ohm also carries the follower's bias current to vss and runs the follower above its own bias. The least real part of the impedance at the drain node is 3.61 ohm (ff_cold), and behind the cascode gate's damping resistor 9.65 ohm (ss_hot), both over 0.1 to 20 GHz in both modes. The follower's input has the negative real part of a capacitively loaded follower, and its 34 ohm damping with the 19.5 ohm gate estimate in series, with 51 ohm between the cascode decoupling and M2's gates, gives that margin. Above 1 GHz the locked row's mu is 1.19 to 1.38 in normal mode and 1.13 to 1.26 in low-power mode.
 
 Start-up
 --------

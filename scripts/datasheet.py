@@ -33,6 +33,8 @@ DPI = 100
 COLORS = {"tt": "tab:blue", "ss_cold": "tab:cyan", "ss_hot": "tab:purple", "ff_cold": "tab:green", "ff_hot": "tab:red"}
 MODE_NAMES = {"normal": "normal", "lowpower": "low power"}
 
+PORT_AT_RF_OUT = "second port DC-coupled at rf_out, whose 50 ohm also carries the follower's bias current"
+
 # short conditions by figure; a row's samples, corners and supply or temperature points are added to them
 CONDITIONS = {
     "ac.gain_normal_db": "normal mode, least in band",
@@ -51,8 +53,7 @@ CONDITIONS = {
     "startup.start_error_pct": "core current after the supply ramp against its operating point",
     "startup.start_leg_na": "start-up leg current once the reference runs",
     "stability.mu_min": "mu from rf_in to the mixer input, both modes",
-    "stability_out.mu_out_min": ("mu from rf_in to rf_out, no mixer input model, second port DC-coupled at rf_out, "
-                                 "whose 50 ohm also carries the follower's bias current"),
+    "stability_out.mu_out_min": f"mu from rf_in to rf_out, no mixer input model, {PORT_AT_RF_OUT}",
     "function.gain_normal_db": "-40 dBm tone after the supply ramp, normal mode",
     "impedance.drain_real_normal_ohm": "least real part at the drain, normal mode",
     "impedance.drain_real_lowpower_ohm": "least real part at the drain, low-power mode",
@@ -629,8 +630,7 @@ WIDEBAND_CONDITIONS = {
     "mode.settle_us": "core current within 5 % after either mode edge",
     "power.power_normal_mw": "supply power, normal mode",
     "power.power_lowpower_mw": "supply power, low-power mode",
-    "stability.mu_out_min": ("mu from rf_in to rf_out, 0.01 to 10 GHz, both modes, second port DC-coupled at rf_out, "
-                             "whose 50 ohm also carries the follower's bias current"),
+    "stability.mu_out_min": f"mu from rf_in to rf_out, 0.01 to 10 GHz, both modes, {PORT_AT_RF_OUT}",
     "stability.phase_margin_deg": "feedback loop with rf_in open, both modes",
     "startup.start_error_pct": "core current after the supply ramp against its operating point",
     "function.gain_normal_db": "-40 dBm tone at 0.915 GHz after the supply ramp, normal mode",

@@ -15,8 +15,8 @@ vmode mode_drive 0 {lowpower*vdd}
 rmode mode_drive low_power 500
 
 * The ports sit on rf_in and on rf_out itself, without the mixer input model.
-* The second is DC-coupled, so its 50 ohm also carries the follower's bias current.
 * Their links are opened for the loop runs, which see the mixer input instead.
+* The second port is DC-coupled, so its 50 ohm also carries the follower's bias current.
 vport1 port1 0 dc 0 ac 1 portnum 1 z0 50
 vport2 port2 0 dc 0 ac 1 portnum 2 z0 50
 rlink1 port1 rf_in 1m
